@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------
+# Makefile  suggestsar build, sign-off and tests
+# ----------------------------------------------------------------------
+SPEC    ?= specs/hub_8b.toml
+DESIGN  ?= hub8
+BUILD   := build/$(DESIGN)
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv hub8 size layout rules test signoff pending check clean
+
+all: hub8
+
+# ----------------------------------------------------------------------
+# environment
+# ----------------------------------------------------------------------
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	touch $@
+
+# ----------------------------------------------------------------------
+# design
+# ----------------------------------------------------------------------
+hub8: size layout rules
+
+size: venv
+	suggestsar size $(SPEC) --out $(BUILD)
+
+layout: venv
+	suggestsar layout $(BUILD)
+
+rules: venv
+	$(PYTHON) -m suggestsar.layout.rules $(BUILD)/*.gds
+
+# ----------------------------------------------------------------------
+# checks
+# ----------------------------------------------------------------------
+test: venv
+	$(PYTHON) -m pytest -q
+
+signoff: venv
+	signoff run signoff/sar8.toml
+
+pending:
+	@echo "signoff/pending:"
+	@grep -v '^#' signoff/pending | sed '/^$$/d' | sed 's/^/  /'
+
+check: test hub8 signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,131 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst  plan review findings and their cover
+.. ----------------------------------------------------------------------
+
+Design review of sar8
+=====================
+
+1. Findings of the first review
+-------------------------------
+
+The plan was reviewed before design work against the hub team's request. Each finding below was
+shown by a worked case. The last column names the test or run that covers it today, or says
+"not covered yet" with the part that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 2.38 um cap_cmim unit gets 1.26 um of TopMetal1 from the PCell and fails TM1.a.
+     - serious
+     - Smallest unit 2.40 um, derived from the drawn PCell, never typed in.
+     - Not covered yet. The unit choice of suggestsar budget and size, and drc of sar8_cdac.
+   * - R2
+     - A redundant weight on 2^7 units plus c_p makes the DAC reach about 0.92 VDD, so a
+       -0.5 dBFS tone referred to VDD clips (SNDR 37 to 43 dB).
+     - serious
+     - Eight weights summing to 127 units, LSB = VDD/(128 + c_p), full scale 256 LSB.
+     - Partly. sar8_comp's sizing and the comp_noise bench use LSB = VDD/(128 + c_p) with
+       c_p = 4 units taken as an allotment until the array exists (tests/test_comparator.py,
+       test_lsb_by_hand). The weights and the full-scale sndr case are not covered yet
+       (suggestsar trellis, sndr bench).
+   * - R3
+     - CLKS high for 250 ns leaves too little time for nine cycles, and D is valid for only
+       4 ns before CLKS clears it.
+     - serious
+     - CLKS high 100 ns +- 10 ns, D8 to D0 latched at DONE and held, an unfinished
+       conversion gives no DONE.
+     - Not covered yet. The timing bench and the RTL test of sar8_logic.
+   * - R4
+     - With monotonic switching the comparator common mode rises from 0.54 V to about
+       1.06 V at ss, which doubles the noise against a judgement at VDD/2.
+     - serious
+     - comp_noise is run at every common mode a conversion reaches and the worst is kept.
+     - Sizing holds noise at both ends, 0.5 VDD and 0.98 VDD (test_size_hub8 asserts the
+       high end is the noisier one). The comp_noise bench runs both ends at tt, ss and ff
+       (doc/comp_noise.rst). The ends move to the weights' own common modes once the
+       weights exist.
+   * - R5
+     - Carry codes at binary major carries miss the codes where non-binary weights flip.
+     - serious
+     - Carry codes from the design's weights through the trellis model.
+     - Not covered yet. The carry-code finder of suggestsar trellis and the carry bench.
+   * - R6
+     - On 2 cores the plan's budgets sum to about 75 min before install, tests and checks.
+     - serious
+     - make check budgeted at 100 CPU-minutes, with per-bench budgets.
+     - CI time on 8 and 2 cores in each closing note. Only sar8_comp's part is measured so far.
+   * - R7
+     - A yield row that re-runs every binding bench per sample costs 950 CPU-minutes.
+     - serious
+     - Per-sample stand-ins at 5 s a sample.
+     - Not covered yet. The yield bench.
+   * - R8
+     - With the comparator at 0.3 LSB the 64-point SNDR falls under 45 dB in 1 to 4 % of
+       runs, and a trnoise check by rms reads 0.82 of the amplitude.
+     - moderate
+     - The comparator gets at most 0.2 LSB at ss, trnoise is sized and checked by density,
+       and noisy benches take enough decisions.
+     - Sizing works to 0.2 LSB at every corner. The noise_sizing row compares densities, and
+       the five-run spread of comp_noise is in doc/comp_noise.rst.
+   * - R9
+     - An optuna batch that follows the core count gives different sizes.json on 2 and 8
+       cores.
+     - moderate
+     - Fixed batch size K in the specification.
+     - Not covered yet. The first cut of sar8_comp has no optuna search (an ordered
+       enumeration, so it does not depend on the core count). The 2 and 8 worker test comes
+       with the search.
+   * - R10
+     - The MSB and tail faults re-run long benches after a rebuild, 40 to 44 CPU-minutes.
+     - moderate
+     - Linearity at 2 s a sample and timing at 1 min a corner.
+     - Not covered yet. The faults check, once the faults exist.
+
+2. Cases from the second review
+-------------------------------
+
+The second review worked four more cases through the plan. Each held on reading. The table below
+gives the part that will cover each; all four stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 27 28
+
+   * - No.
+     - Failing case
+     - Rule for the part
+     - State
+   * - C1
+     - An early DAC step that has not settled moves a code transition by 0.8 LSB, yet the
+       carry bench reads the settled residue and reports a DNL near zero.
+     - The carry rows take DNL and INL from the inputs at which the corrected code changes,
+       and inputs 0.25 LSB either side of each carry must give the right code.
+     - Not built yet (carry bench).
+   * - C2
+     - The mid-scale transition is decided only at VDD/2 and its neighbours near VDD, so an
+       offset that moves by 5 mV between these common modes gives 0.6 LSB of DNL, and no
+       binding row sees it.
+     - Offset at each comparison's common mode is measured on mismatch samples of the
+       extracted comparator and applied in the linearity loop and the redundancy check.
+     - Partly. The sizing now holds three sigma of the predicted offset change, from the
+       kit's current-factor mismatch, inside half the DNL limit (0.083 LSB sigma allotted,
+       0.071 LSB predicted at ss). The measurement is not built yet.
+   * - C3
+     - The output word is latched on the DONE edge, so the hub may capture the old word, and a
+       late conversion leaves DONE high for 2 ns only.
+     - D8 to D0 are latched from an internal end signal, DONE rises once all nine are
+       stable and is cleared when CLKS falls. The timing bench checks both.
+     - Not built yet (sar8_logic, timing bench).
+   * - C4
+     - 640 clock periods at 0.8 s each cost 8.5 CPU-minutes a corner for the flip-flops
+       alone, past the 8 allowed.
+     - A draft loop with noise is timed before the logic is designed, and sndr injects the
+       comparator noise as seeded values held for about one comparison.
+     - Not built yet (sndr bench).

@@ -1,0 +1,159 @@
+# ----------------------------------------------------------------------
+# spec.py  specification file, read and checked
+# ----------------------------------------------------------------------
+from __future__ import annotations
+
+import tomllib
+from pathlib import Path
+from typing import Literal
+
+from pydantic import BaseModel, ConfigDict, Field, ValidationError, model_validator
+
+REQUIRED_ROWS = ("dnl", "inl", "dnl_carry", "inl_carry", "sndr", "t_conv",
+                 "comp_noise", "noise_sizing", "power")
+STRETCH_ROWS = ("area", "yield_1v0")
+REQUIRED_CORNERS = ("tt", "ss", "ff")
+
+
+class SpecError(Exception):
+    """One line naming the file and the key."""
+
+
+class Strict(BaseModel):
+    model_config = ConfigDict(extra="forbid", frozen=True)
+
+
+class Converter(Strict):
+    name: str
+    kit: Literal["ihp-sg13g2"]
+    resolution_bits: int = Field(ge=4, le=14)
+    comparisons: int = Field(ge=4, le=16)
+    sample_rate_msps: float = Field(gt=0)
+    input: Literal["differential"]
+    full_scale_lsb: int = Field(gt=0)
+    sample_high_ns: float = Field(gt=0)
+    sample_high_tol_ns: float = Field(ge=0)
+
+    @model_validator(mode="after")
+    def _redundancy(self):
+        if self.comparisons < self.resolution_bits:
+            raise ValueError("comparisons: fewer than resolution_bits")
+        if self.full_scale_lsb != 2 ** self.resolution_bits:
+            raise ValueError("full_scale_lsb: must be 2**resolution_bits")
+        return self
+
+
+class Supply(Strict):
+    nominal_v: float = Field(gt=0, le=1.5)
+    sag_v: float = Field(gt=0, le=1.5)
+
+
+class Corner(Strict):
+    name: str
+    process: Literal["tt", "ss", "ff", "sf", "fs"]
+    vdd: float = Field(gt=0, le=1.5)
+    temp: float = Field(ge=-55, le=175)
+    res: Literal["typ", "wcs", "bcs"] = "typ"
+    cap: Literal["typ", "wcs", "bcs"] = "typ"
+
+
+class Row(Strict):
+    name: str
+    figure: str
+    min: float | None = None
+    max: float | None = None
+    unit: str = ""
+    samples: int | None = Field(default=None, gt=0)
+    corners: list[str] | None = None
+    at_vdd: float | None = None
+    stretch: bool = False
+
+    @model_validator(mode="after")
+    def _bounded(self):
+        if self.min is None and self.max is None:
+            raise ValueError("min: a row needs min or max")
+        if self.min is not None and self.max is not None and self.min > self.max:
+            raise ValueError("min: above max")
+        return self
+
+
+class Allot(Strict):
+    comparator_noise_lsb: float = Field(gt=0)
+    comparator_decision_ns: float = Field(gt=0)
+    comparator_offset_shift_lsb: float = Field(gt=0)
+    decision_input_lsb: float = Field(gt=0)
+    output_load_ff: float = Field(ge=0)
+    common_mode_low: float = Field(gt=0, lt=1)
+    common_mode_high: float = Field(gt=0, le=1)
+    top_plate_units: float = Field(ge=0)
+
+
+class Search(Strict):
+    batch: int = Field(ge=1)
+    trials: int = Field(ge=1)
+    seed: int = Field(ge=0)
+
+
+class Spec(Strict):
+    converter: Converter
+    supply: Supply
+    corner: list[Corner]
+    row: list[Row]
+    allot: Allot
+    search: Search
+
+    @model_validator(mode="after")
+    def _complete(self):
+        names = [c.name for c in self.corner]
+        for name in REQUIRED_CORNERS:
+            if name not in names:
+                raise ValueError(f"corner: {name} missing")
+        if len(set(names)) != len(names):
+            raise ValueError("corner: name repeated")
+        rows = [r.name for r in self.row]
+        if len(set(rows)) != len(rows):
+            raise ValueError("row: name repeated")
+        for name in REQUIRED_ROWS + STRETCH_ROWS:
+            if name not in rows:
+                raise ValueError(f"row: {name} missing")
+        for r in self.row:
+            for c in r.corners or []:
+                if c not in names:
+                    raise ValueError(f"row.corners: {c} is no corner")
+        if self.allot.common_mode_low >= self.allot.common_mode_high:
+            raise ValueError("allot.common_mode_low: not below common_mode_high")
+        return self
+
+    def corner_named(self, name: str) -> Corner:
+        return next(c for c in self.corner if c.name == name)
+
+    def row_named(self, name: str) -> Row:
+        return next(r for r in self.row if r.name == name)
+
+
+def _key(error: dict) -> str:
+    parts = [str(p) for p in error["loc"]]
+    message = error["msg"]
+    if message.startswith("Value error, "):
+        message = message[len("Value error, "):]
+        if ":" in message:
+            head, message = message.split(":", 1)
+            parts.append(head.strip())
+            message = message.strip()
+    return ".".join(parts) or "(top)", message
+
+
+def load(path: str | Path) -> Spec:
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SpecError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: not TOML ({error})") from None
+    try:
+        return Spec.model_validate(data)
+    except ValidationError as error:
+        first = error.errors()[0]
+        key, message = _key(first)
+        raise SpecError(f"{path}: {key}: {message}") from None

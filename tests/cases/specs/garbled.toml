@@ -1,0 +1,2 @@
+[converter
+name = "sar8"

@@ -1,0 +1,52 @@
+# suggestsar
+
+suggestsar sizes fully differential charge-redistribution SAR ADCs on IHP SG13G2. It reads a
+written specification, sizes each block from equations on device tables simulated with ngspice,
+renders the SPICE netlists from Jinja2 templates and draws the layouts with laygo2 and klayout.db.
+Its first design is sar8 (design hub8), the sensor hub's 8-bit 2 MS/s converter that must keep
+working when the 1.2 V rail sags to 1.08 V.
+
+## 1. Set-up
+
+Two commands are needed on a fresh machine, run from the repository root. The first sizes and
+draws hub8 from the embedded specification, the second runs the tests, the build and the sign-off.
+
+    make hub8
+    make check
+
+The machine must provide the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, KLayout, Magic, Netgen and
+the sign-off command `signoff`. `make` builds a Python 3.11 virtual environment in `.venv` from
+pyproject.toml. `.ci/run` checks for the tools and calls `make check`.
+
+## 2. Sign-off
+
+The project is signed off by `signoff run signoff/sar8.toml`, a tool this project needs and does
+not provide. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that every
+failing item stands in signoff/pending with its reason, and the rows there are printed at the end
+of `make check`. signoff/sar8.limits.toml is an exact copy of the locked specification.
+
+## 3. Commands
+
+The commands below are available now. The rest of the plan (budget, trellis, bridge and the
+datasheet step) is listed in signoff/pending until it is built.
+
+| command | result |
+|---|---|
+| `suggestsar size specs/hub_8b.toml --out build/hub8` | sizes.json with predictions per corner, sar8_comp.spice |
+| `suggestsar layout build/hub8` | sar8_comp.gds and sar8_comp.png |
+| `python -m suggestsar.layout.rules FILE.gds` | the project's LU.b and wide-line spacing checks |
+
+Every command exits with 0 when done, 1 when one of its checks fails and 2 on bad input or a
+missing tool.
+
+## 4. Repository
+
+| folder | contents |
+|---|---|
+| src/suggestsar | the tool: spec, core equations, sim, sizing, netlist, layout, characterise |
+| specs | hub_8b.toml, the hub's specification |
+| benches | ngspice benches run by signoff's spec check |
+| signoff | sar8.toml, the locked sar8.limits.toml, pending |
+| designs/hub8 | committed small views, held equal to build/hub8 by signoff's rebuilt check |
+| tests | pytest; tests/cases holds own inputs, tests/faults deliberate test bugs |
+| doc | design review table and block notes |
