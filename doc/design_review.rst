@@ -114,9 +114,13 @@ gives the part that will cover each; all four stand in signoff/pending.
        binding row sees it.
      - Offset at each comparison's common mode is measured on mismatch samples of the
        extracted comparator and applied in the linearity loop and the redundancy check.
-     - Partly. The sizing now holds three sigma of the predicted offset change, from the
-       kit's current-factor mismatch, inside half the DNL limit (0.083 LSB sigma allotted,
-       0.071 LSB predicted at ss). The measurement is not built yet.
+     - Still open. The case holds for the first cut of sar8_comp. Without mismatch the
+       comparator's own asymmetry moved the offset by 10 mV between the two ends, which the
+       latch-node buffers now remove (below 0.5 mV). With the kit's mismatch the offset change
+       remains about 2 to 3 LSB sigma at ss (doc/comp_offset.rst), mostly from the latch NMOS
+       pair, whose threshold mismatch reaches the input with a gain near 1 at 0.98 VDD. It is
+       to be absorbed by the redundancy of the early steps, so the trellis check must hold
+       each step's redundancy against the measured offset change.
    * - C3
      - The output word is latched on the DONE edge, so the hub may capture the old word, and a
        late conversion leaves DONE high for 2 ns only.

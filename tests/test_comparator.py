@@ -2,7 +2,6 @@
 # test_comparator.py  StrongARM equations and first-cut sizing
 # ----------------------------------------------------------------------
 import json
-import math
 from pathlib import Path
 
 import pytest
@@ -27,7 +26,8 @@ def devices(pair_w=2.0, pair_l=0.13):
     one = lambda kind: eq.Device(kind, 1.0, 0.13, 1)
     return {"tail": one("nmos"), "input": eq.Device("nmos", pair_w, pair_l, 1),
             "latch_n": one("nmos"), "latch_p": one("pmos"), "reset_out": one("pmos"),
-            "reset_int": one("pmos"), "logic_n": one("nmos"), "logic_p": one("pmos")}
+            "reset_int": one("pmos"), "buffer_n": one("nmos"), "buffer_p": one("pmos"),
+            "logic_n": one("nmos"), "logic_p": one("pmos")}
 
 
 OP = eq.Operating(1.0, 27, linear, linear, linear)
@@ -44,26 +44,17 @@ def test_decision_by_hand():
     assert found.tail_v == pytest.approx(0.35, abs=1e-6)
     assert found.half_current_a == pytest.approx(5e-6, rel=1e-6)
     assert found.node_drain_f == pytest.approx(5e-15)
-    assert found.node_latch_f == pytest.approx(11e-15)
-    # (5 fF 0.4 V + 16 fF 0.4 V) / 5 uA
-    assert found.integration_s == pytest.approx(1.68e-9, rel=1e-6)
-    # sqrt(2 * 4e-24 / ((2e-4)^2 1.68 ns))
-    assert found.sigma_v == pytest.approx(3.450e-4, rel=1e-3)
+    assert found.node_latch_f == pytest.approx(9e-15)
+    # (5 fF 0.4 V + 14 fF 0.4 V) / 5 uA
+    assert found.integration_s == pytest.approx(1.52e-9, rel=1e-6)
+    # sqrt(2 * 4e-24 / ((2e-4)^2 1.52 ns))
+    assert found.sigma_v == pytest.approx(3.627e-4, rel=1e-3)
 
 
 def test_noise_falls_with_a_longer_integration():
     small = eq.decision(devices(pair_w=2.0), OP, 0.6, 1e-3, 0.0)
     large = eq.decision(devices(pair_w=4.0), OP, 0.6, 1e-3, 0.0)
     assert large.integration_s > small.integration_s
-
-
-def test_offset_shift_by_hand_in_both_orders():
-    pair = eq.Device("nmos", 2.0, 0.5, 1)
-    low = eq.Decision(0, 5e-6, 1e-4, 0, 0, 0, 0, 0, 0)
-    high = eq.Decision(0, 1e-5, 1e-4, 0, 0, 0, 0, 0, 0)
-    expected = math.sqrt(2) * 0.005 * 0.05
-    assert eq.offset_shift(pair, low, high, 0.005) == pytest.approx(expected)
-    assert eq.offset_shift(pair, high, low, 0.005) == pytest.approx(expected)
 
 
 # ----------------------------------------------------------------------
@@ -76,24 +67,21 @@ def fake(sigma_v, delay_s):
 HUB = spec.load(ROOT / "specs" / "hub_8b.toml")
 
 
-@pytest.mark.parametrize("sigma_lsb, delay_ns, shift, expected", [
-    (0.199, 1.99, 0.082, True),
-    (0.201, 1.99, 0.082, False),
-    (0.199, 2.01, 0.082, False),
-    (0.199, 1.99, 0.084, False),
+@pytest.mark.parametrize("sigma_lsb, delay_ns, expected", [
+    (0.199, 1.99, True),
+    (0.201, 1.99, False),
+    (0.199, 2.01, False),
 ])
-def test_allotments_just_past_each_limit(sigma_lsb, delay_ns, shift, expected):
+def test_allotments_just_past_each_limit(sigma_lsb, delay_ns, expected):
     found = {("ss", "low"): (fake(sigma_lsb * 1e-3, delay_ns * 1e-9), 1e-3),
-             ("ss", "high"): (fake(0.0, 0.0), 1e-3),
-             ("ss", "shift"): shift}
+             ("ss", "high"): (fake(0.0, 0.0), 1e-3)}
     assert sizing.meets(found, HUB.allot) is expected
 
 
 @pytest.mark.parametrize("low, high", [(0.1, 0.2), (0.2, 0.1)])
 def test_worse_common_mode_is_kept(low, high):
     found = {("ss", "low"): (fake(low * 1e-3, low * 1e-9), 1e-3),
-             ("ss", "high"): (fake(high * 1e-3, high * 1e-9), 1e-3),
-             ("ss", "shift"): 0.0}
+             ("ss", "high"): (fake(high * 1e-3, high * 1e-9), 1e-3)}
     entry = sizing.summarise(found)["ss"]
     assert entry["sigma_lsb"] == pytest.approx(0.2)
     assert entry["delay_ns"] == pytest.approx(0.2)
@@ -109,12 +97,11 @@ def test_size_hub8(tmp_path):
     for entry in predictions.values():
         assert entry["sigma_lsb"] <= HUB.allot.comparator_noise_lsb
         assert entry["delay_ns"] <= HUB.allot.comparator_decision_ns
-        assert entry["offset_shift_lsb"] <= HUB.allot.comparator_offset_shift_lsb
     # the high common mode is the noisier end
     assert predictions["ss"]["sigma_lsb_high_cm"] > predictions["ss"]["sigma_lsb_low_cm"]
     netlist = render.comparator(found["devices"], "specs/hub_8b.toml")
     instances = [line for line in netlist.splitlines() if line.startswith("X")]
-    assert len(instances) == 23
+    assert len(instances) == 29
     assert not any(" m=" in line for line in instances)
 
 

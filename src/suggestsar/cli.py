@@ -40,10 +40,9 @@ def size(spec_file: Path, out: Path):
         fail(f"{spec_file}: {error}")
     comp = sizes["sar8_comp"]
     click.echo(f"{out}/sizes.json written")
-    click.echo(f"{'corner':8}{'sigma LSB':>12}{'delay ns':>12}{'shift LSB':>12}")
+    click.echo(f"{'corner':8}{'sigma LSB':>12}{'delay ns':>12}")
     for corner, entry in comp["predictions"].items():
-        click.echo(f"{corner:8}{entry['sigma_lsb']:12.3f}{entry['delay_ns']:12.3f}"
-                   f"{entry['offset_shift_lsb']:12.3f}")
+        click.echo(f"{corner:8}{entry['sigma_lsb']:12.3f}{entry['delay_ns']:12.3f}")
 
 
 @main.command()

@@ -80,7 +80,6 @@ class Row(Strict):
 class Allot(Strict):
     comparator_noise_lsb: float = Field(gt=0)
     comparator_decision_ns: float = Field(gt=0)
-    comparator_offset_shift_lsb: float = Field(gt=0)
     decision_input_lsb: float = Field(gt=0)
     output_load_ff: float = Field(ge=0)
     common_mode_low: float = Field(gt=0, lt=1)

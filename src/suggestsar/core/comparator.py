@@ -76,7 +76,7 @@ def node_capacitances(devices: Mapping[str, Device], op: Operating) -> tuple[flo
     drain = d["input"].w_um * op.pair("cjd", half, half) + d["latch_n"].w_um * cj_n + d["reset_int"].w_um * cj_p + WIRE_FARAD
     latch = ((d["latch_n"].w_um) * (cj_n + cg_n) + d["latch_p"].w_um * (cj_p + cg_p)
              + d["reset_out"].w_um * cj_p
-             + 2 * (d["logic_n"].w_um * cg_n + d["logic_p"].w_um * cg_p) + 2 * WIRE_FARAD)
+             + d["buffer_n"].w_um * cg_n + d["buffer_p"].w_um * cg_p + 2 * WIRE_FARAD)
     return drain, latch
 
 
@@ -107,11 +107,17 @@ def decision(devices: Mapping[str, Device], op: Operating, common_mode: float,
     start = gm * input_v * integration / (c_drain + c_latch)
     regeneration = tau * max(0.0, _log(half / start))
 
-    # ready gate, one PMOS pulls the output load up
-    logic_p = devices["logic_p"]
-    gate = load_f * half / (logic_p.w_um * op.pmos("ids", op.vdd, half))
+    # buffer, ready NOR and ready inverter
+    logic_n, logic_p = devices["logic_n"], devices["logic_p"]
+    logic_gate = logic_n.w_um * op.nmos("cgg", half, half) + logic_p.w_um * op.pmos("cgg", half, half)
+    buffer_load = 2 * logic_gate + WIRE_FARAD
+    nor_load = logic_gate + WIRE_FARAD
+    gate = (buffer_load * half / (devices["buffer_p"].w_um * op.pmos("ids", op.vdd, half))
+            + nor_load * half / (logic_n.w_um * op.nmos("ids", op.vdd, half))
+            + load_f * half / (logic_p.w_um * op.pmos("ids", op.vdd, half)))
 
-    energy = 2 * (c_drain + c_latch) * op.vdd ** 2 + load_f * op.vdd ** 2
+    energy = (2 * (c_drain + c_latch) + buffer_load + nor_load + load_f) * op.vdd ** 2
+
     # the winning latch node must also fall to half VDD in common mode
     discharge = (c_drain * vth_n + (c_drain + c_latch) * half) / current
     delay = max(integration + regeneration, discharge) + gate
@@ -121,18 +127,6 @@ def decision(devices: Mapping[str, Device], op: Operating, common_mode: float,
 def _log(x: float) -> float:
     import math
     return math.log(x) if x > 0 else float("inf")
-
-
-def offset_shift(pair: Device, low: Decision, high: Decision, factor_mismatch_um: float) -> float:
-    """Sigma of the change in input offset between two common modes.
-
-    Threshold mismatch gives the same offset at every common mode. Current-factor mismatch
-    gives (I/gm)(d beta/beta), which moves with the pair's overdrive.
-    """
-    pair_sigma = 2 ** 0.5 * factor_mismatch_um / (pair.w_um * pair.l_um) ** 0.5
-    over_low = low.half_current_a / low.gm_input_s
-    over_high = high.half_current_a / high.gm_input_s
-    return pair_sigma * abs(over_high - over_low)
 
 
 def lsb(vdd: float, levels: int, top_plate_units: float) -> float:

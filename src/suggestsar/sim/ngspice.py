@@ -36,14 +36,14 @@ def corner_libs(process: str, res: str = "typ", cap: str = "typ") -> str:
     ])
 
 
-def run(deck: str, workdir: Path, name: str = "deck") -> str:
+def run(deck: str, workdir: Path, name: str = "deck", init_extra: str = "") -> str:
     """Run one deck in batch mode on one thread and return its output."""
     init = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
     executable = shutil.which("ngspice")
     if executable is None:
         raise SimError("ngspice: not on PATH")
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(init, workdir / ".spiceinit")
+    (workdir / ".spiceinit").write_text(init.read_text() + init_extra)
     path = workdir / f"{name}.sp"
     path.write_text(deck)
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")

@@ -10,17 +10,16 @@ from pathlib import Path
 
 from ..core import comparator as eq
 from ..sim import devices as tables
-from ..sim import mismatch
 
 LENGTH_UM = 0.13
 FINGER_MAX_UM = 2.0
 MIN_WIDTH_UM = 0.5
 
 # candidate widths, um
-INPUT_WIDTHS = (1, 1.5, 2, 3, 4, 6, 8, 12, 16)
+INPUT_WIDTHS = (1, 1.5, 2, 3, 4, 6, 8, 12, 16, 24, 32)
 INPUT_LENGTHS = (0.13, 0.2, 0.3, 0.5)
 TAIL_WIDTHS = (0.5, 1, 1.5, 2, 3, 4, 6, 8)
-LATCH_WIDTHS = (0.5, 1, 1.5, 2, 3, 4)
+LATCH_WIDTHS = (0.5, 1, 1.5, 2, 3, 4, 6, 8)
 
 
 def device(kind: str, width: float, length: float = LENGTH_UM) -> eq.Device:
@@ -52,12 +51,14 @@ def candidate(input_w, input_l, tail_w, latch_n_w, latch_p_w) -> dict[str, eq.De
         "latch_p": device("pmos", latch_p_w),
         "reset_out": device("pmos", MIN_WIDTH_UM),
         "reset_int": device("pmos", MIN_WIDTH_UM),
+        "buffer_n": device("nmos", MIN_WIDTH_UM),
+        "buffer_p": device("pmos", MIN_WIDTH_UM),
         "logic_n": device("nmos", MIN_WIDTH_UM),
         "logic_p": device("pmos", MIN_WIDTH_UM),
     }
 
 
-def evaluate(devices, spec, ops, factor_mismatch_um) -> dict:
+def evaluate(devices, spec, ops) -> dict:
     allot = spec.allot
     levels = 2 ** (spec.converter.resolution_bits - 1)
     result = {}
@@ -68,19 +69,11 @@ def evaluate(devices, spec, ops, factor_mismatch_um) -> dict:
             found = eq.decision(devices, op, fraction * corner.vdd, allot.decision_input_lsb * step,
                                 allot.output_load_ff * 1e-15)
             result[(corner.name, label)] = (found, step)
-        shift = eq.offset_shift(devices["input"], result[(corner.name, "low")][0],
-                                result[(corner.name, "high")][0], factor_mismatch_um)
-        result[(corner.name, "shift")] = shift / step
     return result
 
 
 def meets(found, allot) -> bool:
-    for key, value in found.items():
-        if key[1] == "shift":
-            if value > allot.comparator_offset_shift_lsb:
-                return False
-            continue
-        decision, step = value
+    for decision, step in found.values():
         if decision.sigma_v / step > allot.comparator_noise_lsb:
             return False
         if decision.delay_s * 1e9 > allot.comparator_decision_ns:
@@ -90,25 +83,24 @@ def meets(found, allot) -> bool:
 
 def area(devices) -> float:
     counts = {"tail": 1, "input": 2, "latch_n": 2, "latch_p": 2, "reset_out": 2,
-              "reset_int": 2, "logic_n": 6, "logic_p": 6}
+              "reset_int": 2, "buffer_n": 2, "buffer_p": 2, "logic_n": 7, "logic_p": 7}
     return sum(counts[r] * d.w_um * d.l_um for r, d in devices.items())
 
 
 def size(spec, workdir: Path) -> dict:
     """Smallest gate area that meets the noise and delay allotments at every corner."""
     ops = {c.name: operating(c, workdir) for c in spec.corner}
-    factor = mismatch.mos_coefficients("nmos")["factor_um"]
     grid = itertools.product(INPUT_WIDTHS, INPUT_LENGTHS, TAIL_WIDTHS, LATCH_WIDTHS, LATCH_WIDTHS)
     ranked = sorted((area(candidate(*sizes)), sizes) for sizes in grid)
     best = None
     for cost, sizes in ranked:
         devices = candidate(*sizes)
-        found = evaluate(devices, spec, ops, factor)
+        found = evaluate(devices, spec, ops)
         if meets(found, spec.allot):
             best = (cost, devices, found)
             break
     if best is None:
-        raise ValueError("allot: no comparator in the candidate range meets the noise, delay and offset allotments")
+        raise ValueError("allot: no comparator in the candidate range meets the noise and delay allotments")
     cost, devices, found = best
     return {
         "devices": {role: asdict(d) for role, d in devices.items()},
@@ -122,9 +114,6 @@ def summarise(found) -> dict:
     predictions = {}
     for (corner, label), value in found.items():
         entry = predictions.setdefault(corner, {})
-        if label == "shift":
-            entry["offset_shift_lsb"] = round(value, 4)
-            continue
         d, step = value
         entry[f"sigma_lsb_{label}_cm"] = round(d.sigma_v / step, 4)
         entry[f"sigma_mv_{label}_cm"] = round(d.sigma_v * 1e3, 4)
