@@ -59,6 +59,8 @@ def layout(design_dir: Path):
         path = comp.draw_comp(design_dir)
     except (KeyError, ValueError) as error:
         fail(f"{design_dir}/sizes.json: {error}")
+    except RuntimeError as error:
+        fail(f"layout of sar8_comp: {error}", 1)
     click.echo(f"{path} written")
 
 

@@ -1,0 +1,225 @@
+# ----------------------------------------------------------------------
+# test_layout_comp.py  comparator layout generator
+# ----------------------------------------------------------------------
+import json
+import re
+import shutil
+from collections import Counter
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from suggestsar.layout import comp, tech
+from suggestsar.netlist import render
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5"}
+ACTIV, POLY, PSD, NWELL = (1, 0), (5, 0), (14, 0), (31, 0)
+
+
+def devices_of(sizes_file: Path) -> dict:
+    return json.loads(sizes_file.read_text())["sar8_comp"]["devices"]
+
+
+def schematic(devices: dict) -> list[dict]:
+    """Transistors of the rendered template: name, nets, model and sizes."""
+    found = []
+    for line in render.comparator(devices, "test").splitlines():
+        if not line.startswith("X"):
+            continue
+        name, drain, gate, source, bulk, model, *params = line.split()
+        values = dict(param.split("=") for param in params)
+        found.append({"name": name[1:], "drain": drain, "gate": gate, "source": source, "bulk": bulk,
+                      "kind": model.split("_")[-1], "w": float(values["w"].rstrip("u")),
+                      "l": float(values["l"].rstrip("u")), "ng": int(values["ng"])})
+    return found
+
+
+def drawn(design_dir: Path, sizes_file: Path) -> kdb.Layout:
+    design_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(sizes_file, design_dir / "sizes.json")
+    gds = comp.draw_comp(design_dir)
+    assert (design_dir / "sar8_comp.png").stat().st_size > 0
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    return layout
+
+
+def region(layout: kdb.Layout, number: tuple, recursive: bool = True) -> kdb.Region:
+    index = layout.find_layer(*number)
+    if index is None:
+        return kdb.Region()
+    top = layout.top_cell()
+    return kdb.Region(top.begin_shapes_rec(index)) if recursive else kdb.Region(top.shapes(index))
+
+
+def transistors(layout: kdb.Layout) -> list[dict]:
+    """Kind, width, length, gate count and Activ box of every transistor PCell placed."""
+    found = []
+    top = layout.top_cell()
+    for instance in top.each_inst():
+        cell = layout.cell(instance.cell_index)
+        kind = re.sub(r"\$\d+$", "", cell.name)
+        if kind not in ("nmos", "pmos"):
+            continue
+        gates = list(kdb.Region(cell.begin_shapes_rec(layout.find_layer(*POLY))).merged().each())
+        activ = kdb.Region(cell.begin_shapes_rec(layout.find_layer(*ACTIV))).merged().bbox()
+        found.append({"kind": kind, "ng": len(gates), "l": gates[0].bbox().width() / 1000,
+                      "w": len(gates) * activ.height() / 1000,
+                      "box": activ.transformed(instance.trans)})
+    return found
+
+
+def ring_hole(ring: kdb.Region) -> kdb.Region:
+    """Inside of the largest closed ring in a region."""
+    polygons = [polygon for polygon in ring.merged().each() if polygon.holes() > 0]
+    assert polygons, "no closed ring"
+    largest = max(polygons, key=lambda polygon: polygon.bbox().area())
+    return kdb.Region(kdb.Polygon(list(largest.each_point_hole(0))))
+
+
+def size_key(kind: str, w: float, l: float, ng: int) -> tuple:
+    return kind, round(w, 2), round(l, 3), ng
+
+
+SIZE_SETS = [ROOT / "designs" / "hub8" / "sizes.json", CASES / "layout_wide.json", CASES / "layout_long.json"]
+
+
+@pytest.fixture(scope="module", params=SIZE_SETS, ids=lambda path: path.parent.name if path.name == "sizes.json" else path.stem)
+def case(request, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("comp")
+    return devices_of(request.param), drawn(folder, request.param)
+
+# ----------------------------------------------------------------------
+# Technology
+# ----------------------------------------------------------------------
+
+
+def test_routing_grids_at_kit_pitches():
+    grids = tech.routing_grids()
+    assert list(grids) == ["Metal1_Metal2", "Metal2_Metal3", "Metal3_Metal4", "Metal4_Metal5"]
+    assert grids["Metal1_Metal2"][1, 1].tolist() == [420, 480]
+    assert grids["Metal2_Metal3"][1, 1].tolist() == [420, 480]
+    assert grids["Metal4_Metal5"][2, 1].tolist() == [840, 480]
+
+
+def test_template_reads_pcell():
+    params = tech.mos_params("nmos", 8, 0.13, 4)
+    assert params["w"] == "8.000u" and params["ng"] == 4
+    pins = tech.NMOS.pins(params)
+    assert sum(name.startswith("M1_") for name in pins) == 5
+    assert sum(name.startswith("G_") for name in pins) == 4
+
+# ----------------------------------------------------------------------
+# Floorplan against the template
+# ----------------------------------------------------------------------
+
+
+def test_floorplan_matches_template():
+    devices = devices_of(SIZE_SETS[0])
+    placed = {device.name: device for plan in comp.FLOORPLAN for _, left, right in plan.columns
+              for device in (left, right) if device is not None}
+    netlist = {entry["name"]: entry for entry in schematic(devices)}
+    assert set(placed) == set(netlist)
+    for name, device in placed.items():
+        entry = netlist[name]
+        assert device.gate == entry["gate"], name
+        assert {device.source, device.drain} == {entry["source"], entry["drain"]}, name
+        assert devices[device.role]["kind"] == entry["kind"], name
+
+# ----------------------------------------------------------------------
+# Drawn layouts
+# ----------------------------------------------------------------------
+
+
+def test_ports_labelled_on_metal(case):
+    _, layout = case
+    top = layout.top_cell()
+    labels = {}
+    for number in METALS:
+        index = layout.find_layer(number, 25)
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                labels[shape.text_string] = (number, shape.text_pos)
+    assert set(comp.PORTS) <= set(labels)
+    for port in comp.PORTS:
+        number, position = labels[port]
+        spot = kdb.Region(kdb.Box(position.x - 1, position.y - 1, position.x + 1, position.y + 1))
+        for datatype in (0, 2):
+            assert not spot.inside(region(layout, (number, datatype), recursive=False)).is_empty(), (port, datatype)
+
+
+def test_supplies_labelled_on_rings(case):
+    _, layout = case
+    top = layout.top_cell()
+    rings = {"VSS": region(layout, ACTIV) & region(layout, PSD) - region(layout, NWELL),
+             "VDD": region(layout, ACTIV) & region(layout, NWELL) - region(layout, PSD)}
+    found = set()
+    for shape in top.shapes(layout.find_layer(8, 25)).each():
+        if shape.text_string in rings:
+            position = shape.text_pos
+            spot = kdb.Region(kdb.Box(position.x - 1, position.y - 1, position.x + 1, position.y + 1))
+            assert not spot.inside(rings[shape.text_string]).is_empty(), shape.text_string
+            found.add(shape.text_string)
+    assert found == set(rings)
+
+
+def test_guard_rings_enclose_devices(case):
+    _, layout = case
+    substrate = ring_hole(region(layout, ACTIV) & region(layout, PSD) - region(layout, NWELL))
+    well = ring_hole(region(layout, ACTIV) & region(layout, NWELL) - region(layout, PSD))
+    found = transistors(layout)
+    assert found
+    for device in found:
+        box = kdb.Region(device["box"])
+        assert (box - substrate).is_empty(), device
+        if device["kind"] == "pmos":
+            assert (box - well).is_empty(), device
+        else:
+            assert (box & well).is_empty(), device
+
+
+def test_devices_match_sizes(case):
+    devices, layout = case
+    expected = Counter(size_key(entry["kind"], entry["w"], entry["l"], entry["ng"]) for entry in schematic(devices))
+    found = transistors(layout)
+    assert len(found) == sum(expected.values())
+    drawn_sizes = Counter(size_key(device["kind"], device["w"], device["l"], device["ng"]) for device in found)
+    for key, count in expected.items():
+        near = [other for other in drawn_sizes if other[0] == key[0] and other[2:] == key[2:]
+                and abs(other[1] - key[1]) <= 0.01 * key[1]]
+        assert sum(drawn_sizes[other] for other in near) == count, key
+
+
+def test_devices_mirrored(case):
+    _, layout = case
+    boxes = [device["box"] for device in transistors(layout)]
+    corners = {(box.left, box.bottom, box.right, box.top) for box in boxes}
+    lonely = [box for box in boxes if (-box.right, box.bottom, -box.left, box.top) not in corners]
+    # the tail sits on the axis and the ready inverter on one side only
+    assert len(lonely) <= 3, lonely
+
+# ----------------------------------------------------------------------
+# Sizes that cannot be drawn
+# ----------------------------------------------------------------------
+
+
+def test_rejects_missing_role(tmp_path):
+    sizes = json.loads(SIZE_SETS[0].read_text())
+    del sizes["sar8_comp"]["devices"]["buffer_p"]
+    (tmp_path / "sizes.json").write_text(json.dumps(sizes))
+    with pytest.raises(ValueError, match="buffer_p"):
+        comp.draw_comp(tmp_path)
+
+
+def test_rejects_split_fingers(tmp_path):
+    sizes = json.loads(SIZE_SETS[0].read_text())
+    sizes["sar8_comp"]["devices"]["input"].update(w_um=0.3, ng=8)
+    (tmp_path / "sizes.json").write_text(json.dumps(sizes))
+    with pytest.raises(ValueError, match="0.15"):
+        comp.draw_comp(tmp_path)
