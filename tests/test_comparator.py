@@ -87,25 +87,34 @@ def test_worse_common_mode_is_kept(low, high):
     assert entry["delay_ns"] == pytest.approx(0.2)
 
 
+@pytest.mark.parametrize("delay_ns, expected", [(0.99, True), (1.01, False)])
+def test_delay_factor_scales_the_allotment(delay_ns, expected):
+    found = {("ss", "low"): (fake(0.1e-3, delay_ns * 1e-9), 1e-3)}
+    assert sizing.meets(found, HUB.allot, delay_factor=2.0) is expected
+
+
 # ----------------------------------------------------------------------
 # whole sizing on the kit
 # ----------------------------------------------------------------------
-def test_size_hub8(tmp_path):
-    found = sizing.size(HUB, tmp_path)
-    predictions = found["predictions"]
-    assert set(predictions) == {"tt", "ss", "ff"}
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    return sizing.size(HUB, tmp_path_factory.mktemp("size"))
+
+
+def test_size_hub8(sized):
+    predictions = sized["predictions"]
+    assert set(predictions) == {"tt", "ss", "ff", "ss_cold", "ff_hot"}
     for entry in predictions.values():
         assert entry["sigma_lsb"] <= HUB.allot.comparator_noise_lsb
-        assert entry["delay_ns"] <= HUB.allot.comparator_decision_ns
+        assert entry["delay_ns_sim"] <= HUB.allot.comparator_decision_ns
     # the high common mode is the noisier end
     assert predictions["ss"]["sigma_lsb_high_cm"] > predictions["ss"]["sigma_lsb_low_cm"]
-    netlist = render.comparator(found["devices"], "specs/hub_8b.toml")
+    netlist = render.comparator(sized["devices"], "specs/hub_8b.toml")
     instances = [line for line in netlist.splitlines() if line.startswith("X")]
     assert len(instances) == 29
     assert not any(" m=" in line for line in instances)
 
 
-def test_committed_sizes_match_a_fresh_run(tmp_path):
+def test_committed_sizes_match_a_fresh_run(sized):
     committed = json.loads((ROOT / "designs" / "hub8" / "sizes.json").read_text())
-    found = sizing.size(HUB, tmp_path)
-    assert committed["sar8_comp"] == json.loads(json.dumps(found))
+    assert committed["sar8_comp"] == json.loads(json.dumps(sized))

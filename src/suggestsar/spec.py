@@ -97,6 +97,7 @@ class Spec(Strict):
     converter: Converter
     supply: Supply
     corner: list[Corner]
+    crossing: list[Corner] = []
     row: list[Row]
     allot: Allot
     search: Search
@@ -104,6 +105,9 @@ class Spec(Strict):
     @model_validator(mode="after")
     def _complete(self):
         names = [c.name for c in self.corner]
+        every = names + [c.name for c in self.crossing]
+        if len(set(every)) != len(every):
+            raise ValueError("crossing: name repeated")
         for name in REQUIRED_CORNERS:
             if name not in names:
                 raise ValueError(f"corner: {name} missing")
@@ -124,7 +128,10 @@ class Spec(Strict):
         return self
 
     def corner_named(self, name: str) -> Corner:
-        return next(c for c in self.corner if c.name == name)
+        return next(c for c in self.corner + self.crossing if c.name == name)
+
+    def sizing_corners(self) -> list[Corner]:
+        return self.corner + self.crossing
 
     def row_named(self, name: str) -> Row:
         return next(r for r in self.row if r.name == name)

@@ -81,14 +81,15 @@ def node_capacitances(devices: Mapping[str, Device], op: Operating) -> tuple[flo
 
 
 def decision(devices: Mapping[str, Device], op: Operating, common_mode: float,
-             input_v: float, load_f: float) -> Decision:
+             input_v: float, load_f: float, v_tail: float | None = None) -> Decision:
     """Integration, noise and regeneration of one decision at one common mode.
 
     Phase one discharges the pair's drains by an NMOS threshold, phase two the latch nodes by a
     PMOS threshold. Noise is integrated over both, so its variance is sid / (gm^2 T).
     """
     pair = devices["input"]
-    v_tail = tail_voltage(devices, op, common_mode)
+    if v_tail is None:
+        v_tail = tail_voltage(devices, op, common_mode)
     vgs, vds = max(common_mode - v_tail, 0.0), op.vdd - v_tail
     current = pair.w_um * op.pair("ids", vgs, vds)
     gm = pair.w_um * op.pair("gm", vgs, vds)
