@@ -184,9 +184,20 @@ def test_guard_rings_enclose_devices(case):
             assert (box & well).is_empty(), device
 
 
+def halved() -> set[str]:
+    return {device.name for plan in comp.FLOORPLAN for _, left, right in plan.columns
+            for device in (left, right) if device is not None and device.half}
+
+
 def test_devices_match_sizes(case):
     devices, layout = case
-    expected = Counter(size_key(entry["kind"], entry["w"], entry["l"], entry["ng"]) for entry in schematic(devices))
+    expected = Counter()
+    for entry in schematic(devices):
+        if entry["name"] in halved():
+            ng = entry["ng"] // 2 if entry["ng"] % 2 == 0 else entry["ng"]
+            expected[size_key(entry["kind"], entry["w"] / 2, entry["l"], ng)] += 2
+        else:
+            expected[size_key(entry["kind"], entry["w"], entry["l"], entry["ng"])] += 1
     found = transistors(layout)
     assert len(found) == sum(expected.values())
     drawn_sizes = Counter(size_key(device["kind"], device["w"], device["l"], device["ng"]) for device in found)
@@ -194,6 +205,51 @@ def test_devices_match_sizes(case):
         near = [other for other in drawn_sizes if other[0] == key[0] and other[2:] == key[2:]
                 and abs(other[1] - key[1]) <= 0.01 * key[1]]
         assert sum(drawn_sizes[other] for other in near) == count, key
+
+
+def test_total_width_per_length(case):
+    devices, layout = case
+    wanted, drawn_width = Counter(), Counter()
+    for entry in schematic(devices):
+        wanted[entry["kind"], round(entry["l"], 3)] += entry["w"]
+    for device in transistors(layout):
+        drawn_width[device["kind"], round(device["l"], 3)] += device["w"]
+    assert set(wanted) == set(drawn_width)
+    for key, width in wanted.items():
+        assert drawn_width[key] == pytest.approx(width, rel=0.01), key
+
+
+def test_input_pair_common_centroid(case):
+    devices, layout = case
+    size = devices["input"]
+    ng = int(size["ng"])
+    halves = [device["box"] for device in transistors(layout)
+              if device["kind"] == "nmos" and device["ng"] == (ng // 2 if ng % 2 == 0 else ng)
+              and round(device["l"], 3) == round(size["l_um"], 3)
+              and device["w"] == pytest.approx(size["w_um"] / 2, rel=0.01)]
+    row = Counter(box.bottom for box in halves).most_common(1)[0][0]
+    placed = sorted((box for box in halves if box.bottom == row), key=lambda box: box.left)
+    assert len(placed) == 4
+    outer, inner = (placed[0], placed[3]), (placed[1], placed[2])
+    assert outer[0].center().x + outer[1].center().x == 0
+    assert inner[0].center().x + inner[1].center().x == 0
+
+
+def test_signal_pins_reach_edge(case):
+    _, layout = case
+    top = layout.top_cell()
+    edge = top.bbox()
+    reached = set()
+    for number in (10, 30):
+        pins = region(layout, (number, 2), recursive=False)
+        for shape in top.shapes(layout.find_layer(number, 25)).each():
+            position = shape.text_pos
+            spot = kdb.Region(kdb.Box(position.x - 1, position.y - 1, position.x + 1, position.y + 1))
+            for pin in pins.interacting(spot).each():
+                box = pin.bbox()
+                if box.left == edge.left or box.right == edge.right or box.bottom == edge.bottom or box.top == edge.top:
+                    reached.add(shape.text_string)
+    assert reached == set(comp.PORTS) - {"VDD", "VSS"}
 
 
 def test_devices_mirrored(case):

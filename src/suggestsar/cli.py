@@ -48,7 +48,7 @@ def size(spec_file: Path, out: Path):
 @main.command()
 @click.argument("design_dir", type=click.Path(path_type=Path))
 def layout(design_dir: Path):
-    """Draw every sized cell of a design: GDS and PNG."""
+    """Draw every sized cell of a design: GDS, LEF and PNG."""
     if not (design_dir / "sizes.json").is_file():
         fail(f"{design_dir}/sizes.json: missing, run suggestsar size first")
     try:

@@ -17,10 +17,23 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect
 
 from suggestsar.layout import tech
+from suggestsar.layout.lef import write_lef
 from suggestsar.layout.writer import Writer, render
 
 CELL  = "sar8_comp"
 PORTS = ("VDD", "VSS", "CLK", "INP", "INN", "OUTP", "OUTN", "RDY")
+
+# direction and use of each port in the LEF abstract
+PIN_USE = {
+    "VDD":  ("INOUT",  "POWER"),
+    "VSS":  ("INOUT",  "GROUND"),
+    "CLK":  ("INPUT",  "CLOCK"),
+    "INP":  ("INPUT",  "SIGNAL"),
+    "INN":  ("INPUT",  "SIGNAL"),
+    "OUTP": ("OUTPUT", "SIGNAL"),
+    "OUTN": ("OUTPUT", "SIGNAL"),
+    "RDY":  ("OUTPUT", "SIGNAL"),
+}
 
 # ----------------------------------------------------------------------
 # Floorplan
@@ -29,19 +42,22 @@ PORTS = ("VDD", "VSS", "CLK", "INP", "INN", "OUTP", "OUTN", "RDY")
 
 @dataclass(frozen=True)
 class Device:
-    name:   str
-    role:   str
-    gate:   str
-    source: str         # net on the source rail (even strips)
-    drain:  str         # net on the drain rail (odd strips)
+    name:    str
+    role:    str
+    gate:    str
+    source:  str                # net on the source rail (even strips)
+    drain:   str                # net on the drain rail (odd strips)
+    half:    bool = False       # one of two mirrored halves of the device
+    lowered: bool = False       # gate and drain on the outer rails G2 and D2
 
 
 @dataclass(frozen=True)
 class RowPlan:
     name:    str
     kind:    str
-    flipped: bool       # gate contact above the Activ
-    columns: tuple      # (column, left device, right device or None)
+    flipped: bool               # gate contact above the Activ
+    columns: tuple              # (column, left device, right device or None)
+    packed:  bool = False       # own columns, side by side from the axis
 
 
 # Rows from bottom to top. Column 0 is centred on the axis of symmetry and
@@ -50,13 +66,17 @@ class RowPlan:
 # rows (latch_n, latch_p) and the logic rows (logic_p, logic_n) keep their
 # own columns, but share column 1. The P-channel rows sit inside the n-well
 # ring, between the two channels of crossing tracks.
+#
+# The input pair is drawn in common centroid, as halves placed ABBA with inn
+# inside. Its outer halves are joined by the inner rails G and D, which pass
+# over the inner halves, so inn takes the outer rails G2 and D2.
+INNER = Device("inn", "input", "INN", "tail", "dn", half=True, lowered=True)
+OUTER = Device("inp", "input", "INP", "tail", "dp", half=True)
 FLOORPLAN = (
     RowPlan("tail", "nmos", False, (
         (0, Device("tail", "tail", "CLK", "VSS", "tail"), None),
     )),
-    RowPlan("input", "nmos", False, (
-        (1, Device("inp", "input", "INP", "tail", "dp"), Device("inn", "input", "INN", "tail", "dn")),
-    )),
+    RowPlan("input", "nmos", False, ((1, INNER, INNER), (2, OUTER, OUTER)), packed=True),
     RowPlan("latch_n", "nmos", False, (
         (1, Device("lnp", "latch_n", "rp", "dp", "rn"), Device("lnn", "latch_n", "rn", "dn", "rp")),
     )),
@@ -103,7 +123,7 @@ LINES = {
         ("rn",   "core",  1, 0, ("latch_n.G", "ch1:rn", "latch_p.G")),
         ("rp",   "core",  1, 1, ("latch_n.D", "ch1:rp", "latch_p.D", "logic_p.G", "logic_n.G")),
         ("CLK",  "core",  2, 0, ("tail.G", "latch_p.G")),
-        ("dn",   "core",  3, 0, ("input.D", "latch_n.S", "latch_p.D")),
+        ("dn",   "core",  3, 0, ("input.D2", "latch_n.S", "latch_p.D")),
         ("ap",   "logic", 1, 0, ("logic_p.D", "ch2:ap", "logic_n.D")),
         ("sr",   "logic", 2, 0, ("logic_p.D", "ch2:sr")),
         ("rb",   "logic", 2, 1, ("logic_p.S", "ch2:rb", "logic_n.D")),
@@ -133,6 +153,8 @@ RAIL_SPACE  = tech.SPACE["Metal2"]
 RING        = tech.RULES["tap"]
 WELL_MARGIN = 250           # P+ Activ to the n-well ring, above pSD.c plus pSD.d1
 SUB_MARGIN  = 330           # N+ Activ to the substrate ring, pSD.j plus the ring's pSD
+LOWERED     = tech.PITCH["Metal2"]
+PIN_LENGTH  = 720           # pin stub at the cell edge, Mn.d with a 0.2 um width
 
 # Lower layer, upper layer, least distance between the top of the first and
 # the bottom of the second when stacking rows. Landing covers the Metal3
@@ -176,11 +198,18 @@ class Row:
     def transforms(self) -> tuple[str, str]:
         return ("R180", "MX") if self.plan.flipped else ("MY", "R0")
 
+    @property
+    def lowered(self) -> bool:
+        return any(device and device.lowered for _, left, right in self.plan.columns for device in (left, right))
+
     def local(self) -> dict:
+        gate, drain = self.offset("G"), self.offset("D")
+        if self.lowered:
+            gate, drain = self.offset("G2"), self.offset("D2")
         extent = {"GatPoly": (tech.POLY_BAR[0], self.height + 180), "Activ": (0, self.height),
-                  "Metal1": (tech.GATE_M1[0], max(self.drain + 145, tech.SOURCE_PAD)),
-                  "Metal2": (tech.GATE_RAIL - 100, self.drain + 100),
-                  "Landing": (tech.GATE_RAIL - LANDING, self.drain + LANDING)}
+                  "Metal1": (min(tech.GATE_M1[0], gate - 145), max(drain + 145, tech.SOURCE_PAD)),
+                  "Metal2": (gate - 100, drain + 100),
+                  "Landing": (gate - LANDING, drain + LANDING)}
         if self.plan.kind == "nmos":
             extent["NActiv"] = extent["NGate"] = (0, self.height)
         else:
@@ -189,8 +218,12 @@ class Row:
             extent = {name: (-high, -low) for name, (low, high) in extent.items()}
         return extent
 
+    def offset(self, name: str) -> int:
+        return {"G": tech.GATE_RAIL, "S": tech.SOURCE_RAIL, "D": self.drain,
+                "G2": tech.GATE_RAIL - LOWERED, "D2": self.drain + LOWERED}[name]
+
     def rail(self, name: str) -> int:
-        offset = {"G": tech.GATE_RAIL, "S": tech.SOURCE_RAIL, "D": self.drain}[name]
+        offset = self.offset(name)
         return self.y - offset if self.plan.flipped else self.y + offset
 
     def edges(self) -> dict:
@@ -219,6 +252,18 @@ def roles() -> dict[str, str]:
     return found
 
 
+def drawn_size(device: Device, values: dict) -> dict:
+    """Size of one placed instance. A half keeps the finger width if it can.
+
+    An odd gate count cannot be shared out, so each half then takes every
+    gate at half the finger width. LVS compares total width only.
+    """
+    ng = int(values["ng"])
+    if not device.half:
+        return {"w_um": values["w_um"], "l_um": values["l_um"], "ng": ng}
+    return {"w_um": values["w_um"] / 2, "l_um": values["l_um"], "ng": ng // 2 if ng % 2 == 0 else ng}
+
+
 def read_sizes(design_dir: Path) -> dict:
     sizes = json.loads((Path(design_dir) / "sizes.json").read_text())
     devices = sizes[CELL]["devices"]
@@ -230,7 +275,11 @@ def read_sizes(design_dir: Path) -> dict:
             raise ValueError(f"{role} is drawn as {kind}, not {device['kind']}")
         if device["l_um"] < 0.13 or int(device["ng"]) < 1 or int(device["ng"]) != device["ng"]:
             raise ValueError(f"{role}: l={device['l_um']} um, ng={device['ng']} cannot be drawn")
-        tech.finger_width(device["w_um"], int(device["ng"]))
+    for plan in FLOORPLAN:
+        for _, left, right in plan.columns:
+            for device in filter(None, (left, right)):
+                size = drawn_size(device, devices[device.role])
+                tech.finger_width(size["w_um"], size["ng"])
     return devices
 
 # ----------------------------------------------------------------------
@@ -275,12 +324,6 @@ class Rails:
                     joined.append(piece)
             self.pieces[rail] = joined
 
-    def find(self, rail: str, net: str, x: int | None = None) -> list:
-        pieces = [piece for piece in self.pieces[rail] if piece[2] == net]
-        if x is not None:
-            pieces = [piece for piece in pieces if piece[0] <= x <= piece[1]]
-        return pieces[0]
-
 # ----------------------------------------------------------------------
 # Generator
 # ----------------------------------------------------------------------
@@ -322,8 +365,7 @@ def build(devices: dict) -> tuple[Design, dict]:
     kinds = roles()
 
     def size(device: Device) -> dict:
-        values = devices[device.role]
-        return {"w_um": values["w_um"], "l_um": values["l_um"], "ng": int(values["ng"])}
+        return drawn_size(device, devices[device.role])
 
     def geometry(device: Device) -> dict:
         return tech.mos_geometry(kinds[device.role], **size(device))
@@ -350,7 +392,16 @@ def build(devices: dict) -> tuple[Design, dict]:
             end[system, column] = max(start[system, column] + widths[system][column],
                                       slots[system, column][-1] + LANDING)
 
+    for plan in FLOORPLAN:
+        if plan.packed:
+            first = CENTRE_GAP // 2
+            for column, left, right in plan.columns:
+                start[plan.name, column] = first
+                first += max(geometry(device)["width"] for device in filter(None, (left, right))) + COLUMN_GAP
+
     def column_start(plan: RowPlan, column: int) -> int:
+        if plan.packed:
+            return start[plan.name, column]
         system = next((system for system, names in SYSTEMS.items() if plan.name in names), "core")
         return start[system, column]
 
@@ -405,7 +456,7 @@ def build(devices: dict) -> tuple[Design, dict]:
     rows["logic_n"].y = stack(frontier, rows["logic_n"].local())
     rings["sub_top"] = stack(frontier, SUB_RING)
     for name, row in rows.items():
-        for rail in "GSD":
+        for rail in ("G", "S", "D", "G2", "D2") if row.lowered else ("G", "S", "D"):
             rails_y[f"{name}.{rail}"] = row.rail(rail)
 
     # placement
@@ -428,13 +479,17 @@ def build(devices: dict) -> tuple[Design, dict]:
                     x, transform = side * column_start(plan, column), row.transforms[side > 0]
                 mirrored = transform in ("MY", "R180")
                 params = size(device) | {"drain": row.drain}
-                instance = templates[plan.kind].generate(name=device.name, transform=transform, params=params)
+                if device.lowered:
+                    params |= {"drain": row.offset("D2"), "gate": row.offset("G2")}
+                name = f"{device.name}_{'left' if side < 0 else 'right'}" if device.half else device.name
+                instance = templates[plan.kind].generate(name=name, transform=transform, params=params)
                 dsn.place(instance, placement, mn=[x // GRID, row.y // GRID])
                 low, high = sorted((x, x - device_width if mirrored else x + device_width))
                 for edge in (low, high):
                     key = (plan.kind, -1 if edge < 0 else 1)
                     reach[key] = max(reach[key], abs(edge))
-                for rail, net in (("G", device.gate), ("S", device.source), ("D", device.drain)):
+                gate_rail, drain_rail = ("G2", "D2") if device.lowered else ("G", "D")
+                for rail, net in ((gate_rail, device.gate), ("S", device.source), (drain_rail, device.drain)):
                     rails.add(f"{plan.name}.{rail}", low, high, net)
                 if plan.name == STRAPPED_ROW and device.source == "VDD":
                     straps += [x - strip if mirrored else x + strip for strip in shape["strips"][::2]]
@@ -445,6 +500,15 @@ def build(devices: dict) -> tuple[Design, dict]:
     well_edge = {side: well[side] + RING + tech.RULES["nwell_ntap"] for side in (-1, 1)}
     sub = {side: max(well_edge[side] + tech.RULES["nwell_ptap"], reach["nmos", side] + SUB_MARGIN) for side in (-1, 1)}
     sub_inner = kdb.Box(-sub[-1], rings["sub_bottom"] + RING, sub[1], rings["sub_top"])
+    margin = tech.RULES["psd_pactiv_sub"]
+    boundary = sub_inner.enlarged(RING + margin, RING + margin)
+
+    # port exits, Metal2 through the sides and Metal3 through the top and bottom
+    side_exits = (("INP", "input.G", -1), ("INN", "input.G2", 1))
+    end_exits = (("CLK", 0, "tail.G", -1),
+                 ("OUTP", -slots["logic", 4][0], "logic_n.G", 1),
+                 ("OUTN", slots["logic", 4][0], "logic_n.G", 1),
+                 ("RDY", slots["logic", 5][1], "logic_n.D", 1))
 
     # pSD over the P-channel rows
     psd_low = rows["latch_p"].edges()["pSD"][0]
@@ -463,12 +527,20 @@ def build(devices: dict) -> tuple[Design, dict]:
             x = side * ((sub[side] if net == "VSS" else well[side]) + RING // 2)
             rails.reach(rail, x, net)
             ring_vias.append((x, rails_y[rail]))
+    for net, rail, side in side_exits:
+        rails.reach(rail, boundary.right - LANDING if side > 0 else boundary.left + LANDING, net)
+    for net, x, rail, _ in end_exits:
+        rails.reach(rail, x, net)
     rails.finish()
     segments = []
     for net, x, landed in lines:
         heights = [rails_y[rail] for rail in landed]
         segments.append((net, x, min(heights) - LANDING, max(heights) + LANDING))
-    check_lines(segments)
+    stubs = []
+    for net, x, rail, side in end_exits:
+        low, high = sorted((rails_y[rail] - side * LANDING, boundary.top if side > 0 else boundary.bottom))
+        stubs.append((net, x, low, high))
+    check_lines(segments + [stub for stub in stubs if not any(stub[:2] == line[:2] for line in segments)])
 
     # routing grid: Metal3 on the kit pitch, Metal2 on the rails in use
     names = sorted(rails_y, key=rails_y.get)
@@ -511,38 +583,40 @@ def build(devices: dict) -> tuple[Design, dict]:
         via.xy = np.array([x, y])
         dsn.append(via)
 
-    # ports
-    def port(net: str, rail: str, x: int) -> None:
-        piece = rails.find(rail, net, x)
-        centre = min(max(x, piece[0] + 200), piece[1] - 200)
-        y = rails_y[rail]
-        dsn.append(Pin(xy=[[centre - 200, y - 100], [centre + 200, y + 100]], layer=["Metal2", "pin"],
+    # port stubs and pins at the cell edge
+    landed_at = {(x, rail) for _, x, landed in lines for rail in landed}
+    for (net, x, rail, side), (_, _, low, high) in zip(end_exits, stubs):
+        if (x, rail) not in landed_at:
+            dsn.via(grid=grid, mn=mn(x, rail))
+        dsn.append(Rect(xy=[[x - 100, low], [x + 100, high]], layer=["Metal3", "drawing"], netname=net))
+        edge = high if side > 0 else low
+        dsn.append(Pin(xy=[[x - 100, edge - side * PIN_LENGTH], [x + 100, edge]], layer=["Metal3", "pin"],
                        netname=net, name=net))
-
-    input_pair = plans["input"].columns[0]
-    port("CLK", "tail.G", 0)
-    port("INP", "input.G", -(start["core", 1] + geometry(input_pair[1])["width"] // 2))
-    port("INN", "input.G", start["core", 1] + geometry(input_pair[2])["width"] // 2)
-    port("OUTP", rail_name("ch2:OUTP"), 0)
-    port("OUTN", rail_name("ch2:OUTN"), 0)
-    port("RDY", "logic_p.D", slots["logic", 5][1])
+    for net, rail, side in side_exits:
+        y = rails_y[rail]
+        edge = boundary.right if side > 0 else boundary.left
+        dsn.append(Pin(xy=[[edge - side * PIN_LENGTH, y - 100], [edge, y + 100]], layer=["Metal2", "pin"],
+                       netname=net, name=net))
     for net, box in (("VDD", well_inner), ("VSS", sub_inner)):
         middle = (box.bottom + box.top) // 2 // GRID * GRID
         dsn.append(Pin(xy=[[box.left - RING, middle - 500], [box.left, middle + 500]], layer=["Metal1", "pin"],
                        netname=net, name=net))
 
-    return dsn, {"well": well_inner, "substrate": sub_inner}
+    return dsn, {"well": well_inner, "substrate": sub_inner, "boundary": boundary}
 
 
 def draw_comp(design_dir: Path) -> Path:
-    """Draw sar8_comp from design_dir/sizes.json; writes the GDS and a picture."""
+    """Draw sar8_comp from design_dir/sizes.json; writes the GDS, its LEF abstract and a picture."""
     design_dir = Path(design_dir)
     dsn, rings = build(read_sizes(design_dir))
     out = Writer(CELL)
     out.add_design(dsn)
     out.guard_ring(rings["well"], "ntap")
     out.guard_ring(rings["substrate"], "ptap")
+    if out.cell.bbox() != rings["boundary"]:
+        raise RuntimeError(f"{CELL} spans {out.cell.bbox()}, not the boundary {rings['boundary']} its pins reach")
     gds = out.write(design_dir / f"{CELL}.gds")
+    write_lef(gds, design_dir / f"{CELL}.lef", PIN_USE)
     render(gds, design_dir / f"{CELL}.png")
     return gds
 

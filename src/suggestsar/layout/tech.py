@@ -277,7 +277,8 @@ def routing_grids() -> dict[str, RoutingGrid]:
 
 # Local frame: the PCell's Activ starts at (0, 0) and the gate contact lies
 # below it. The three Metal2 rails sit at fixed heights except the drain
-# rail, which a row may raise to line up with its neighbours.
+# rail, which a row may raise to line up with its neighbours, and the gate
+# rail, which may drop below the poly bar on a Metal1 strap per gate.
 GATE_RAIL   = -290
 SOURCE_RAIL =  145
 DRAIN_RAIL  =  555          # lowest drain rail, one Metal2 pitch above the source rail
@@ -329,7 +330,8 @@ class MosTemplate(UserDefinedTemplate):
 
     Source rail S joins the even strips, counted from the left, and drain
     rail D the odd ones. Params: w_um, l_um, ng and, optionally, drain (the
-    drain rail height in nm).
+    drain rail height in nm) and gate (a gate rail height at or below
+    GATE_RAIL).
     """
 
     def __init__(self, kind: str):
@@ -340,22 +342,24 @@ class MosTemplate(UserDefinedTemplate):
         geometry = mos_geometry(self.kind, params["w_um"], params["l_um"], params["ng"])
         own = max(geometry["height"] - 145, DRAIN_RAIL)
         geometry["drain"] = max(own, params.get("drain") or own)
+        geometry["gate"] = min(GATE_RAIL, params.get("gate") or GATE_RAIL)
         return geometry
 
     def _bbox_of(self, params):
         geometry = self._geometry(params)
         top = max(geometry["height"] + 180, geometry["drain"] + 145, SOURCE_PAD)
-        return np.array([[0, POLY_BAR[0]], [geometry["width"], top]])
+        bottom = min(POLY_BAR[0], geometry["gate"] - 145)
+        return np.array([[0, bottom], [geometry["width"], top]])
 
     def _pins_of(self, params):
         geometry = self._geometry(params)
         width = geometry["width"]
         return {name: Pin(xy=[[0, rail - 100], [width, rail + 100]], layer=["Metal2", "pin"], netname=name)
-                for name, rail in (("G", GATE_RAIL), ("S", SOURCE_RAIL), ("D", geometry["drain"]))}
+                for name, rail in (("G", geometry["gate"]), ("S", SOURCE_RAIL), ("D", geometry["drain"]))}
 
     def _instance(self, name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
         geometry = self._geometry(params)
-        width, drain = geometry["width"], geometry["drain"]
+        width, drain, gate = geometry["width"], geometry["drain"], geometry["gate"]
         strips, gates = geometry["strips"], geometry["gates"]
         elements = {"pcell": PCellTemplate(self.kind).generate(name="pcell", params=geometry["params"])}
 
@@ -379,7 +383,12 @@ class MosTemplate(UserDefinedTemplate):
         add("gate_m1", [[min(centres[0] - reach, middle - 225), GATE_M1[0]],
                         [max(centres[-1] + reach, middle + 225), GATE_M1[1]]], "Metal1")
         for index, centre in enumerate(centres):
-            add_via(f"gate_via_{index}", centre, GATE_RAIL, lower="h")
+            if gate == GATE_RAIL:
+                add_via(f"gate_via_{index}", centre, gate, lower="h")
+                continue
+            pad = RULES["via"] // 2 + RULES["m1_via_side"]
+            add(f"gate_strap_{index}", [[centre - pad, gate], [centre + pad, GATE_M1[1]]], "Metal1")
+            add_via(f"gate_via_{index}", centre, gate, lower="v")
 
         # source and drain landings
         pad = RULES["via"] // 2 + RULES["m1_via_side"]
@@ -392,7 +401,7 @@ class MosTemplate(UserDefinedTemplate):
                 add_via(f"drain_via_{index}", centre, drain)
 
         # rails
-        for key, rail in (("gate_rail", GATE_RAIL), ("source_rail", SOURCE_RAIL), ("drain_rail", drain)):
+        for key, rail in (("gate_rail", gate), ("source_rail", SOURCE_RAIL), ("drain_rail", drain)):
             add(key, [[0, rail - 100], [width, rail + 100]], "Metal2")
 
         return VirtualInstance(xy=np.array([0, 0]), libname="suggestsar", cellname=f"{self.kind}_cell",

@@ -135,9 +135,14 @@ class Writer:
     # ------------------------------------------------------------------
 
     def write(self, path: Path) -> Path:
+        """Write GDS through a temporary file, so a reader never sees half a layout."""
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
+        partial = path.with_name(f".{path.name}.part")
+        options = kdb.SaveLayoutOptions()
+        options.format = "GDS2"
+        self.layout.write(str(partial), options)
+        os.replace(partial, path)
         return path
 
 

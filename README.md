@@ -32,9 +32,14 @@ datasheet step) is listed in signoff/pending until it is built.
 
 | command | result |
 |---|---|
-| `suggestsar size specs/hub_8b.toml --out build/hub8` | sizes.json with predictions per corner, sar8_comp.spice |
-| `suggestsar layout build/hub8` | sar8_comp.gds and sar8_comp.png |
+| `suggestsar size specs/hub_8b.toml --out build/hub8` | sizes.json with predictions per corner and crossing, sar8_comp.spice |
+| `suggestsar layout build/hub8` | sar8_comp.gds, sar8_comp.lef and sar8_comp.png |
 | `python -m suggestsar.layout.rules FILE.gds` | the project's LU.b and wide-line spacing checks |
+
+The comparator is sized by equations on device tables that ngspice writes for each corner, then
+refined by transient runs of its decision delay at the corners and at the crossings ss cold and
+ff hot (1.08 V), until the simulated delays meet the allotment. benches/comp_offset measures the
+offset at both common-mode ends on the kit's mismatch samples, outside CI (doc/comp_offset.rst).
 
 Every command exits with 0 when done, 1 when one of its checks fails and 2 on bad input or a
 missing tool.
