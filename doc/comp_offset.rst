@@ -18,8 +18,8 @@ bench is run outside CI and gates nothing.
 2. Results
 ----------
 
-The run below was made on the first-cut sizes of designs/hub8 (input pair 1 um by 0.13 um, latch
-devices 0.5 um) with `python3 benches/comp_offset/run.py build/hub8 --samples 5 --first N` for
+The run below was made on the sizes of designs/hub8 (input pair 1 um by 0.3 um, latch devices
+0.5 um by 0.13 um) with `python3 benches/comp_offset/run.py build/hub8 --samples 5 --first N` for
 N = 1, 6, 11 and 16 (seeds 1 to 20). The LSB is 8.18 mV.
 
 .. list-table::
@@ -28,16 +28,15 @@ N = 1, 6, 11 and 16 (seeds 1 to 20). The LSB is 8.18 mV.
    * - Figure
      - Value
    * - offset sigma at 0.5 VDD
-     - 2.1 LSB (17.5 mV)
+     - 1.2 LSB (10.2 mV)
    * - offset sigma at 0.98 VDD
-     - 2.9 LSB (23.5 mV)
+     - 4.1 LSB (33.4 mV)
    * - sigma of the change between the ends
-     - 3.3 LSB
+     - 3.9 LSB
    * - largest change in 20 samples
-     - 7.5 LSB (seed 2)
+     - 10.1 LSB (seed 16)
 
-Without mismatch (mos_ss) the offset is 0.7 mV at 0.5 VDD and 0.2 mV at 0.98 VDD, within one
-ramp step of each other. An earlier draft, whose ready gate was a NAND on the latch nodes, loaded
+Without mismatch (mos_ss) the offset is 0.2 mV at both ends, within one ramp step. An earlier draft, whose ready gate was a NAND on the latch nodes, loaded
 them unequally and moved by 10 mV between the ends without any mismatch. The latch nodes now
 drive two equal inverters, which remove that shift.
 
@@ -51,27 +50,29 @@ moves the input offset as listed below (same run set-up, no mismatch).
      - Offset at 0.5 VDD
      - Offset at 0.98 VDD
    * - input pair (inp)
-     - -9.3 mV
+     - -9.8 mV
      - -9.8 mV
    * - latch NMOS (lnp)
-     - -0.8 mV
-     - -10.3 mV
+     - -1.8 mV
+     - -15.3 mV
    * - latch PMOS (lpp)
-     - 0.2 mV
+     - -0.3 mV
      - -0.8 mV
-   * - reset and buffer devices
-     - 0.7 mV
+   * - reset and buffer devices (rsdp, rsrn, bfnn)
+     - 0.2 mV
      - 0.2 mV
 
 At 0.98 VDD the input pair leaves saturation soon after the clock rises, so the latch NMOS
-threshold mismatch reaches the input with a gain near 1 instead of about 1/10 at 0.5 VDD.
+threshold mismatch reaches the input amplified by about 1.5 instead of divided by about 5 at
+0.5 VDD. The input pair row is a check of the method: its 10 mV shift returns as 9.8 mV at
+both ends.
 
 3. Consequence
 --------------
 
-The offset change of about 3 LSB sigma is far above what the DNL limit allows if the mid-scale
+The offset change of about 4 LSB sigma is far above what the DNL limit allows if the mid-scale
 transition is decided at 0.5 VDD and its neighbours near VDD. Enlarging the latch NMOS cannot
-close a gap of this size at a gain near 1. The change must be covered by the redundancy of the
+close a gap of this size while the pair leaves saturation at the high end. The change must be covered by the redundancy of the
 early steps, so the redundancy check of suggestsar trellis is to hold each step against the
 measured offset change, and the linearity loop is to apply each sample's offsets. Both stand in
 signoff/pending.

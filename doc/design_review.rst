@@ -117,8 +117,8 @@ gives the part that will cover each; all four stand in signoff/pending.
      - Still open. The case holds for the first cut of sar8_comp. Without mismatch the
        comparator's own asymmetry moved the offset by 10 mV between the two ends, which the
        latch-node buffers now remove (below 0.5 mV). With the kit's mismatch the offset change
-       remains about 2 to 3 LSB sigma at ss (doc/comp_offset.rst), mostly from the latch NMOS
-       pair, whose threshold mismatch reaches the input with a gain near 1 at 0.98 VDD. It is
+       remains about 4 LSB sigma at ss (doc/comp_offset.rst), mostly from the latch NMOS
+       pair, whose threshold mismatch reaches the input amplified at 0.98 VDD. It is
        to be absorbed by the redundancy of the early steps, so the trellis check must hold
        each step's redundancy against the measured offset change.
    * - C3
