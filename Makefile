@@ -44,13 +44,13 @@ test: venv
 	$(PYTHON) -m pytest -q
 
 signoff: venv
-	signoff run signoff/sar8.toml
+	signoff run signoff/sar8.toml; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@grep -v '^#' signoff/pending | sed '/^$$/d' | sed 's/^/  /'
 
-check: test hub8 signoff pending
+check: test hub8 signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,195 @@
+Comparator noise bench
+======================
+
+The ``comp_noise`` testbench measures the input-referred noise of ``sar8_comp``, the
+StrongARM comparator of the sar8 converter, and checks the noise source that the
+measurement uses. It runs once per sign-off corner on the netlist that signoff supplies
+(extracted, or the schematic with ``--schematic``) and prints its figures as
+``name = number``.
+
+1. Rows and figures
+-------------------
+
+The bench serves two rows of ``signoff/sar8.limits.toml``.
+
+=====================  ============================  ===================
+Row                    Figure                        Limit
+=====================  ============================  ===================
+``comp_noise``         ``comp_noise.sigma_lsb``      at most 0.3 LSB rms
+``noise_sizing``       ``comp_noise.trnoise_ratio``  0.9 to 1.1
+=====================  ============================  ===================
+
+Every common mode of the conversion entry in ``build/$design/sizes.json`` is simulated,
+and ``sigma_lsb`` is the worse of them. The LSB is VDD / (``levels`` + ``c_p_units``) at the
+corner's supply. The bench fails when that entry is missing. The following figures are
+printed for each common mode, tagged with its percentage of VDD (``cm50``, ``cm98``).
+
+==============================  ====================================================
+Figure                          Meaning
+==============================  ====================================================
+``sigma_lsb_cmNN``              fitted noise, LSB rms
+``sigma_stderr_lsb_cmNN``       standard error of that fit, LSB
+``predicted_lsb_cmNN``          sqrt(S_in / (2 T_int)), LSB
+``offset_cmNN_mv``              mean of the two fitted offsets, mV
+``hysteresis_cmNN_mv``          offset after a 0 less offset after a 1, mV
+``density_cmNN_nv``             S_in as a root density, nV/sqrt(Hz)
+``t_int_cmNN_ps``               integration time T_int
+``t_decision_cmNN_ps``          settling time at 0.1 LSB above threshold
+``interval_cmNN_ps``            trnoise step NT
+``undecided_cmNN``              decisions not settled at the end of their transient
+``cpu_s``                       CPU time of the bench and its ngspice runs
+==============================  ====================================================
+
+2. Method
+---------
+
+2.1 Thresholds and decision instant
+    A noiseless deck finds, by bisection within +-0.1 VDD, the input threshold after a
+    previous decision of 0 and of 1. The SR latch is preset by ``.ic`` on OUTP and OUTN,
+    and every decision is one transient from the reset state through one rising CLK edge.
+    A transient 0.1 LSB above the threshold then gives T_int, from CLK at VDD/2 to the
+    first peak of \|v(dp) - v(dn)\| once dp and dn have discharged 50 mV below VDD, and the
+    mean of v(tail), v(dp) and v(dn) over that window.
+
+2.2 Static bias case
+    The input pair and tail devices are copied from the netlist under test with their own
+    parameters. CLK is held at VDD, the inputs at the common mode and the drains at the
+    recorded voltages through 0 V sources. Two CCVS of 1 kohm sense the drain currents and
+    ``.noise`` on the difference gives S_in (one-sided, V^2/Hz) at f_w = 0.1 / T_int. At
+    that frequency the boxcar of the integration window is flat within 4%. In the
+    extracted ss runs f_w was 1.1 and 1.6 GHz, on the white plateau that reached from
+    about 100 MHz to 5 GHz, above which the gate-drain feed-forward lowers the
+    input-referred density.
+
+2.3 trnoise sizing
+    One ``trnoise(NA NT 0 0)`` source in series with INP has NA = sqrt(S_in / (2 NT)), so
+    that its low-frequency density 2 NA^2 NT equals S_in. NT is T_int / 4, kept within
+    1 ps and 40 ps. The clock edges are placed half an NT off the trnoise grid, because
+    coinciding breakpoints stopped ngspice with "Timestep too small".
+
+2.4 Clocked decisions
+    Each decision is one transient at a known DC input, stopped once RDY and
+    \|OUTP - OUTN\| exceed 0.9 VDD. OUTP is read at that point, before any reset. A pilot
+    of 10 decisions per previous state, on halving steps out to +-5 predicted sigma about
+    the threshold, sets the centre and scale of the main sweep of 36 decisions per state
+    over +-3 scales. The scale comes from the pilot because the boxcar prediction
+    overestimated the fitted noise by up to 2.8 times in the runs of section 3. A state
+    whose decisions still separate perfectly gets 18 more across the gap. A
+    maximum-likelihood probit fit over all decisions, with one offset per previous state
+    and a common sigma, gives ``sigma_lsb``. The bench fails when a fit cannot be formed
+    or more than 5% of the decisions are unsettled.
+
+2.5 trnoise check
+    At the common mode that sets ``sigma_lsb``, the static bias case is driven by the same
+    trnoise source. The Welch density of the sensed output over 0.0125/NT to 0.1/NT
+    (Hann, 50% overlap) is divided by the ``.noise`` output density over the same band,
+    shaped by sinc^4(f NT) as trnoise's linear interpolation shapes it. The record holds
+    2400 / bandwidth seconds. The extracted runs of sections 3 and 4 gave 0.955 to
+    1.019.
+
+Each ngspice run uses one thread. Nothing in the bench is drawn at random, and trnoise
+does not repeat between runs, so every run of the bench gives new figures.
+
+3. Results
+----------
+
+The figures below were printed by ``signoff sim signoff/sar8.toml comp_noise`` at
+commit e7f3667, on the extracted netlist of ``build/hub8/sar8_comp.gds`` and, with
+``--schematic``, on ``build/hub8/sar8_comp.spice``.
+
+The table gives each common mode's fit with its standard error, and the worse common
+mode in the ``sigma_lsb`` column.
+
+=======  ===========  ================  =====================  ===============  =============
+Corner   Netlist      sigma_lsb_cm50    sigma_lsb_cm98         sigma_lsb        trnoise_ratio
+=======  ===========  ================  =====================  ===============  =============
+tt       extracted    0.047 +- 0.011    0.076 +- 0.016         0.076 (cm98)     0.955
+ss       extracted    0.083 +- 0.021    0.125 +- 0.028         0.125 (cm98)     0.995
+ff       extracted    0.042 +- 0.010    0.050 +- 0.011         0.050 (cm98)     0.976
+tt       schematic    0.084 +- 0.019    0.124 +- 0.024         0.124 (cm98)     1.016
+ss       schematic    0.051 +- 0.017    0.090 +- 0.017         0.090 (cm98)     1.033
+ff       schematic    0.073 +- 0.017    0.053 +- 0.013         0.073 (cm50)     0.965
+=======  ===========  ================  =====================  ===============  =============
+
+Both rows hold at every corner. A later ``signoff run signoff/sar8.toml --only spec`` on
+the same layout met both rows as well, with the figures below.
+
+=======  ===========  =============  ======
+Corner   sigma_lsb    trnoise_ratio  cpu_s
+=======  ===========  =============  ======
+tt       0.066        0.973          85.5
+ss       0.115        0.997          100.0
+ff       0.062        0.986          85.6
+=======  ===========  =============  ======
+
+The extracted runs of the first table also reported offsets of +8.0 mV
+(tt), +7.0 mV (ss) and +7.1 mV (ff) at cm50 and -1.8, -2.4 and -0.7 mV at cm98, with
+hysteresis under 0.6 mV. The schematic offsets stayed under 0.3 mV. The extracted cell
+took 1.1 to 2.1 ns to settle 0.1 LSB above threshold (``t_decision``), against 0.5 to
+1.1 ns for the schematic.
+
+4. Repeatability
+----------------
+
+Five runs of ``signoff sim signoff/sar8.toml comp_noise --corner ss`` on the extracted
+netlist gave the following values.
+
+The values are in LSB rms. All five came from cm98.
+
+=====  ===========  ================  =============  ======
+Run    sigma_lsb    standard error    trnoise_ratio  cpu_s
+=====  ===========  ================  =============  ======
+1      0.054        0.011             0.998          86.6
+2      0.121        0.028             1.007          96.5
+3      0.109        0.020             1.019          86.1
+4      0.096        0.022             1.015          88.3
+5      0.115        0.024             1.014          84.3
+=====  ===========  ================  =============  ======
+
+The mean is 0.099 LSB, the standard deviation 0.027 LSB and the range 0.067 LSB, against
+a margin of 0.2 LSB to the limit. The spread falls as the square root of the number of
+decisions (``MAIN_COUNT`` in ``run.py``), while the CPU time grows in proportion.
+
+5. CPU time
+-----------
+
+The CPU time per corner is the ``cpu_s`` figure of the runs in section 3.
+
+=======  ==========  ==========
+Corner   extracted   schematic
+=======  ==========  ==========
+tt       91.7 s      27.4 s
+ss       103.2 s     28.4 s
+ff       94.7 s      31.4 s
+=======  ==========  ==========
+
+The five runs of section 4 took 84 to 97 s each. The extracted netlist exceeds the
+allowance of 60 s per corner. Its decisions take two to four times as long as the
+schematic's, and each time point costs more because of the RC network.
+
+The cost is set by the number of decisions and by the length of each transient in units
+of NT, at about 4.5 time points per NT because ngspice cuts its step at every trnoise
+breakpoint. KLU is used for the decision decks, which took 42% less time than the
+default solver on a test deck of ten decisions.
+
+6. Hand check
+-------------
+
+``tests/test_noisefit.py`` fits a hand-worked set: 3 ones of 20 at -1 mV and 17 of 20
+at +1 mV, for which Phi(-1 mV / sigma) = 0.15 gives sigma = 0.9648 mV and zero offset.
+The fit agrees to 1e-4. On the circuit, ``predicted_lsb`` and ``sigma_lsb`` compare as
+below for the extracted runs of section 3.
+
+=======  ======  ==============  ===========
+Corner   CM      predicted_lsb   sigma_lsb
+=======  ======  ==============  ===========
+tt       cm50    0.129           0.047
+tt       cm98    0.115           0.076
+ss       cm50    0.178           0.083
+ss       cm98    0.152           0.125
+ff       cm50    0.117           0.042
+ff       cm98    0.104           0.050
+=======  ======  ==============  ===========
+
+The fitted noise lies below the prediction because the input pair keeps steering current
+through the slow regeneration after T_int, which lengthens the effective integration.
