@@ -193,3 +193,24 @@ ff       cm98    0.104           0.050
 
 The fitted noise lies below the prediction because the input pair keeps steering current
 through the slow regeneration after T_int, which lengthens the effective integration.
+
+7. Crossings
+------------
+
+The bench was run once, outside CI, on the extracted cell at the two crossings of the
+specification's ranges. The configuration was signoff/sar8.toml with the two corners below
+added, in a scratch copy under build/, and the command was
+``signoff sim build/crossings.toml comp_noise --corner NAME``. Both rows hold at both
+crossings, so neither is kept as a row. The trnoise ratio at ff hot is the closest to its
+bound of any run so far.
+
+=========  ====================================  ===========  =============  ===============
+Crossing   Corner                                sigma_lsb    trnoise_ratio  t_decision cm50
+=========  ====================================  ===========  =============  ===============
+ss_cold    ss, 1.08 V, -40 C, res and cap bcs    0.044        1.002          3648 ps
+ff_hot     ff, 1.08 V, 125 C, res and cap wcs    0.104        0.947          1176 ps
+=========  ====================================  ===========  =============  ===============
+
+The decision time at ss cold (3.6 ns at 0.1 LSB above threshold, extracted) is longer than
+the sizing allotment of 2.0 ns, which sizing meets on the schematic at 0.5 LSB (1.36 ns). It
+is well inside a 43 ns conversion cycle, and the timing bench of the converter will judge it.
