@@ -8,9 +8,9 @@ Design review of sar8
 1. Findings of the first review
 -------------------------------
 
-The plan was reviewed before design work against the hub team's request. Each finding below was
-shown by a worked case. The last column names the test or run that covers it today, or says
-"not covered yet" with the part that will cover it.
+Before design work the plan was read against the hub team's request by reviewers who had no part
+in it. Each finding below was shown by a worked case. The last column names the test or run that
+covers it today, or says "not covered yet" with the part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,9 @@ shown by a worked case. The last column names the test or run that covers it tod
      - On 2 cores the plan's budgets sum to about 75 min before install, tests and checks.
      - serious
      - make check budgeted at 100 CPU-minutes, with per-bench budgets.
-     - CI time on 8 and 2 cores in each closing note. Only sar8_comp's part is measured so far.
+     - CI time on 8 and 2 cores in each closing note. With sar8_comp alone, .ci/run took
+       298 s on 8 cores and 400 s on 2 cores, and comp_noise cost 4.3 CPU-minutes for three
+       corners against its budget of 3 (doc/comp_noise.rst).
    * - R7
      - A yield row that re-runs every binding bench per sample costs 950 CPU-minutes.
      - serious

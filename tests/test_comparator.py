@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 # ----------------------------------------------------------------------
-# linear device model worked by hand
+# linear device model with closed-form results
 # ----------------------------------------------------------------------
 def linear(name, vgs, vds):
     return {"ids": 1e-5 * vgs, "gm": 1e-4, "sid": 4e-24, "cgg": 1e-15, "cjd": 1e-15,
