@@ -128,6 +128,15 @@ hysteresis under 0.6 mV. The schematic offsets stayed under 0.3 mV. The extracte
 took 1.1 to 2.1 ns to settle 0.1 LSB above threshold (``t_decision``), against 0.5 to
 1.1 ns for the schematic.
 
+The cm50 offset came from the layout. The input-pair drain dp ran beside the tail rail for its
+whole length and carried 0.81 fF more than dn. A second tail rail beside dn and equal drain
+lines brought dp and dn to 3.88 and 3.87 fF. One run of ``signoff sim signoff/sar8.toml
+comp_noise --corner ss`` on the balanced layout then gave offsets of -0.34 mV at cm50 and
+-2.9 mV at cm98, sigma_lsb 0.074 and trnoise_ratio 0.975. The cm98 residual is not yet
+explained. A 0.2 fF load on rn moves the cm98 offset by 8.9 mV, so about 0.05 fF of imbalance
+on the latch nodes would account for it. The figures of sections 4 to 7 were taken on the
+layout before this change.
+
 4. Repeatability
 ----------------
 

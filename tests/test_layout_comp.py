@@ -235,6 +235,18 @@ def test_input_pair_common_centroid(case):
     assert inner[0].center().x + inner[1].center().x == 0
 
 
+@pytest.mark.parametrize("sizes_file", SIZE_SETS, ids=lambda path: path.parent.name if path.name == "sizes.json" else path.stem)
+def test_pair_drains_wired_alike(sizes_file):
+    dsn, _ = comp.build(devices_of(sizes_file))
+    wires = {"dp": [], "dn": []}
+    for rect in dsn.rects.values():
+        if rect.netname in wires:
+            (x0, y0), (x1, y1) = rect.xy.tolist()
+            wires[rect.netname].append((rect.layer[0], abs(x1 - x0), abs(y1 - y0)))
+    assert wires["dp"]
+    assert sorted(wires["dp"]) == sorted(wires["dn"])
+
+
 def test_signal_pins_reach_edge(case):
     _, layout = case
     top = layout.top_cell()

@@ -48,7 +48,7 @@ class Device:
     source:  str                # net on the source rail (even strips)
     drain:   str                # net on the drain rail (odd strips)
     half:    bool = False       # one of two mirrored halves of the device
-    lowered: bool = False       # gate and drain on the outer rails G2 and D2
+    lowered: bool = False       # gate and drain on the outer rails G2 and D2, source also on S2
 
 
 @dataclass(frozen=True)
@@ -69,7 +69,11 @@ class RowPlan:
 #
 # The input pair is drawn in common centroid, as halves placed ABBA with inn
 # inside. Its outer halves are joined by the inner rails G and D, which pass
-# over the inner halves, so inn takes the outer rails G2 and D2.
+# over the inner halves, so inn takes the outer rails G2 and D2. A second
+# tail rail S2 runs above D2 and D2 spans the row like D, so dn sees the
+# same neighbours, length and crossings as dp. S2 sits SHIELD further from
+# D2 than S sits from D, which matched the tail coupling of dp and dn on the
+# extracted netlist.
 INNER = Device("inn", "input", "INN", "tail", "dn", half=True, lowered=True)
 OUTER = Device("inp", "input", "INP", "tail", "dp", half=True)
 FLOORPLAN = (
@@ -105,7 +109,8 @@ SLOT_COUNT = {"core": {1: 2, 2: 1, 3: 1}, "logic": {1: 2, 2: 2, 3: 1, 4: 2, 5: 2
 
 # Metal3 lines: net, column system, column, slot (counted outwards) and the
 # rails they land on. "ch1:net" and "ch2:net" name the crossing track of that
-# net in the channel below and above the P-channel rows.
+# net in the channel below and above the P-channel rows. A rail marked "~"
+# is only reached, without a via, to give a line the length of its twin.
 LINES = {
     -1: (
         ("rp",   "core",  1, 0, ("latch_n.G", "ch1:rp", "latch_p.G")),
@@ -114,7 +119,7 @@ LINES = {
         ("dp",   "core",  3, 0, ("input.D", "latch_n.S", "latch_p.D")),
         ("an",   "logic", 1, 0, ("logic_p.D", "ch2:an", "logic_n.D")),
         ("sr",   "logic", 2, 0, ("logic_p.D", "ch2:sr")),
-        ("rb",   "logic", 2, 1, ("ch2:rb", "logic_n.D")),
+        ("rb",   "logic", 2, 1, ("~logic_p.S", "ch2:rb", "logic_n.D")),
         ("an",   "logic", 3, 0, ("logic_p.G", "ch2:an", "logic_n.G")),
         ("OUTP", "logic", 4, 0, ("logic_p.G", "ch2:OUTP", "logic_n.G")),
         ("OUTN", "logic", 4, 1, ("logic_p.S", "ch2:OUTN", "logic_n.D")),
@@ -123,7 +128,7 @@ LINES = {
         ("rn",   "core",  1, 0, ("latch_n.G", "ch1:rn", "latch_p.G")),
         ("rp",   "core",  1, 1, ("latch_n.D", "ch1:rp", "latch_p.D", "logic_p.G", "logic_n.G")),
         ("CLK",  "core",  2, 0, ("tail.G", "latch_p.G")),
-        ("dn",   "core",  3, 0, ("input.D2", "latch_n.S", "latch_p.D")),
+        ("dn",   "core",  3, 0, ("~input.D", "input.D2", "latch_n.S", "latch_p.D")),
         ("ap",   "logic", 1, 0, ("logic_p.D", "ch2:ap", "logic_n.D")),
         ("sr",   "logic", 2, 0, ("logic_p.D", "ch2:sr")),
         ("rb",   "logic", 2, 1, ("logic_p.S", "ch2:rb", "logic_n.D")),
@@ -154,6 +159,7 @@ RING        = tech.RULES["tap"]
 WELL_MARGIN = 250           # P+ Activ to the n-well ring, above pSD.c plus pSD.d1
 SUB_MARGIN  = 330           # N+ Activ to the substrate ring, pSD.j plus the ring's pSD
 LOWERED     = tech.PITCH["Metal2"]
+SHIELD      = 20            # S2 to D2 beyond the S to D spacing
 PIN_LENGTH  = 720           # pin stub at the cell edge, Mn.d with a 0.2 um width
 
 # Lower layer, upper layer, least distance between the top of the first and
@@ -203,13 +209,13 @@ class Row:
         return any(device and device.lowered for _, left, right in self.plan.columns for device in (left, right))
 
     def local(self) -> dict:
-        gate, drain = self.offset("G"), self.offset("D")
+        gate, drain, top = self.offset("G"), self.offset("D"), self.offset("D")
         if self.lowered:
-            gate, drain = self.offset("G2"), self.offset("D2")
+            gate, drain, top = self.offset("G2"), self.offset("D2"), self.offset("S2")
         extent = {"GatPoly": (tech.POLY_BAR[0], self.height + 180), "Activ": (0, self.height),
                   "Metal1": (min(tech.GATE_M1[0], gate - 145), max(drain + 145, tech.SOURCE_PAD)),
-                  "Metal2": (gate - 100, drain + 100),
-                  "Landing": (gate - LANDING, drain + LANDING)}
+                  "Metal2": (gate - 100, top + 100),
+                  "Landing": (gate - LANDING, top + LANDING)}
         if self.plan.kind == "nmos":
             extent["NActiv"] = extent["NGate"] = (0, self.height)
         else:
@@ -220,7 +226,8 @@ class Row:
 
     def offset(self, name: str) -> int:
         return {"G": tech.GATE_RAIL, "S": tech.SOURCE_RAIL, "D": self.drain,
-                "G2": tech.GATE_RAIL - LOWERED, "D2": self.drain + LOWERED}[name]
+                "G2": tech.GATE_RAIL - LOWERED, "D2": self.drain + LOWERED,
+                "S2": 2 * self.drain + LOWERED - tech.SOURCE_RAIL + SHIELD}[name]
 
     def rail(self, name: str) -> int:
         offset = self.offset(name)
@@ -416,7 +423,7 @@ def build(devices: dict) -> tuple[Design, dict]:
         if x > slots["core", 2][0] - 2 * TRACK:
             break
         for signed in sorted({x, -x}):
-            lines.append(("tail", signed, ("tail.D", "input.S")))
+            lines.append(("tail", signed, ("tail.D", "input.S", "input.S2")))
     tracks = {}
     for channel in ("ch1", "ch2"):
         landings = {}
@@ -427,6 +434,8 @@ def build(devices: dict) -> tuple[Design, dict]:
         tracks[channel] = assign_tracks(landings)
 
     def rail_name(rail: str) -> str:
+        if rail.startswith("~"):
+            return "~" + rail_name(rail[1:])
         if ":" in rail:
             channel, net = rail.split(":")
             return f"{channel}.{tracks[channel][0][net]}"
@@ -456,7 +465,7 @@ def build(devices: dict) -> tuple[Design, dict]:
     rows["logic_n"].y = stack(frontier, rows["logic_n"].local())
     rings["sub_top"] = stack(frontier, SUB_RING)
     for name, row in rows.items():
-        for rail in ("G", "S", "D", "G2", "D2") if row.lowered else ("G", "S", "D"):
+        for rail in ("G", "S", "D", "G2", "D2", "S2") if row.lowered else ("G", "S", "D"):
             rails_y[f"{name}.{rail}"] = row.rail(rail)
 
     # placement
@@ -464,7 +473,7 @@ def build(devices: dict) -> tuple[Design, dict]:
     placement = tech.placement_grid()
     rails = Rails()
     reach = {(kind, side): 0 for kind in ("nmos", "pmos") for side in (-1, 1)}
-    straps = []
+    straps, spans = [], {}
     for plan in FLOORPLAN:
         row = rows[plan.name]
         for column, left, right in plan.columns:
@@ -491,8 +500,17 @@ def build(devices: dict) -> tuple[Design, dict]:
                 gate_rail, drain_rail = ("G2", "D2") if device.lowered else ("G", "D")
                 for rail, net in ((gate_rail, device.gate), ("S", device.source), (drain_rail, device.drain)):
                     rails.add(f"{plan.name}.{rail}", low, high, net)
+                if row.lowered:
+                    spans.setdefault(plan.name, []).append((low, high, device))
                 if plan.name == STRAPPED_ROW and device.source == "VDD":
                     straps += [x - strip if mirrored else x + strip for strip in shape["strips"][::2]]
+
+    # D2 and S2 across the whole of a lowered row
+    for name, pieces in spans.items():
+        low, high = min(piece[0] for piece in pieces), max(piece[1] for piece in pieces)
+        for device in {piece[2] for piece in pieces if piece[2].lowered}:
+            rails.add(f"{name}.D2", low, high, device.drain)
+            rails.add(f"{name}.S2", low, high, device.source)
 
     # ring outlines
     well = {side: reach["pmos", side] + WELL_MARGIN for side in (-1, 1)}
@@ -520,7 +538,8 @@ def build(devices: dict) -> tuple[Design, dict]:
     # rail pieces for every landing, supply rails out to the rings
     for net, x, landed in lines:
         for rail in landed:
-            rails.reach(rail, x, net)
+            if not rail.startswith("~"):
+                rails.reach(rail, x, net)
     ring_vias = []
     for rail, net in RING_RAILS.items():
         for side in (-1, 1):
@@ -534,7 +553,7 @@ def build(devices: dict) -> tuple[Design, dict]:
     rails.finish()
     segments = []
     for net, x, landed in lines:
-        heights = [rails_y[rail] for rail in landed]
+        heights = [rails_y[rail.lstrip("~")] for rail in landed]
         segments.append((net, x, min(heights) - LANDING, max(heights) + LANDING))
     stubs = []
     for net, x, rail, side in end_exits:
@@ -564,12 +583,13 @@ def build(devices: dict) -> tuple[Design, dict]:
 
     # lines and their vias
     for net, x, landed in lines:
-        ends = sorted(landed, key=rails_y.get)
+        ends = sorted((rail.lstrip("~") for rail in landed), key=rails_y.get)
         if len(ends) > 1:
             route = dsn.route(grid=grid, mn=[mn(x, ends[0]), mn(x, ends[-1])])
             route.netname = net
-        for rail in ends:
-            dsn.via(grid=grid, mn=mn(x, rail))
+        for rail in landed:
+            if not rail.startswith("~"):
+                dsn.via(grid=grid, mn=mn(x, rail))
 
     # source strips of the P-channel logic row up to the n-well ring
     low = rows[STRAPPED_ROW].y
