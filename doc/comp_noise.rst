@@ -134,8 +134,10 @@ lines brought dp and dn to 3.88 and 3.87 fF. One run of ``signoff sim signoff/sa
 comp_noise --corner ss`` on the balanced layout then gave offsets of -0.34 mV at cm50 and
 -2.9 mV at cm98, sigma_lsb 0.074 and trnoise_ratio 0.975. The cm98 residual is not yet
 explained. A 0.2 fF load on rn moves the cm98 offset by 8.9 mV, so about 0.05 fF of imbalance
-on the latch nodes would account for it. The figures of sections 4 to 7 were taken on the
-layout before this change.
+on the latch nodes would account for it. In the clean-clone CI run on 8 cores of the balanced
+layout, sigma_lsb was 0.069 (tt), 0.082 (ss) and 0.069 (ff), the trnoise ratio 0.98 to 1.04,
+and the bench took 54 to 64 CPU-s a corner (2.9 CPU-minutes in all), because the longer T_int
+gives a longer NT. The figures of sections 4 to 7 were taken on the layout before this change.
 
 4. Repeatability
 ----------------
