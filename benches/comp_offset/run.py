@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from suggestsar import spec as specification
+from suggestsar.core.comparator import lsb as step_of
 from suggestsar.sim import ngspice
 
 PERIOD_NS = 4.0
@@ -77,7 +78,7 @@ def main() -> int:
     corner = spec.corner_named(args.corner)
     low, high = sizes["conversion"]["common_modes_rel"]
     levels = sizes["conversion"]["levels"]
-    lsb = corner.vdd / (levels + sizes["conversion"]["c_p_units"])
+    lsb = step_of(corner.vdd, levels, sizes["conversion"]["c_p_units"])
     netlist = (args.design / "sar8_comp.spice").resolve()
     times = (PERIOD_NS / 2 + 1.5 + PERIOD_NS * np.arange(DECISIONS - 1)) * 1e-9
 

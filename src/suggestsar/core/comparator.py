@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 from typing import Callable, Mapping
 
@@ -106,7 +107,7 @@ def decision(devices: Mapping[str, Device], op: Operating, common_mode: float,
                 + devices["latch_p"].w_um * op.pmos("gm", half, half))
     tau = c_latch / gm_latch
     start = gm * input_v * integration / (c_drain + c_latch)
-    regeneration = tau * max(0.0, _log(half / start))
+    regeneration = tau * max(0.0, math.log(half / start)) if start > 0 else math.inf
 
     # buffer, ready NOR and ready inverter
     logic_n, logic_p = devices["logic_n"], devices["logic_p"]
@@ -123,11 +124,6 @@ def decision(devices: Mapping[str, Device], op: Operating, common_mode: float,
     discharge = (c_drain * vth_n + (c_drain + c_latch) * half) / current
     delay = max(integration + regeneration, discharge) + gate
     return Decision(v_tail, current, gm, c_drain, c_latch, integration, sigma, delay, energy)
-
-
-def _log(x: float) -> float:
-    import math
-    return math.log(x) if x > 0 else float("inf")
 
 
 def lsb(vdd: float, levels: int, top_plate_units: float) -> float:
