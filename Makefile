@@ -8,7 +8,7 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv hub8 size layout rules test signoff pending check clean
+.PHONY: all venv hub8 budget size layout rules test signoff agreement pending check clean
 
 all: hub8
 
@@ -26,7 +26,10 @@ $(VENV)/.installed: pyproject.toml
 # ----------------------------------------------------------------------
 # design
 # ----------------------------------------------------------------------
-hub8: size layout rules
+hub8: budget size layout rules
+
+budget: venv
+	suggestsar budget $(SPEC) --json build/$(DESIGN).budget.json
 
 size: venv
 	suggestsar size $(SPEC) --out $(BUILD)
@@ -46,11 +49,15 @@ test: venv
 signoff: venv
 	signoff run signoff/sar8.toml; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
+agreement: venv
+	$(PYTHON) -m suggestsar.characterise.agreement $(BUILD)/predictions.toml build/signoff/sar8 \
+		--pending signoff/pending
+
 pending:
 	@echo "signoff/pending:"
 	@grep -v '^#' signoff/pending | sed '/^$$/d' | sed 's/^/  /'
 
-check: test hub8 signoff
+check: test hub8 signoff agreement
 
 clean:
 	rm -rf build

@@ -25,7 +25,9 @@ covers it today, or says "not covered yet" with the part that will cover it.
      - A 2.38 um cap_cmim unit gets 1.26 um of TopMetal1 from the PCell and fails TM1.a.
      - serious
      - Smallest unit 2.40 um, derived from the drawn PCell, never typed in.
-     - Not covered yet. The unit choice of suggestsar budget and size, and drc of sar8_cdac.
+     - Partly. suggestsar budget draws the PCell from Mim.a upward and measures TopMetal1
+       against TM1.a (tests/test_mimfloor.py: 2.39 um illegal, 2.40 um legal, floor 2.40 um).
+       The unit choice of size and drc of sar8_cdac are not covered yet.
    * - R2
      - A redundant weight on 2^7 units plus c_p makes the DAC reach about 0.92 VDD, so a
        -0.5 dBFS tone referred to VDD clips (SNDR 37 to 43 dB).
@@ -75,7 +77,10 @@ covers it today, or says "not covered yet" with the part that will cover it.
      - The comparator gets at most 0.2 LSB at ss, trnoise is sized and checked by density,
        and noisy benches take enough decisions.
      - Sizing works to 0.2 LSB at every corner. The noise_sizing row compares densities, and
-       the five-run spread of comp_noise is in doc/comp_noise.rst.
+       the five-run spread of comp_noise is in doc/comp_noise.rst. suggestsar budget allots
+       0.2 LSB to the comparator and 0.22 LSB to all non-quantisation noise and predicts 47.7 dB.
+       A 64-point FFT simulation (tests/test_budget_core.py) gave 47.9 dB mean at 0.2 LSB, not
+       the 48.9 dB stated in the finding (doc/budget.rst).
    * - R9
      - An optuna batch that follows the core count gives different sizes.json on 2 and 8
        cores.

@@ -33,6 +33,8 @@ class Converter(Strict):
     full_scale_lsb: int = Field(gt=0)
     sample_high_ns: float = Field(gt=0)
     sample_high_tol_ns: float = Field(ge=0)
+    sndr_points: int = Field(ge=8)
+    sndr_backoff_db: float = Field(ge=0)
 
     @model_validator(mode="after")
     def _redundancy(self):
@@ -40,6 +42,8 @@ class Converter(Strict):
             raise ValueError("comparisons: fewer than resolution_bits")
         if self.full_scale_lsb != 2 ** self.resolution_bits:
             raise ValueError("full_scale_lsb: must be 2**resolution_bits")
+        if self.sample_high_tol_ns >= self.sample_high_ns:
+            raise ValueError("sample_high_tol_ns: not below sample_high_ns")
         return self
 
 
@@ -85,6 +89,11 @@ class Allot(Strict):
     common_mode_low: float = Field(gt=0, lt=1)
     common_mode_high: float = Field(gt=0, le=1)
     top_plate_units: float = Field(ge=0)
+    noise_total_lsb: float = Field(gt=0)
+    sndr_margin_db: float = Field(ge=0)
+    logic_delay_ns: float = Field(ge=0)
+    settle_error_lsb: float = Field(gt=0, le=0.5)
+    linearity_fail_share: float = Field(gt=0, lt=1)
 
 
 class Search(Strict):

@@ -19,6 +19,9 @@ def main():
         "unknown_key.toml": text.replace("seed   = 1\n", 'seed   = 1\ncolour = "red"\n'),
         "missing_row.toml": text[:start] + text[end:],
         "impossible.toml": text.replace("comparator_noise_lsb   = 0.2", "comparator_noise_lsb   = 0.001"),
+        "short_period.toml": text.replace("sample_rate_msps  = 2.0", "sample_rate_msps  = 8.0"),
+        "noise_overdrawn.toml": text.replace("noise_total_lsb        = 0.22", "noise_total_lsb        = 0.19"),
+        "sndr_unreachable.toml": text.replace("noise_total_lsb        = 0.22", "noise_total_lsb        = 0.3"),
     }
     for name, body in cases.items():
         if name != "garbled.toml" and body == text:

@@ -1,0 +1,245 @@
+.. ----------------------------------------------------------------------
+.. budget.rst  noise, mismatch and period budget of hub8
+.. ----------------------------------------------------------------------
+
+Budget of hub8
+==============
+
+1. Allotments
+-------------
+
+`suggestsar budget specs/hub_8b.toml` splits the specification into the allotments that the later
+steps size to. The converter is judged at the LSB of its own array, VDD/(128 + c_p), with a full
+scale of 256 LSB, and c_p is the allotted 4 units until sar8_cdac is drawn. The allotments below
+are held in the [allot] table of the specification. The weights are the draft set 56, 32, 16, 10,
+6, 4, 2, 1 of design review case R5 until the trellis step chooses them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Allotment
+     - Value
+     - Reason
+   * - comparator noise
+     - 0.2 LSB rms at every corner
+     - design review R8, so that one 64-point FFT cannot fall under 45 dB by chance
+   * - all non-quantisation noise
+     - 0.22 LSB rms
+     - leaves kT/C 0.092 LSB after the comparator and keeps the SNDR 2.4 dB over 45 dB
+   * - SNDR margin
+     - 2 dB over the sndr row
+     - spread of one 64-point FFT is 0.79 dB
+   * - comparator decision
+     - 2.0 ns
+     - sizing of sar8_comp
+   * - logic, each cycle
+     - 3.0 ns
+     - register, driver and the start of the delay chain
+   * - settling error
+     - 0.25 LSB
+     - DAC steps and sampling, without credit for redundancy
+   * - dies failing DNL or INL
+     - 0.1 %
+     - a tenth of the 1 % that the yield row at 1.0 V allows
+
+2. Unit capacitor
+-----------------
+
+The cap_cmim unit is the largest of three square sides. Matching needs the side at which the
+union bound over all codes of P(|DNL| > 0.5 LSB) and P(|INL| > 0.75 LSB) reaches the allotted
+failure share, with the kit's mismatch coefficient read from its model file. kT/C needs the side at
+which the differential top-plate noise stays inside its share at every corner. The kit's smallest
+legal side is found by drawing the cmim PCell on the kit grid from Mim.a upward and measuring its
+TopMetal1 against TM1.a, both read from the kit's rule file. The kit's figures used are listed
+below, each read from the kit's files at run time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Kit file
+   * - area capacitance
+     - 1.5 fF/um2 typ, times 1.1 at wcs and 0.9 at bcs
+     - cornerCAP.lib
+   * - perimeter capacitance
+     - 40 aF/um
+     - capacitors_mod.lib
+   * - mismatch
+     - sigma(dC/C) = 1 % um / sqrt(area)
+     - capacitors_mod_mismatch.lib
+   * - TM1.a, Mim.a, grid
+     - 1.64 um, 1.14 um, 0.005 um
+     - sg13g2_tech_default.json
+
+The three sides for hub8 are listed below (run of `suggestsar budget specs/hub_8b.toml`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set by
+     - Side
+   * - matching
+     - 0.790 um
+   * - kT/C
+     - 0.255 um
+   * - smallest legal (TM1.a)
+     - 2.400 um, dominates
+
+Every side from 1.14 um to 2.395 um draws TopMetal1 as one 1.26 um square, which fails TM1.a, and
+2.40 um draws 2.52 um (tests/test_mimfloor.py). The 2.40 um unit is 9.024 fF at tt, 9.89 fF at ss
+and 8.16 fF at ff, and its relative sigma is 0.417 %.
+
+3. Noise and period by corner
+-----------------------------
+
+The main figures of the same run are listed below. kT/C is sqrt(2kT/C) of the two top plates,
+each 132 units, at the corner's temperature and cap corner. The SNDR is that of a sine 0.5 dB
+below full scale with quantisation, comparator and kT/C noise added in power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - LSB (mV)
+     - 9.091
+     - 8.182
+     - 8.182
+   * - top plate, one side (pF)
+     - 1.191
+     - 1.306
+     - 1.077
+   * - kT/C noise (LSB rms)
+     - 0.0092
+     - 0.0112
+     - 0.0095
+   * - non-quantisation noise (LSB rms)
+     - 0.2002
+     - 0.2003
+     - 0.2002
+   * - SNDR predicted (dB)
+     - 47.72
+     - 47.72
+     - 47.72
+   * - MSB half driver, largest (kohm)
+     - 28.0
+     - 25.6
+     - 31.0
+   * - sampling switch, largest (kohm)
+     - 10.9
+     - 9.9
+     - 12.1
+
+The period is split as T = t_sample + 9 (t_comp + t_logic + t_DAC) at every corner. Sampling is
+booked at its longest, 110 ns, which leaves 43.3 ns a cycle and 38.3 ns for the DAC. A 56 LSB step
+settled to 0.25 LSB in that time allows a time constant of 7.08 ns. The input must settle from a
+full-scale step to 0.25 LSB in the shortest tracking time, 90 ns, so the sampling time constant may
+reach 12.98 ns.
+
+4. Mismatch
+-----------
+
+A step of weight w moves w/2 units of each array (the last weight one unit of the higher side),
+so its sigma is sqrt(w) unit sigmas. Each code transition is set by the first comparison whose
+nominal level equals it. The level there is linearised in the error of every half, the last unit
+and the dummy on both sides, including their share of the top-plate total, and the DNL and the
+end-point INL follow from the transitions. With a 2.40 um unit the worst sigma of DNL is 0.047 LSB
+at codes 127 and 128, where every weight flips, and the next are 71/72 and 183/184, the carries
+that design review case R5 names. The worst sigma of INL is 0.033 LSB at mid-scale, and the
+failure bound is below 1e-25.
+
+The linear model takes only the first comparison at a transition. Where the redundancy brings a
+later comparison back to the same level, the transition lies between the two, which lowers its
+spread. A behavioural Monte Carlo of 300 dies at a unit sigma of 2 % (seed 20261224, 32 points a
+LSB, tests/test_mismatch.py) gave a worst DNL sigma of 0.200 LSB against 0.225 predicted, and a
+worst INL sigma of 0.172 LSB against 0.159 predicted.
+
+5. Checks of the figures
+------------------------
+
+Each kind of figure that the budget reports is compared once with a hand calculation or a second
+simulation, as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Second method
+     - Result
+   * - kT/C
+     - 1 pF at 300 K by hand
+     - 64.4 uV
+   * - ideal SNDR
+     - 8-bit quantiser by hand
+     - 49.9 dB
+   * - SNDR with noise
+     - 2000 coherent 64-point FFTs, tone in bin 31, seed 20261224
+     - 47.88 dB mean and 0.73 dB spread at 0.2 LSB (47.72 dB and 0.79 dB predicted), 47.59 dB at
+       0.22 LSB (47.44 dB predicted)
+   * - unit capacitance
+     - ngspice AC current of one 2.4 um by 3.6 um cap_cmim at wcs and 125 C
+     - 1.474148e-14 F against 1.4741482e-14 F
+   * - unit mismatch
+     - ngspice Monte Carlo of 400 cap_cmim, 2.4 um by 6 um, kit mismatch library, .option seed
+     - 0.2618 % against 0.2635 %
+   * - sigma of DNL and INL
+     - behavioural Monte Carlo of section 4
+     - within 11 %
+   * - smallest legal side
+     - drawn TopMetal1 width at 2.39 um and 2.40 um
+     - 1.26 um and 2.52 um, as design review R1 states
+   * - period split
+     - T rebuilt from its parts
+     - 500 ns
+
+Design review R8 gives the mean of the 64-point SNDR at a comparator noise of 0.2 LSB as about
+48.9 dB. The FFT simulation above gives 47.9 dB, and the white-noise formula 47.7 dB. Both keep
+more than 2 dB over the 45 dB row, so the allotment stands, but the review's figure was not
+reproduced.
+
+6. Predictions against extraction
+---------------------------------
+
+`suggestsar size` writes predictions.toml beside sizes.json, and
+`python -m suggestsar.characterise.agreement build/hub8/predictions.toml build/signoff/sar8
+--pending signoff/pending` holds each prediction against the extracted figure of the last sign-off
+run. A prediction agrees when every corner lies within a factor of 1.5 either way and the greatest
+and least corners are the same. The comparator noise of the sign-off run that preceded this budget
+(`signoff run signoff/sar8.toml`, extracted sar8_comp) gave the result below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Predicted (LSB rms)
+     - Extracted (LSB rms)
+     - Ratio
+   * - tt
+     - 0.1159
+     - 0.0749
+     - 1.547
+   * - ss
+     - 0.1424
+     - 0.0798
+     - 1.784
+   * - ff
+     - 0.1029
+     - 0.0686
+     - 1.500
+
+The corners rank alike (ss noisiest, ff quietest), but tt and ss miss the factor, so the row
+suggestsar:predict:comp_noise stands on signoff/pending. The trnoise figure changes from run to run
+(doc/comp_noise.rst), so ff lies on either side of 1.5 between runs. Unit and array capacitance,
+kT/C noise and the spread of DNL have no bench yet and are listed there as well.
+
+7. Seeds of the kit's mismatch draws
+------------------------------------
+
+In ngspice 45, `set rndseed` in .spiceinit does not fix the agauss draws of the kit's mismatch
+parameters, and repeated runs with the same rndseed gave different capacitances. `.option seed=N`
+in the deck does fix them. The cap Monte Carlo of section 5 uses the deck option.
+benches/comp_offset sets only rndseed, so its two common-mode runs of one sample are not known to
+draw the same devices (section 8).

@@ -1,0 +1,143 @@
+# ----------------------------------------------------------------------
+# loop.py  behavioural SAR loop with split-half switching
+# ----------------------------------------------------------------------
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+SIDES = ("p", "n")
+
+
+@dataclass(frozen=True)
+class Array:
+    """Group capacitances of both arrays in units, one die.
+
+    high[side][k] and low[side][k] are the halves of switched weight k reset to VDD and to VSS,
+    last[side] the one-unit weight and dummy[side] the unit that never switches.
+    """
+    weights: tuple[int, ...]
+    high: dict[str, np.ndarray]
+    low: dict[str, np.ndarray]
+    last: dict[str, float]
+    dummy: dict[str, float]
+    parasitic: float
+
+    def total(self, side: str) -> float:
+        return (float(self.high[side].sum() + self.low[side].sum()) + self.last[side]
+                + self.dummy[side] + self.parasitic)
+
+
+def check_weights(weights) -> tuple[int, ...]:
+    """Even weights first, then one unit; every weight a positive integer."""
+    weights = tuple(int(w) for w in weights)
+    if len(weights) < 2:
+        raise ValueError("weights: at least two are needed")
+    if weights[-1] != 1:
+        raise ValueError("weights: the last weight must be one unit")
+    for w in weights[:-1]:
+        if w <= 0 or w % 2:
+            raise ValueError(f"weights: {w} is not a positive even number")
+    return weights
+
+
+def nominal(weights, parasitic: float = 0.0) -> Array:
+    weights = check_weights(weights)
+    halves = np.array([w / 2 for w in weights[:-1]], dtype=float)
+    return Array(weights, {s: halves.copy() for s in SIDES}, {s: halves.copy() for s in SIDES},
+                 {s: 1.0 for s in SIDES}, {s: 1.0 for s in SIDES}, float(parasitic))
+
+
+def drawn(weights, unit_errors: dict[str, np.ndarray], parasitic: float = 0.0) -> Array:
+    """One die from the relative error of every unit.
+
+    Each side holds sum(weights) + 1 units, taken in order: high halves, low halves, last, dummy.
+    """
+    weights = check_weights(weights)
+    halves = [w // 2 for w in weights[:-1]]
+    count = 2 * sum(halves) + 2
+    high, low, last, dummy = {}, {}, {}, {}
+    for side in SIDES:
+        errors = np.asarray(unit_errors[side], dtype=float)
+        if errors.shape != (count,):
+            raise ValueError(f"unit errors of side {side}: {errors.shape}, expected ({count},)")
+        units = 1.0 + errors
+        edges = np.cumsum([0] + halves + halves + [1, 1])
+        groups = [units[a:b].sum() for a, b in zip(edges[:-1], edges[1:])]
+        n = len(halves)
+        high[side] = np.array(groups[:n])
+        low[side] = np.array(groups[n:2 * n])
+        last[side] = groups[2 * n]
+        dummy[side] = groups[2 * n + 1]
+    return Array(weights, high, low, last, dummy, float(parasitic))
+
+
+def steps(array: Array) -> tuple[np.ndarray, np.ndarray]:
+    """Rise and fall of the comparison level per weight, in nominal LSB.
+
+    A decision of one (P above N) moves the VDD half of P and the VSS half of N; a decision of
+    zero moves the VSS half of P and the VDD half of N. The one-unit weight moves on the higher
+    side only.
+    """
+    scale = sum(array.weights) + 1 + array.parasitic
+    total = {s: array.total(s) for s in SIDES}
+    up = scale * (array.high["p"] / total["p"] + array.low["n"] / total["n"])
+    down = scale * (array.low["p"] / total["p"] + array.high["n"] / total["n"])
+    up = np.append(up, scale * array.last["p"] / total["p"])
+    down = np.append(down, scale * array.last["n"] / total["n"])
+    return up, down
+
+
+def convert(vin, weights, up, down) -> tuple[np.ndarray, np.ndarray]:
+    """Codes and raw decisions for inputs in LSB (differential, mid-scale at zero).
+
+    up and down are the level steps per weight (shape (k,) or (..., k) to broadcast over dies).
+    The code is the weighted sum of the decisions with the nominal weights.
+    """
+    weights = check_weights(weights)
+    vin = np.asarray(vin, dtype=float)
+    up = np.asarray(up, dtype=float)
+    down = np.asarray(down, dtype=float)
+    level = np.zeros(np.broadcast_shapes(vin.shape, up.shape[:-1]))
+    estimate = np.zeros_like(level)
+    decisions = []
+    for k, w in enumerate(weights):
+        high = vin > level
+        decisions.append(high)
+        level = level + np.where(high, up[..., k], -down[..., k])
+        estimate = estimate + np.where(high, w, -w)
+    high = vin > level
+    decisions.append(high)
+    estimate = estimate + np.where(high, 0.5, -0.5)
+    codes = np.rint(estimate + (sum(weights) + 0.5)).astype(int)
+    return codes, np.stack(decisions, axis=-1)
+
+
+def ramp(levels: int, per_lsb: int, margin_lsb: float = 2.0) -> np.ndarray:
+    """Inputs at the centres of per_lsb bins a LSB, full scale plus a margin each side."""
+    half = levels + margin_lsb
+    count = int(round(2 * half * per_lsb))
+    return -half + (np.arange(count) + 0.5) / per_lsb
+
+
+def linearity(codes: np.ndarray, per_lsb: int, codes_total: int) -> tuple[np.ndarray, np.ndarray]:
+    """DNL of codes 1 to N-2 and end-point INL of codes 1 to N-1 from a ramp histogram.
+
+    INL is taken at the lower transition of each code. A code that never appears gives a DNL
+    of -1, never an error.
+    """
+    codes = np.asarray(codes)
+    if codes.size == 0:
+        raise ValueError("linearity: no codes")
+    counts = np.bincount(codes.ravel(), minlength=codes_total)
+    if counts.size != codes_total:
+        raise ValueError(f"linearity: code {codes.max()} beyond {codes_total - 1}")
+    if counts[0] == 0 or counts[-1] == 0:
+        raise ValueError("linearity: the ramp does not reach both end codes")
+    widths = counts[1:-1] / per_lsb
+    average = widths.mean()
+    dnl = widths / average - 1
+    edges = np.concatenate([[0.0], np.cumsum(widths)])
+    inl = edges / average - np.arange(edges.size)
+    return dnl, inl

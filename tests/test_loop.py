@@ -1,0 +1,88 @@
+# ----------------------------------------------------------------------
+# test_loop.py  behavioural SAR loop and ramp linearity
+# ----------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from suggestsar.core import loop
+
+DRAFT = (56, 32, 16, 10, 6, 4, 2, 1)
+
+
+def test_nominal_loop_is_an_ideal_quantiser():
+    vin = loop.ramp(128, 16)
+    up, down = loop.steps(loop.nominal(DRAFT, 4.0))
+    codes, decisions = loop.convert(vin, DRAFT, up, down)
+    ideal = np.clip(np.floor(vin) + 128, 0, 255).astype(int)
+    assert np.array_equal(codes, ideal)
+    assert decisions.shape == vin.shape + (9,)
+    dnl, inl = loop.linearity(codes, 16, 256)
+    assert np.abs(dnl).max() == 0 and np.abs(inl).max() == 0
+
+
+def test_steps_of_the_nominal_array_are_the_weights():
+    up, down = loop.steps(loop.nominal(DRAFT, 4.0))
+    assert np.allclose(up, DRAFT) and np.allclose(down, DRAFT)
+
+
+def test_three_bit_case_with_one_weight_half_an_lsb_long():
+    # weight 2 steps by 2.5 both ways: transitions at +-1.5, +-2.5, +-3.5 and 0, so codes 3 and 4
+    # are 1.5 LSB wide and the others 1; the end-point LSB is 7/6
+    vin = loop.ramp(4, 64)
+    codes, _ = loop.convert(vin, (2, 1), np.array([2.5, 1.0]), np.array([2.5, 1.0]))
+    dnl, inl = loop.linearity(codes, 64, 8)
+    assert dnl == pytest.approx([-1 / 7, -1 / 7, 2 / 7, 2 / 7, -1 / 7, -1 / 7], abs=1e-9)
+    # transition 3 to 4 at 0, where the line through -3.5 and 3.5 also passes
+    assert inl[3] == pytest.approx(0.0, abs=1e-9)
+    assert inl[2] == pytest.approx(2.0 / (7 / 6) - 2, abs=1e-9)
+
+
+def test_unit_errors_enter_the_steps_of_their_side():
+    errors = {side: np.zeros(128) for side in loop.SIDES}
+    errors["p"][0] = 0.5          # first unit of the 56 weight's high half on P
+    up, down = loop.steps(loop.drawn(DRAFT, errors, 4.0))
+    scale = 132.0
+    # a decision of one moves P's high half, whose charge rose; P's total rose too
+    assert up[0] == pytest.approx(scale * (28.5 / 132.5) + 28, rel=1e-12)
+    assert down[0] == pytest.approx(scale * (28 / 132.5) + 28, rel=1e-12)
+    assert up[1] < 32 and down[1] < 32
+
+
+def test_last_weight_moves_one_side_only():
+    errors = {side: np.zeros(128) for side in loop.SIDES}
+    errors["n"][126] = 0.2        # the last weight's unit on N
+    up, down = loop.steps(loop.drawn(DRAFT, errors, 0.0))
+    assert up[-1] == pytest.approx(1.0 * 128 / 128)
+    assert down[-1] == pytest.approx(1.2 * 128 / 128.2)
+
+
+@pytest.mark.parametrize("weights, message", [
+    ((56, 32, 16, 10, 6, 4, 2), "last weight"),
+    ((55, 33, 16, 10, 6, 4, 2, 1), "even"),
+    ((1,), "at least two"),
+    ((0, 1), "even"),
+])
+def test_bad_weights_refused(weights, message):
+    with pytest.raises(ValueError, match=message):
+        loop.check_weights(weights)
+
+
+def test_unit_errors_of_the_wrong_length_refused():
+    with pytest.raises(ValueError, match="side p"):
+        loop.drawn(DRAFT, {"p": np.zeros(127), "n": np.zeros(128)})
+
+
+def test_linearity_refuses_an_empty_or_short_ramp():
+    with pytest.raises(ValueError, match="no codes"):
+        loop.linearity(np.array([], dtype=int), 16, 256)
+    with pytest.raises(ValueError, match="both end codes"):
+        loop.linearity(np.arange(1, 256), 1, 256)
+    with pytest.raises(ValueError, match="beyond"):
+        loop.linearity(np.arange(0, 258), 1, 256)
+
+
+def test_a_missing_code_reads_minus_one():
+    codes = np.repeat(np.arange(8), 4)
+    codes = codes[codes != 3]
+    dnl, _ = loop.linearity(codes, 4, 8)
+    assert dnl[2] == pytest.approx(-1.0)

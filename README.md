@@ -27,19 +27,25 @@ of `make check`. signoff/sar8.limits.toml is an exact copy of the locked specifi
 
 ## 3. Commands
 
-The commands below are available now. The rest of the plan (budget, trellis, bridge and the
-datasheet step) is listed in signoff/pending until it is built.
+The commands below are available now. The rest of the plan (trellis, bridge and the datasheet
+step) is listed in signoff/pending until it is built.
 
 | command | result |
 |---|---|
-| `suggestsar size specs/hub_8b.toml --out build/hub8` | sizes.json with predictions per corner and crossing, sar8_comp.spice |
+| `suggestsar budget specs/hub_8b.toml [--json FILE]` | noise, mismatch and period allotments per corner, and the cap_cmim unit side with what sets it |
+| `suggestsar size specs/hub_8b.toml --out build/hub8` | sizes.json with predictions per corner and crossing, predictions.toml, sar8_comp.spice |
 | `suggestsar layout build/hub8` | sar8_comp.gds, sar8_comp.lef and sar8_comp.png |
 | `python -m suggestsar.layout.rules FILE.gds` | the project's LU.b and wide-line spacing checks |
+| `python -m suggestsar.characterise.agreement build/hub8/predictions.toml build/signoff/sar8 --pending signoff/pending` | each prediction against the extracted figure of the last sign-off run, within a factor of 1.5 and with the same worst and best corner |
 
 The comparator is sized by equations on device tables that ngspice writes for each corner, then
 refined by transient runs of its decision delay at the corners and at the crossings ss cold and
 ff hot (1.08 V), until the simulated delays meet the allotment. benches/comp_offset measures the
 offset at both common-mode ends on the kit's mismatch samples, outside CI (doc/comp_offset.rst).
+
+`budget` reads the cap_cmim model, its mismatch coefficient and the smallest legal unit side from
+the kit at run time (doc/budget.rst). `make check` runs the agreement step after the sign-off, and
+a prediction that misses stays on signoff/pending with its two numbers.
 
 Every command exits with 0 when done, 1 when one of its checks fails and 2 on bad input or a
 missing tool.
