@@ -28,11 +28,6 @@ def test_eight_bit_quantiser():
     assert eq.quantisation_lsb() == pytest.approx(0.2887, abs=1e-4)
 
 
-def test_lsb_of_the_plan():
-    assert eq.lsb_v(1.2, 128, 4) * 1e3 == pytest.approx(9.0909, abs=1e-4)
-    assert eq.lsb_v(1.08, 128, 4) * 1e3 == pytest.approx(8.1818, abs=1e-4)
-
-
 def test_remainder_just_past_the_total():
     assert eq.remainder(0.22, 0.2) == pytest.approx(math.sqrt(0.22 ** 2 - 0.2 ** 2))
     with pytest.raises(ValueError):

@@ -41,3 +41,12 @@ def test_garbled_file_fails(tmp_path):
     (tmp_path / "d.txt").write_text("time outp\nnot numbers\n")
     with pytest.raises(ValueError):
         offset.transition(tmp_path / "d.txt", VDD, np.arange(3) * 1e-9)
+
+
+def test_deck_fixes_the_mismatch_draws_by_its_seed():
+    # set rndseed in .spiceinit leaves the kit's agauss draws free in ngspice 45, the deck option
+    # fixes them
+    corner = type("Corner", (), {"vdd": VDD, "temp": 125, "process": "ss"})()
+    text = offset.deck(Path("sar8_comp.spice"), corner, 0.54, 7)
+    assert ".option seed=7" in text.splitlines()
+    assert "_mismatch" in text

@@ -33,6 +33,7 @@ def deck(netlist: Path, corner, common_mode: float, seed: int) -> str:
 .lib cornerMOSlv.lib mos_{corner.process}_mismatch
 .temp {corner.temp}
 .options num_threads=1
+.option seed={seed}
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 VCLK CLK 0 pulse(0 {vdd} {PERIOD_NS / 2}n 20p 20p {PERIOD_NS / 2 - 0.02}n {PERIOD_NS}n)
@@ -89,7 +90,7 @@ def main() -> int:
             work = args.work / f"{corner.name}_{seed}_{label}"
             text = deck(netlist, corner, fraction * corner.vdd, seed)
             work.mkdir(parents=True, exist_ok=True)
-            ngspice.run(text, work, "offset", init_extra=f"set rndseed={seed}\n")
+            ngspice.run(text, work, "offset")
             found[label] = transition(work / "decisions.txt", corner.vdd, times)
         rows.append((seed, found["low"], found["high"]))
         print(f"seed {seed:3d}  offset low {found['low'] * 1e3:7.2f} mV  high "

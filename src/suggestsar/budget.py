@@ -7,6 +7,7 @@ import math
 from pathlib import Path
 
 from .core import budget as eq
+from .core.comparator import lsb as lsb_v
 from .core import loop, mismatch
 
 # The weights are chosen by the trellis step, which does not exist yet. Until it does, the budget
@@ -127,7 +128,7 @@ def budget(spec, spec_path, weights=None, cap_model=None, legal_side_um=None, gr
     def ktc_ok(side, corner):
         unit = cap_model.unit_f(side, side, corner.cap, corner.temp)
         noise = eq.ktc_differential_v((levels + c_p) * unit, corner.temp)
-        return noise <= ktc_allot * eq.lsb_v(corner.vdd, levels, c_p)
+        return noise <= ktc_allot * lsb_v(corner.vdd, levels, c_p)
 
     try:
         ktc = max(_bisect_side(lambda s, c=c: ktc_ok(s, c), 1e-3, LARGEST_SIDE_UM)
@@ -146,7 +147,7 @@ def budget(spec, spec_path, weights=None, cap_model=None, legal_side_um=None, gr
 
     corners = {}
     for corner in spec.corner:
-        lsb = eq.lsb_v(corner.vdd, levels, c_p)
+        lsb = lsb_v(corner.vdd, levels, c_p)
         unit = cap_model.unit_f(side, side, corner.cap, corner.temp)
         top = (levels + c_p) * unit
         ktc_v = eq.ktc_differential_v(top, corner.temp)

@@ -45,11 +45,6 @@ def remainder(total: float, *parts: float) -> float:
     return math.sqrt(left)
 
 
-def lsb_v(vdd: float, levels: int, top_plate_units: float) -> float:
-    """One unit's step on the top plates, VDD / (levels + c_p)."""
-    return vdd / (levels + top_plate_units)
-
-
 # ----------------------------------------------------------------------
 # SNDR
 # ----------------------------------------------------------------------
