@@ -207,33 +207,39 @@ reproduced.
 `python -m suggestsar.characterise.agreement build/hub8/predictions.toml build/signoff/sar8
 --pending signoff/pending` holds each prediction against the extracted figure of the last sign-off
 run. A prediction agrees when every corner lies within a factor of 1.5 either way and the greatest
-and least corners are the same. The comparator noise of the sign-off run that preceded this budget
-(`signoff run signoff/sar8.toml`, extracted sar8_comp) gave the result below.
+and least corners are the same. `make check` runs it after the sign-off. The comparator noise of
+two runs of `signoff run signoff/sar8.toml` on the extracted sar8_comp is listed below, the first
+made before this budget existed and the second by .ci/run on a clean clone of the commit that adds
+it.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Predicted (LSB rms)
-     - Extracted (LSB rms)
-     - Ratio
+     - First run (ratio)
+     - Second run (ratio)
    * - tt
      - 0.1159
-     - 0.0749
-     - 1.547
+     - 0.0749 (1.547)
+     - 0.0742 (1.562)
    * - ss
      - 0.1424
-     - 0.0798
-     - 1.784
+     - 0.0798 (1.784)
+     - 0.1205 (1.182)
    * - ff
      - 0.1029
-     - 0.0686
-     - 1.500
+     - 0.0686 (1.500)
+     - 0.0777 (1.324)
 
-The corners rank alike (ss noisiest, ff quietest), but tt and ss miss the factor, so the row
-suggestsar:predict:comp_noise stands on signoff/pending. The trnoise figure changes from run to run
-(doc/comp_noise.rst), so ff lies on either side of 1.5 between runs. Unit and array capacitance,
-kT/C noise and the spread of DNL have no bench yet and are listed there as well.
+tt misses the factor in both runs, so the row suggestsar:predict:comp_noise stands on
+signoff/pending. The noisiest corner was ss in both runs, as predicted, but the quietest was ff in
+the first run and tt in the second. The bench's standard error is about 0.02 LSB a corner
+(doc/comp_noise.rst), while the prediction separates tt and ff by 0.013 LSB, so one run of
+comp_noise cannot decide the order of those two corners. The ranking test will only be meaningful
+for this figure once the bench repeats more tightly or the corners lie further apart. Unit and
+array capacitance, kT/C noise and the spread of DNL have no bench yet and are listed on
+signoff/pending as well.
 
 7. Seeds of the kit's mismatch draws
 ------------------------------------

@@ -21,13 +21,13 @@ from suggestsar.sim import ngspice
 
 PERIOD_NS = 4.0
 DECISIONS = 320
-RANGE_MV = 80.0
+RANGES_MV = (80.0, 320.0)    # the wider ramp is tried when the offset lies outside the first
 
 
-def deck(netlist: Path, corner, common_mode: float, seed: int) -> str:
+def deck(netlist: Path, corner, common_mode: float, seed: int, range_mv: float = RANGES_MV[0]) -> str:
     vdd = corner.vdd
     ramp_ns = DECISIONS * PERIOD_NS
-    half = RANGE_MV * 1e-3
+    half = range_mv * 1e-3
     return f"""* sar8_comp offset sample {seed}
 .include {netlist}
 .lib cornerMOSlv.lib mos_{corner.process}_mismatch
@@ -52,13 +52,17 @@ wrdata decisions.txt v(OUTP) v(INP)-v(INN)
 """
 
 
+class OutOfRange(ngspice.SimError):
+    pass
+
+
 def transition(path: Path, vdd: float, sample_times) -> float:
     raw = np.loadtxt(path)
     time, outp, diff = raw[:, 0], raw[:, 1], raw[:, 3]
     ones = np.interp(sample_times, time, outp) > vdd / 2
     inputs = np.interp(sample_times, time, diff)
     if ones.all() or not ones.any():
-        raise ngspice.SimError(f"{path}: no transition inside +-{RANGE_MV} mV")
+        raise OutOfRange(f"{path}: no transition inside the ramp")
     first = int(np.argmax(ones))
     if not ones[first:].all():
         raise ngspice.SimError(f"{path}: decisions change more than once")
@@ -88,10 +92,16 @@ def main() -> int:
         found = {}
         for label, fraction in (("low", low), ("high", high)):
             work = args.work / f"{corner.name}_{seed}_{label}"
-            text = deck(netlist, corner, fraction * corner.vdd, seed)
-            work.mkdir(parents=True, exist_ok=True)
-            ngspice.run(text, work, "offset")
-            found[label] = transition(work / "decisions.txt", corner.vdd, times)
+            for range_mv in RANGES_MV:
+                text = deck(netlist, corner, fraction * corner.vdd, seed, range_mv)
+                work.mkdir(parents=True, exist_ok=True)
+                ngspice.run(text, work, "offset")
+                try:
+                    found[label] = transition(work / "decisions.txt", corner.vdd, times)
+                    break
+                except OutOfRange:
+                    if range_mv == RANGES_MV[-1]:
+                        raise
         rows.append((seed, found["low"], found["high"]))
         print(f"seed {seed:3d}  offset low {found['low'] * 1e3:7.2f} mV  high "
               f"{found['high'] * 1e3:7.2f} mV  shift {(found['high'] - found['low']) / lsb:6.3f} LSB",
