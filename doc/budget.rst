@@ -247,5 +247,5 @@ signoff/pending as well.
 In ngspice 45, `set rndseed` in .spiceinit does not fix the agauss draws of the kit's mismatch
 parameters, and repeated runs with the same rndseed gave different capacitances. `.option seed=N`
 in the deck does fix them. The cap Monte Carlo of section 5 uses the deck option.
-benches/comp_offset sets only rndseed, so its two common-mode runs of one sample are not known to
-draw the same devices (section 8).
+benches/comp_offset set only rndseed, so its two common-mode runs of one sample drew different
+devices. It now sets the deck option, and its repeat is in doc/comp_offset.rst section 4.

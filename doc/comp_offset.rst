@@ -20,7 +20,10 @@ bench is run outside CI and gates nothing.
 
 The run below was made on the sizes of designs/hub8 (input pair 1 um by 0.3 um, latch devices
 0.5 um by 0.13 um) with `python3 benches/comp_offset/run.py build/hub8 --samples 5 --first N` for
-N = 1, 6, 11 and 16 (seeds 1 to 20). The LSB is 8.18 mV.
+N = 1, 6, 11 and 16 (seeds 1 to 20). The LSB is 8.18 mV. The seeds of this run did not fix the
+mismatch draws (section 4), so its two ends of one sample are different dies. The spread at each
+end stands, but the change between the ends is that of two independent draws and is replaced by
+section 4.
 
 .. list-table::
    :header-rows: 1
@@ -76,3 +79,35 @@ close a gap of this size while the pair leaves saturation at the high end. The c
 early steps, so the redundancy check of suggestsar trellis is to hold each step against the
 measured offset change, and the linearity loop is to apply each sample's offsets. Both stand in
 signoff/pending.
+
+4. Repeat with seeded draws
+---------------------------
+
+The run of section 2 set the sample's seed as ngspice's rndseed in .spiceinit. In ngspice 45 that
+leaves the agauss draws of the kit's mismatch library free: seeds 1 and 2 run twice gave offsets of
+-13.3 and 8.7 mV at 0.5 VDD for the same seed. The bench now sets `.option seed` in the deck, and
+two runs of seed 1 gave identical offsets at both ends. The study was repeated on the same sizes
+at ss with seeds 1 to 20 (`python3 benches/comp_offset/run.py build/hub8 --samples N --first M`
+split into several processes). The ramp is widened to +-320 mV, at 2 mV a decision, where the
+offset lies outside +-80 mV, which happened at 0.98 VDD for seeds 3, 7 and 20. The results are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - offset sigma at 0.5 VDD
+     - 1.65 LSB
+   * - offset sigma at 0.98 VDD
+     - 4.73 LSB
+   * - correlation of the two ends
+     - 0.76
+   * - sigma of the change between the ends
+     - 3.64 LSB
+   * - largest change in 20 samples
+     - 8.5 LSB (seed 7)
+
+The change of one die between the ends is 3.6 LSB sigma, close to the 3.9 LSB of section 2, so
+the conclusion of section 3 and the constant common-mode switching that followed from it are
+unchanged.
