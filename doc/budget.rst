@@ -208,38 +208,47 @@ reproduced.
 --pending signoff/pending` holds each prediction against the extracted figure of the last sign-off
 run. A prediction agrees when every corner lies within a factor of 1.5 either way and the greatest
 and least corners are the same. `make check` runs it after the sign-off. The comparator noise of
-two runs of `signoff run signoff/sar8.toml` on the extracted sar8_comp is listed below, the first
-made before this budget existed and the second by .ci/run on a clean clone of the commit that adds
-it.
+four runs of `signoff run signoff/sar8.toml` on the extracted sar8_comp is listed below with its
+ratio to the prediction. Run 1 was made before this budget existed, run 2 by .ci/run on a clean
+clone of the commit that adds it, and runs 3 and 4 by .ci/run on a clean clone of a later commit,
+on 8 cores and on 2 cores.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Predicted (LSB rms)
-     - First run (ratio)
-     - Second run (ratio)
+     - Predicted
+     - Run 1
+     - Run 2
+     - Run 3
+     - Run 4
    * - tt
      - 0.1159
-     - 0.0749 (1.547)
-     - 0.0742 (1.562)
+     - 0.0749 (1.55)
+     - 0.0742 (1.56)
+     - 0.0649 (1.79)
+     - 0.1223 (0.95)
    * - ss
      - 0.1424
-     - 0.0798 (1.784)
-     - 0.1205 (1.182)
+     - 0.0798 (1.78)
+     - 0.1205 (1.18)
+     - 0.1439 (0.99)
+     - 0.0865 (1.65)
    * - ff
      - 0.1029
-     - 0.0686 (1.500)
-     - 0.0777 (1.324)
+     - 0.0686 (1.50)
+     - 0.0777 (1.32)
+     - 0.0791 (1.30)
+     - 0.0653 (1.58)
 
-tt misses the factor in both runs, so the row suggestsar:predict:comp_noise stands on
-signoff/pending. The noisiest corner was ss in both runs, as predicted, but the quietest was ff in
-the first run and tt in the second. The bench's standard error is about 0.02 LSB a corner
-(doc/comp_noise.rst), while the prediction separates tt and ff by 0.013 LSB, so one run of
-comp_noise cannot decide the order of those two corners. The ranking test will only be meaningful
-for this figure once the bench repeats more tightly or the corners lie further apart. Unit and
-array capacitance, kT/C noise and the spread of DNL have no bench yet and are listed on
-signoff/pending as well.
+Figures are in LSB rms. Every run misses the factor at one corner or more, so the row
+suggestsar:predict:comp_noise stands on signoff/pending. The extracted figure of one corner
+spreads from 0.065 to 0.144 LSB over these runs, a factor of 2.2, and the noisiest corner was ss
+in three runs and tt in one. One run of comp_noise therefore cannot hold a prediction to a factor
+of 1.5, nor rank corners that the prediction separates by 10 to 40 %. The gated row is not
+affected, because 0.144 LSB still lies far below 0.3 LSB, but the agreement test means little for
+this figure until the bench repeats more tightly. Unit and array capacitance, kT/C noise and the
+spread of DNL have no bench yet and are listed on signoff/pending as well.
 
 7. Seeds of the kit's mismatch draws
 ------------------------------------
