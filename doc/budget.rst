@@ -170,10 +170,10 @@ simulation, as listed below.
      - Second method
      - Result
    * - kT/C
-     - 1 pF at 300 K by hand
+     - closed form for 1 pF at 300 K
      - 64.4 uV
    * - ideal SNDR
-     - 8-bit quantiser by hand
+     - closed form for an 8-bit quantiser
      - 49.9 dB
    * - SNDR with noise
      - 2000 coherent 64-point FFTs, tone in bin 31, seed 20261224

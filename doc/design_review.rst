@@ -62,9 +62,9 @@ covers it today, or says "not covered yet" with the part that will cover it.
      - On 2 cores the plan's budgets sum to about 75 min before install, tests and checks.
      - serious
      - make check budgeted at 100 CPU-minutes, with per-bench budgets.
-     - CI time on 8 and 2 cores in each closing note. With sar8_comp alone, .ci/run took
-       268 s on 8 cores and 352 s on 2 cores, and comp_noise cost 2.9 CPU-minutes for three corners against its
-       budget of 3.
+     - CI time on 8 and 2 cores in each closing note. With sar8_comp and the budget step,
+       .ci/run took 302 s on 8 cores and 355 s on 2 cores (taskset) on a clean clone, and
+       comp_noise cost 2.9 CPU-minutes for three corners against its budget of 3.
    * - R7
      - A yield row that re-runs every binding bench per sample costs 950 CPU-minutes.
      - serious

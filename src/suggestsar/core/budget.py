@@ -6,7 +6,8 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
-BOLTZMANN = 1.380649e-23
+from .comparator import BOLTZMANN
+
 ZERO_CELSIUS = 273.15
 
 
