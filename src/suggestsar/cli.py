@@ -104,7 +104,6 @@ def _print_budget(found: dict):
 def budget(spec_file: Path, json_file: Path | None, weights: str | None):
     """Split the noise, mismatch and period budget of a specification."""
     from . import budget as planner
-    from .layout.mimfloor import MimFloorError
     try:
         loaded = specification.load(spec_file)
         chosen = None
@@ -114,7 +113,7 @@ def budget(spec_file: Path, json_file: Path | None, weights: str | None):
             except ValueError:
                 raise planner.BudgetError(f"--weights: {weights!r} is not a list of integers") from None
         found = planner.budget(loaded, spec_file, chosen)
-    except (specification.SpecError, planner.BudgetError, SimError, MimFloorError) as error:
+    except (specification.SpecError, planner.BudgetError, SimError) as error:
         fail(str(error))
     _print_budget(found)
     if json_file is not None:
@@ -133,12 +132,11 @@ def budget(spec_file: Path, json_file: Path | None, weights: str | None):
 def size(spec_file: Path, out: Path):
     """Size the built cells of a design and write sizes.json and netlists."""
     from . import budget as planner
-    from .layout.mimfloor import MimFloorError
     from .sizing import design
     try:
         loaded = specification.load(spec_file)
         sizes = design.size(loaded, spec_file, out)
-    except (specification.SpecError, planner.BudgetError, MimFloorError) as error:
+    except (specification.SpecError, planner.BudgetError) as error:
         fail(str(error))
     except SimError as error:
         fail(str(error))
