@@ -7,6 +7,7 @@ import json
 import os
 import sys
 import tempfile
+from fractions import Fraction
 from pathlib import Path
 
 import click
@@ -119,6 +120,122 @@ def budget(spec_file: Path, json_file: Path | None, weights: str | None):
     if json_file is not None:
         _write_atomic(json_file, json.dumps(found, indent=2) + "\n")
         click.echo(f"\n{json_file} written")
+
+
+# ----------------------------------------------------------------------
+# bridge
+# ----------------------------------------------------------------------
+
+def _bits(label: str, text: str | None) -> int:
+    from .core.bridge import MAX_BITS, BridgeError
+    if text is None:
+        raise BridgeError(f"--{label}: missing, give the bits of the {label} array")
+    try:
+        bits = int(text.strip())
+    except ValueError:
+        raise BridgeError(f"--{label}: {text!r} is not a whole number of bits") from None
+    if not 1 <= bits <= MAX_BITS:
+        raise BridgeError(f"--{label}: {bits} bits, must be 1 to {MAX_BITS}")
+    return bits
+
+
+def _units(text: str) -> Fraction:
+    from .core.bridge import BridgeError
+    try:
+        value = Fraction(text.strip())
+    except (ValueError, ZeroDivisionError):
+        raise BridgeError(f"--parasitic: {text!r} is not a number of unit capacitors") from None
+    if value < 0:
+        raise BridgeError(f"--parasitic: {text} is negative")
+    return value
+
+
+def _print_network(title: str, network, found: dict, loaded=None, node: str = ""):
+    from .core import bridge as dac
+    click.echo("")
+    click.echo(title)
+    click.echo(f"  C_B = {network.bridge} C, C_T = {network.termination} C, "
+               f"{network.drawn_units()} units in all")
+    header = f"  {'capacitor':12}{'V_Y/ΔV':>14}{'as':>14}{'decimal':>16}{'LSB':>12}"
+    if loaded is not None:
+        header += f"{'with C_P':>16}{'error LSB':>14}{'relative':>13}"
+    click.echo(header)
+    ideal = 2 ** network.bits
+    for capacitor in network.capacitors():
+        step = found[capacitor.name]
+        line = (f"  {capacitor.side + ' ' + str(capacitor.units) + 'C':12}{str(step):>14}"
+                f"{dac.form(capacitor, step, dac.lsb(network, found)):>14}{float(step):16.12f}{float(step * ideal):12.4f}")
+        if loaded is not None:
+            moved = loaded[capacitor.name]
+            line += (f"{float(moved):16.12f}{float((moved - step) * ideal):14.6f}"
+                     f"{float(moved / step - 1):13.3e}")
+        click.echo(line)
+    step = dac.lsb(network, found)
+    click.echo(f"  LSB step {dac.swing(step)}, gain {dac.gain(network, found)} against ΔV/{ideal}, "
+               f"coarse unit / fine unit {dac.coarse_to_fine(network, found)}")
+    if loaded is None:
+        return
+    ratios = {loaded[c.name] / found[c.name] for c in network.capacitors()}
+    ratio = dac.coarse_to_fine(network, loaded)
+    if len(ratios) == 1:
+        click.echo(f"  C_P at {node}: every step scaled by {ratios.pop()}, "
+                   f"a gain error only, coarse unit / fine unit {ratio}")
+    else:
+        click.echo(f"  C_P at {node}: coarse and fine steps scaled differently, coarse unit / "
+                   f"fine unit {ratio} ({float(ratio):.6f}) where the unloaded network gives "
+                   f"{dac.coarse_to_fine(network, found)}, so the binary ratio is broken")
+
+
+@main.command()
+@click.option("--coarse", default=None, help="bits of the coarse array on the output node Y")
+@click.option("--fine", default=None, help="bits of the fine array on node X")
+@click.option("--parasitic", default=None, help="grounded parasitic in unit capacitors")
+@click.option("--at", "node", default=None, help="node of the parasitic, X or Y")
+def bridge(coarse: str | None, fine: str | None, parasitic: str | None, node: str | None):
+    """Derive the weights of a bridge-capacitor DAC."""
+    from .core import bridge as dac
+    try:
+        network = dac.Network(_bits("coarse", coarse), _bits("fine", fine))
+        value = None
+        if parasitic is not None:
+            value = _units(parasitic)
+            if node is None:
+                raise dac.BridgeError("--at: missing, give X or Y with --parasitic")
+            if node.strip().upper() not in dac.NODES:
+                raise dac.BridgeError(f"--at: {node!r}, must be X or Y")
+            node = node.strip().upper()
+        elif node is not None:
+            raise dac.BridgeError("--at: given without --parasitic")
+        bridged = dac.terminated_bridge(network.coarse, network.fine)
+        terminated = dac.Network(network.coarse, network.fine, bridge=bridged,
+                                 termination=Fraction(1))
+        views = []
+        for each in (network, terminated):
+            found = dac.steps(each)
+            loaded = dac.steps(dac.parasitic(each, node, value)) if value is not None else None
+            views.append((each, found, loaded))
+        forms = dac.general_steps(network)
+        totals = dac.totals(network)
+    except dac.BridgeError as error:
+        fail(str(error))
+
+    click.echo(f"bridge DAC, coarse {network.coarse} bits at Y, fine {network.fine} bits at X, "
+               f"capacitance in units of C")
+    click.echo("")
+    click.echo("nodal equations, every bottom plate V_<capacitor> stepped from a common start")
+    for label, equation in zip(dac.NODES, dac.equations(network)):
+        click.echo(f"  {label}:  {equation.lhs} = {equation.rhs}")
+    click.echo("step at Y of a capacitor of w units, solved")
+    click.echo(f"  coarse:  V_Y/ΔV = {forms['coarse']} / D")
+    click.echo(f"  fine:    V_Y/ΔV = {forms['fine']} / D")
+    click.echo(f"  D = ({totals['X']})*({totals['Y']}) - C_B**2")
+
+    titles = ["unit bridge, no termination",
+              f"terminated bridge, C_T = 1 C at X and C_B solved for steps of ΔV/{2 ** network.bits}"]
+    if value is not None:
+        titles = [f"{t}, C_P = {value} C at {node}" for t in titles]
+    for title, (each, found, loaded) in zip(titles, views):
+        _print_network(title, each, found, loaded, node or "")
 
 
 # ----------------------------------------------------------------------

@@ -27,12 +27,13 @@ of `make check`. signoff/sar8.limits.toml is an exact copy of the locked specifi
 
 ## 3. Commands
 
-The commands below are available now. The rest of the plan (trellis, bridge and the datasheet
-step) is listed in signoff/pending until it is built.
+The commands below are available now. The rest of the plan (trellis and the datasheet step) is
+listed in signoff/pending until it is built.
 
 | command | result |
 |---|---|
 | `suggestsar budget specs/hub_8b.toml [--json FILE]` | noise, mismatch and period allotments per corner, and the cap_cmim unit side with what sets it |
+| `suggestsar bridge --coarse 4 --fine 4 [--parasitic CP --at X\|Y]` | exact steps of a bridge-capacitor DAC, unit and terminated bridge, and the weight errors of a grounded parasitic at X or Y (doc/bridge.rst) |
 | `suggestsar size specs/hub_8b.toml --out build/hub8` | sizes.json with predictions per corner and crossing, predictions.toml, sar8_comp.spice |
 | `suggestsar layout build/hub8` | sar8_comp.gds, sar8_comp.lef and sar8_comp.png |
 | `python -m suggestsar.layout.rules FILE.gds` | the project's LU.b and wide-line spacing checks |
