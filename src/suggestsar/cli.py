@@ -127,27 +127,22 @@ def budget(spec_file: Path, json_file: Path | None, weights: str | None):
 # ----------------------------------------------------------------------
 
 def _bits(label: str, text: str | None) -> int:
-    from .core.bridge import MAX_BITS, BridgeError
+    """Whole bits only; the network itself holds the range."""
+    from .core.bridge import BridgeError
     if text is None:
         raise BridgeError(f"--{label}: missing, give the bits of the {label} array")
     try:
-        bits = int(text.strip())
+        return int(text.strip())
     except ValueError:
         raise BridgeError(f"--{label}: {text!r} is not a whole number of bits") from None
-    if not 1 <= bits <= MAX_BITS:
-        raise BridgeError(f"--{label}: {bits} bits, must be 1 to {MAX_BITS}")
-    return bits
 
 
 def _units(text: str) -> Fraction:
     from .core.bridge import BridgeError
     try:
-        value = Fraction(text.strip())
+        return Fraction(text.strip())
     except (ValueError, ZeroDivisionError):
         raise BridgeError(f"--parasitic: {text!r} is not a number of unit capacitors") from None
-    if value < 0:
-        raise BridgeError(f"--parasitic: {text} is negative")
-    return value
 
 
 def _print_network(title: str, network, found: dict, loaded=None, node: str = ""):
@@ -161,17 +156,18 @@ def _print_network(title: str, network, found: dict, loaded=None, node: str = ""
         header += f"{'with C_P':>16}{'error LSB':>14}{'relative':>13}"
     click.echo(header)
     ideal = 2 ** network.bits
+    least = dac.lsb(network, found)
     for capacitor in network.capacitors():
         step = found[capacitor.name]
         line = (f"  {capacitor.side + ' ' + str(capacitor.units) + 'C':12}{str(step):>14}"
-                f"{dac.form(capacitor, step, dac.lsb(network, found)):>14}{float(step):16.12f}{float(step * ideal):12.4f}")
+                f"{dac.form(capacitor, step, least):>14}{float(step):16.12f}"
+                f"{float(step * ideal):12.4f}")
         if loaded is not None:
             moved = loaded[capacitor.name]
             line += (f"{float(moved):16.12f}{float((moved - step) * ideal):14.6f}"
                      f"{float(moved / step - 1):13.3e}")
         click.echo(line)
-    step = dac.lsb(network, found)
-    click.echo(f"  LSB step {dac.swing(step)}, gain {dac.gain(network, found)} against ΔV/{ideal}, "
+    click.echo(f"  LSB step {dac.swing(least)}, gain {dac.gain(network, found)} against ΔV/{ideal}, "
                f"coarse unit / fine unit {dac.coarse_to_fine(network, found)}")
     if loaded is None:
         return

@@ -38,6 +38,15 @@ def _fail(where, text) -> AgreementError:
     return AgreementError(" ".join(f"{where}: {text}".split()))
 
 
+def _text(path: Path) -> str:
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise _fail(path, "no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise _fail(path, f"cannot be read ({error})") from None
+
+
 # ----------------------------------------------------------------------
 # Predictions
 # ----------------------------------------------------------------------
@@ -89,14 +98,9 @@ def _prediction(path, index, table) -> Prediction:
 def load_predictions(path) -> tuple[float, list[Prediction]]:
     path = Path(path)
     try:
-        with path.open("rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise _fail(path, "no such file") from None
+        data = tomllib.loads(_text(path))
     except tomllib.TOMLDecodeError as error:
         raise _fail(path, f"not TOML ({error})") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise _fail(path, f"cannot be read ({error})") from None
 
     unknown = sorted(set(data) - TOP_KEYS)
     if unknown:
@@ -126,13 +130,9 @@ def load_predictions(path) -> tuple[float, list[Prediction]]:
 
 def _check_report(path: Path):
     try:
-        report = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise _fail(path, "no such file") from None
+        report = json.loads(_text(path))
     except json.JSONDecodeError as error:
         raise _fail(path, f"not JSON ({error})") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise _fail(path, f"cannot be read ({error})") from None
 
     if not isinstance(report, dict):
         raise _fail(path, "not a JSON object")
@@ -153,14 +153,7 @@ def load_measured(signoff_dir) -> dict[str, dict[str, float]]:
     _check_report(signoff_dir / "report.json")
 
     path = signoff_dir / "spec" / "values.csv"
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise _fail(path, "no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise _fail(path, f"cannot be read ({error})") from None
-
-    reader = csv.reader(text.splitlines())
+    reader = csv.reader(_text(path).splitlines())
     header = next(reader, None)
     if header != HEADER:
         raise _fail(path, f"header is {','.join(header or [])!r}, expected {','.join(HEADER)!r}")

@@ -50,9 +50,11 @@ class Network:
                 raise BridgeError(f"{label}: {bits} bits, must be 1 to {MAX_BITS}")
         if self.bridge <= 0:
             raise BridgeError(f"bridge: {self.bridge} units, must be positive")
-        for label in ("termination", "parasitic_x", "parasitic_y"):
-            if getattr(self, label) < 0:
-                raise BridgeError(f"{label}: {getattr(self, label)} units, must not be negative")
+        for label, value in (("termination", self.termination),
+                             ("parasitic at X", self.parasitic_x),
+                             ("parasitic at Y", self.parasitic_y)):
+            if value < 0:
+                raise BridgeError(f"{label}: {value} units, must not be negative")
 
     @property
     def bits(self) -> int:

@@ -14,12 +14,12 @@ from pathlib import Path
 import klayout.db as kdb
 
 from suggestsar.layout import tech
+from suggestsar.sim.ngspice import KIT
 
 # ----------------------------------------------------------------------
 # Kit files
 # ----------------------------------------------------------------------
 
-KIT         = "ihp-sg13g2"
 TECH_DIR    = Path("libs.tech", "klayout", "tech")
 RULES_JSON  = TECH_DIR / "drc" / "rule_decks" / "sg13g2_tech_default.json"
 LAYER_FILE  = TECH_DIR / "sg13g2.lyp"

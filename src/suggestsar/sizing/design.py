@@ -9,10 +9,9 @@ import tempfile
 from pathlib import Path
 
 from .. import budget as planner
+from ..spec import REQUIRED_CORNERS as CORNERS
 from ..netlist import render
 from . import comparator
-
-CORNERS = ("tt", "ss", "ff")
 
 # predictions held against sign-off: name, row of the specification that measures it, unit, source
 PREDICTED = [
