@@ -2,13 +2,16 @@
 # test_comparator.py  StrongARM equations and first-cut sizing
 # ----------------------------------------------------------------------
 import json
+import math
 from pathlib import Path
 
 import pytest
 
 from suggestsar import spec
+from suggestsar.cli import size_table
 from suggestsar.core import comparator as eq
 from suggestsar.netlist import render
+from suggestsar.sim import ngspice
 from suggestsar.sizing import comparator as sizing
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -107,6 +110,10 @@ def test_size_hub8(sized):
     for entry in predictions.values():
         assert entry["sigma_lsb"] <= HUB.allot.comparator_noise_lsb
         assert entry["delay_ns_sim"] <= HUB.allot.comparator_decision_ns
+    # a flipping decision recharges the SR latch's outputs as well
+    for entry in predictions.values():
+        for label in ("low", "high"):
+            assert entry[f"energy_fj_sim_flip_{label}_cm"] > entry[f"energy_fj_sim_hold_{label}_cm"]
     # the high common mode is the noisier end
     assert predictions["ss"]["sigma_lsb_high_cm"] > predictions["ss"]["sigma_lsb_low_cm"]
     netlist = render.comparator(sized["devices"], "specs/hub_8b.toml")
@@ -118,3 +125,141 @@ def test_size_hub8(sized):
 def test_committed_sizes_match_a_fresh_run(sized):
     committed = json.loads((ROOT / "designs" / "hub8" / "sizes.json").read_text())
     assert committed["sar8_comp"] == json.loads(json.dumps(sized))
+
+
+# ----------------------------------------------------------------------
+# decision deck on a stand-in with known supply current
+# ----------------------------------------------------------------------
+STANDIN = (ROOT / "tests" / "cases" / "comparator" / "standin.spice").read_text()
+
+
+def standin_measure(tmp_path, netlist=STANDIN, corner="tt"):
+    found = HUB.corner_named(corner)
+    return sizing.measure(netlist, found, 0.6, 1e-3, 5e-15, tmp_path)
+
+
+@pytest.mark.parametrize("corner, vdd", [("tt", 1.2), ("ss", 1.08)])
+def test_energy_by_hand(tmp_path, corner, vdd):
+    found = standin_measure(tmp_path, corner=corner)
+    # 1 uA over the 10 ns flip window, 0.5 uA over the hold window
+    assert found.flip_j == pytest.approx(vdd * 1e-6 * 10e-9, rel=1e-3)
+    assert found.hold_j == pytest.approx(vdd * 0.5e-6 * 10e-9, rel=1e-3)
+
+
+def test_delay_by_hand(tmp_path):
+    # RDY crosses half VDD ln 2 time constants of 100 kohm and 5 fF after CLK
+    found = standin_measure(tmp_path)
+    assert found.delay_s == pytest.approx(100e3 * 5e-15 * math.log(2), rel=1e-3)
+
+
+@pytest.mark.parametrize("line, where", [
+    ("BOUTP   OUTP VSS V = V(VDD)", "OUTP high at flip"),
+    ("BOUTP   OUTP VSS V = 0", "OUTP low at first"),
+    ("BOUTP   OUTP VSS V = time > 20n ? V(VDD) : V(INP) > V(INN) ? V(VDD) : 0", "OUTP high at hold"),
+])
+def test_wrong_decision_fails(tmp_path, line, where):
+    netlist = "\n".join(line if text.startswith("BOUTP") else text
+                        for text in STANDIN.splitlines())
+    with pytest.raises(ngspice.SimError, match=where):
+        standin_measure(tmp_path, netlist)
+
+
+def test_missing_comparator_fails(tmp_path):
+    netlist = STANDIN.replace(".subckt sar8_comp", ".subckt other")
+    netlist = netlist.replace(".ends sar8_comp", ".ends other")
+    with pytest.raises(ngspice.SimError):
+        standin_measure(tmp_path, netlist)
+
+
+# ----------------------------------------------------------------------
+# transient figures beside the equations'
+# ----------------------------------------------------------------------
+def simulated(delay_ns, flip_fj, hold_fj):
+    return sizing.Simulated(delay_ns * 1e-9, flip_fj * 1e-15, hold_fj * 1e-15)
+
+
+@pytest.mark.parametrize("low, high", [((1.0, 50.0, 40.0), (0.9, 60.0, 45.0)),
+                                       ((0.9, 60.0, 45.0), (1.0, 50.0, 40.0))])
+def test_worst_transient_is_kept(low, high):
+    predictions = {"ss": {}}
+    sizing.record(predictions, {("ss", "low"): simulated(*low), ("ss", "high"): simulated(*high)})
+    entry = predictions["ss"]
+    assert entry["delay_ns_sim"] == pytest.approx(1.0)
+    assert entry["energy_fj_sim"] == pytest.approx(60.0)
+
+
+@pytest.mark.parametrize("flip, hold", [(50.0, 70.0), (70.0, 50.0)])
+def test_hold_can_be_the_worst(flip, hold):
+    predictions = {"ss": {}}
+    same = simulated(1.0, flip, hold)
+    sizing.record(predictions, {("ss", "low"): same, ("ss", "high"): same})
+    assert predictions["ss"]["energy_fj_sim"] == pytest.approx(70.0)
+
+
+def entry(delay=(1.0, 1.0), energy=(10.0, 10.0)):
+    return {"delay_ns": delay[0], "delay_ns_sim": delay[1],
+            "energy_fj": energy[0], "energy_fj_sim": energy[1]}
+
+
+@pytest.mark.parametrize("delay, energy, expected", [
+    ((1.0, 1.5),  (10.0, 10.0),  []),
+    ((1.0, 1.51), (10.0, 10.0),  [("delay", "tt")]),
+    ((1.51, 1.0), (10.0, 10.0),  [("delay", "tt")]),
+    ((1.5, 1.0),  (10.0, 15.0),  []),
+    ((1.0, 1.0),  (10.0, 15.1),  [("energy", "tt")]),
+    ((1.0, 1.0),  (15.1, 10.0),  [("energy", "tt")]),
+])
+def test_misses_just_past_the_factor(delay, energy, expected):
+    found = sizing.misses({"tt": entry(delay, energy), "ss": entry()})
+    assert [(miss.figure, miss.corner) for miss in found] == expected
+
+
+def test_miss_carries_both_numbers():
+    (miss,) = sizing.misses({"ss": entry(), "tt": entry((0.24, 0.528))})
+    assert (miss.corner, miss.predicted, miss.simulated, miss.unit) == ("tt", 0.24, 0.528, "ns")
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, float("nan"), "0.5", None])
+def test_misses_refuse_a_garbled_figure(value):
+    figures = entry()
+    figures["energy_fj_sim"] = value
+    with pytest.raises(ValueError, match="energy at tt"):
+        sizing.misses({"tt": figures})
+
+
+def test_misses_refuse_a_missing_figure():
+    figures = entry()
+    del figures["delay_ns_sim"]
+    with pytest.raises(ValueError, match="delay_ns_sim missing"):
+        sizing.misses({"tt": figures})
+
+
+# ----------------------------------------------------------------------
+# committed design: printed table and pending rows
+# ----------------------------------------------------------------------
+COMMITTED = json.loads((ROOT / "designs" / "hub8" / "sizes.json").read_text())["sar8_comp"]
+
+
+def test_size_table_prints_both_delays():
+    lines = size_table(COMMITTED["predictions"])
+    header = lines[1].split()
+    assert header[:9] == ["corner", "sigma", "LSB", "delay", "ns", "eq", "delay", "ns", "sim"]
+    tt = next(line.split() for line in lines if line.startswith("tt "))
+    entry = COMMITTED["predictions"]["tt"]
+    assert float(tt[2]) == pytest.approx(entry["delay_ns"], abs=5e-4)
+    assert float(tt[3]) == pytest.approx(entry["delay_ns_sim"], abs=5e-4)
+    assert float(tt[4]) == pytest.approx(entry["energy_fj"], abs=0.05)
+    assert float(tt[5]) == pytest.approx(entry["energy_fj_sim"], abs=0.05)
+    assert float(tt[3]) > float(tt[2])
+
+
+def pending_keys():
+    text = (ROOT / "signoff" / "pending").read_text()
+    return {line.split()[0] for line in text.splitlines() if line.strip() and not line.startswith("#")}
+
+
+def test_each_missed_figure_stands_on_pending():
+    missed = {miss.figure for miss in sizing.misses(COMMITTED["predictions"])}
+    listed = {key.removeprefix("suggestsar:model:comp_") for key in pending_keys()
+              if key.startswith("suggestsar:model:comp_")}
+    assert listed == missed

@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 import pytest
-from scipy import stats
+from scipy import signal, stats
 
 from suggestsar.characterise import noisefit
 from suggestsar.characterise.noisefit import FitError
@@ -81,6 +81,12 @@ def test_separation_gap():
         noisefit.separation([0.1, 0.2], [1, 1])
 
 
+def test_separation_of_a_tie_is_no_gap():
+    assert noisefit.separation([0.1, 0.2, 0.2, 0.3], [0, 0, 1, 1]) is None
+    assert noisefit.separation([0.1, 0.2, 0.2, 0.3], [0, 1, 0, 1]) is None
+    assert noisefit.separation([0.1, 0.2, 0.2001, 0.3], [0, 0, 1, 1]) == (0.2, 0.2001)
+
+
 @pytest.mark.parametrize("inputs, ones, message", [
     ([], [], "none given"),
     ([0.1, 0.2, 0.3], [1, 1, 1], "every decision is one"),
@@ -133,6 +139,14 @@ def test_trnoise_amplitude_and_prediction():
         noisefit.trnoise_amplitude(0.0, 5e-12)
 
 
+@pytest.mark.parametrize("density, integration_time", [
+    (0.0, 50e-12), (1e-16, 0.0), (-1e-16, 50e-12), (1e-16, -50e-12), (math.nan, 50e-12),
+])
+def test_predicted_sigma_refuses_zero_and_negative(density, integration_time):
+    with pytest.raises(FitError, match="must be positive"):
+        noisefit.predicted_sigma(density, integration_time)
+
+
 # ----------------------------------------------------------------------
 # Spectra
 # ----------------------------------------------------------------------
@@ -165,6 +179,99 @@ def test_spectrum_helpers_refuse_bad_input():
     with pytest.raises(FitError):
         noisefit.spectrum_in_band([1e9, 1e6], [1e-17, 1e-17], (1e7, 1e8))
     assert noisefit.density_at([1e6, 1e8], [1e-16, 1e-18], 1e7) == pytest.approx(1e-17)
+
+
+# Segments of 512 with half overlap start every 256 samples, and 256 is prime to the
+# period 1023, so the 1023 segments of this record meet every phase of the sequence once.
+# Averaged over phase, the two-level autocorrelation of the sequence (1023 at lag 0, -1
+# elsewhere) gives a one-sided density of exactly 2 (1 + 1/1023) / fs in every bin from
+# bin 2 up, where the periodic Hann window leaks nothing from DC.
+SEQUENCE = np.tile(1.0 - 2.0 * signal.max_len_seq(10)[0], 257)[:2 ** 18]
+STEP = 1e-9
+BIN = 1 / (512 * STEP)
+FLAT = 2 * (1 + 1 / 1023) * STEP
+
+
+@pytest.mark.parametrize("band", [(1.9 * BIN, 254.1 * BIN), (1.9 * BIN, 4.1 * BIN),
+                                  (98.9 * BIN, 101.1 * BIN), (198.9 * BIN, 201.1 * BIN)])
+def test_band_density_of_a_flat_sequence(band):
+    assert noisefit.band_density(SEQUENCE, STEP, band, 512) == pytest.approx(FLAT, rel=1e-9)
+    assert noisefit.band_density(4 * SEQUENCE, STEP, band, 512) == pytest.approx(16 * FLAT,
+                                                                                 rel=1e-9)
+
+
+def test_band_density_needs_three_bins():
+    assert noisefit.band_density(SEQUENCE, STEP, (1.9 * BIN, 4.1 * BIN), 512) > 0
+    with pytest.raises(FitError, match="2 bins in the band"):
+        noisefit.band_density(SEQUENCE, STEP, (1.9 * BIN, 3.9 * BIN), 512)
+
+
+def test_band_density_edges():
+    nyquist = 0.5 / STEP
+    wide = noisefit.band_density(SEQUENCE, STEP, (1e-3, nyquist * (1 - 1e-9)), 512)
+    assert wide == pytest.approx(FLAT, rel=0.01)
+    for band in [(0.0, 10 * BIN), (-BIN, 10 * BIN), (2 * BIN, nyquist), (10 * BIN, 2 * BIN)]:
+        with pytest.raises(FitError, match="outside the record"):
+            noisefit.band_density(SEQUENCE, STEP, band, 512)
+
+
+def test_trnoise_shape_matches_its_integral():
+    low, high, interval = 1e9, 1e10, 1e-11
+    model = noisefit.spectrum_in_band([1e6, 1e12], [3e-16, 3e-16], (low, high),
+                                      trnoise_step=interval)
+
+    # sin^4 u / u^4 = (3 - 4 cos 2u + cos 4u) / (8 u^4), integrated term by term
+    start, stop = math.pi * low * interval, math.pi * high * interval
+    integral = 0.0
+    for k in range(2, 20):
+        term = (-1) ** k * (4 ** (2 * k) - 4 * 4 ** k) / (8 * math.factorial(2 * k))
+        integral += term * (stop ** (2 * k - 3) - start ** (2 * k - 3)) / (2 * k - 3)
+    average = integral / (stop - start)
+
+    # the model averages 200 points over the band, which here lies 4e-5 below the integral
+    assert model / 3e-16 == pytest.approx(average, rel=2e-4)
+    assert average == pytest.approx(0.97608, abs=1e-5)
+
+
+def test_spectrum_in_band_edges():
+    frequency, density = [1e6, 1e7, 1e9], [2e-16, 2e-16, 2e-16]
+    assert noisefit.spectrum_in_band(frequency, density, (1e6, 1e9)) == pytest.approx(2e-16)
+    for band in [(1e6 * (1 - 1e-9), 1e9), (1e6, 1e9 * (1 + 1e-9))]:
+        with pytest.raises(FitError, match="outside the sweep"):
+            noisefit.spectrum_in_band(frequency, density, band)
+
+
+def test_density_at_on_a_longer_table():
+    frequency, density = [1e6, 1e7, 1e8], [1e-16, 1e-17, 1e-19]
+    assert noisefit.density_at(frequency, density, 10 ** 7.5) == pytest.approx(1e-18, rel=1e-12)
+    assert noisefit.density_at(frequency, density, 10 ** 6.5) == pytest.approx(10 ** -16.5,
+                                                                               rel=1e-12)
+    assert noisefit.density_at(frequency, density, 1e6) == pytest.approx(1e-16, rel=1e-12)
+    assert noisefit.density_at(frequency, density, 1e8) == pytest.approx(1e-19, rel=1e-12)
+    for at in [1e6 * (1 - 1e-9), 1e8 * (1 + 1e-9)]:
+        with pytest.raises(FitError, match="outside the sweep"):
+            noisefit.density_at(frequency, density, at)
+
+
+@pytest.mark.parametrize("frequency", [[1e6, 1e7, 1e7, 1e8], [1e6, 1e6, 1e8], [1e6, 1e8, 1e7]])
+def test_density_at_refuses_a_table_that_does_not_rise(frequency):
+    with pytest.raises(FitError, match="strictly rising"):
+        noisefit.density_at(frequency, [1e-16] * len(frequency), 5e6)
+
+
+@pytest.mark.parametrize("frequency, density, text", [
+    ([1e6, 1e7, 1e8], [1e-16, 1e-17],        "3 frequencies against 2 densities"),
+    ([1e6, 1e7],      [1e-16, 1e-17, 1e-18], "2 frequencies against 3 densities"),
+    ([1e6],           [1e-16],               "1 frequencies against 1 densities"),
+    ([0.0, 1e7],      [1e-16, 1e-17],        "strictly rising"),
+    ([1e6, np.nan],   [1e-16, 1e-17],        "strictly rising"),
+    ([1e6, 1e7],      [0.0, 1e-17],          "not a positive number"),
+    ([1e6, 1e7],      [1e-16, -1e-17],       "not a positive number"),
+    ([1e6, 1e7],      [1e-16, np.inf],       "not a positive number"),
+])
+def test_density_at_refuses_a_garbled_table(frequency, density, text):
+    with pytest.raises(FitError, match=text):
+        noisefit.density_at(frequency, density, 2e6)
 
 
 # ----------------------------------------------------------------------

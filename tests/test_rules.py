@@ -1,15 +1,102 @@
 # ----------------------------------------------------------------------
 # test_rules.py  LU.b and wide-line spacing checks
 # ----------------------------------------------------------------------
+import functools
+import math
+import os
+import re
 import subprocess
 import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from suggestsar.layout import rules
-from suggestsar.layout.rules import (ACTIV, CONT, IND, METAL1, METAL2, METAL3,
-                                     METAL4, METAL5, NWELL, PSD, TOPMETAL2)
+from suggestsar.sim.ngspice import KIT
+
+# ----------------------------------------------------------------------
+# Kit layer map
+# ----------------------------------------------------------------------
+
+SOURCE = re.compile(r"(\d+)/(\d+)")
+
+
+class KitMapError(Exception):
+    """The kit layer map cannot be read."""
+
+
+def kit_tech_file(name, environ=os.environ):
+    root = environ.get("PDK_ROOT")
+    if not root:
+        raise KitMapError("PDK_ROOT is not set")
+    return Path(root) / KIT / "libs.tech" / "klayout" / "tech" / name
+
+
+def _add(layers, name, spec, path):
+    if layers.setdefault(name, spec) != spec:
+        raise KitMapError(f"{path}: {name} given as both {layers[name]} and {spec}")
+
+
+def read_layer_properties(path):
+    try:
+        root = ElementTree.parse(path).getroot()
+    except (OSError, ElementTree.ParseError) as error:
+        raise KitMapError(f"{path}: {error}") from error
+    if root.tag != "layer-properties":
+        raise KitMapError(f"{path}: root element is {root.tag}, not layer-properties")
+
+    layers = {}
+    for entry in root.iter("properties"):
+        name = (entry.findtext("name") or "").strip()
+        source = SOURCE.fullmatch((entry.findtext("source") or "").strip())
+        if not name or source is None:
+            raise KitMapError(f"{path}: entry {name or '(no name)'} has no layer/datatype source")
+        _add(layers, name, (int(source[1]), int(source[2])), path)
+    if not layers:
+        raise KitMapError(f"{path}: no layers")
+    return layers
+
+
+# Only the NET rows are kept, which are the drawn metals.
+def read_stream_map(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise KitMapError(f"{path}: {error}") from error
+
+    layers = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) != 4 or not (fields[2].isdigit() and fields[3].isdigit()):
+            raise KitMapError(f"{path}:{number}: cannot parse {line.strip()!r}")
+        if "NET" in fields[1].split(","):
+            _add(layers, fields[0], (int(fields[2]), int(fields[3])), path)
+    if not layers:
+        raise KitMapError(f"{path}: no NET layers")
+    return layers
+
+
+# Failures are not cached, so every test that draws fails on a bad kit.
+@functools.cache
+def kit_layers():
+    return read_layer_properties(kit_tech_file("sg13g2.lyp"))
+
+
+@functools.cache
+def kit_stream_layers():
+    return read_stream_map(kit_tech_file("sg13g2.map"))
+
+
+def kit_layer(name, layers=None):
+    layers = kit_layers() if layers is None else layers
+    if name not in layers:
+        raise KitMapError(f"{name} is not in the kit layer map")
+    return layers[name]
+
 
 # ----------------------------------------------------------------------
 # Layout builders
@@ -20,8 +107,8 @@ def write_gds(path, shapes, top="TOP", extra_cells=()):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(top)
-    for layer, box in shapes:
-        cell.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+    for name, box in shapes:
+        cell.shapes(layout.layer(*kit_layer(name))).insert(db.DBox(*box))
     for name in extra_cells:
         layout.create_cell(name)
     layout.write(str(path))
@@ -41,23 +128,23 @@ def line_pair(layer, width, space, run, neighbour=0.2):
 
 # contacted substrate tie, 1 um square at the origin
 def tie(left=0.0, bottom=0.0, contact=True):
-    shapes = [(ACTIV, (left, bottom, left + 1.0, bottom + 1.0)),
-              (PSD, (left - 0.1, bottom - 0.1, left + 1.1, bottom + 1.1))]
+    shapes = [("Activ.drawing", (left, bottom, left + 1.0, bottom + 1.0)),
+              ("pSD.drawing",   (left - 0.1, bottom - 0.1, left + 1.1, bottom + 1.1))]
     if contact:
-        shapes.append((CONT, (left + 0.42, bottom + 0.42, left + 0.58, bottom + 0.58)))
+        shapes.append(("Cont.drawing", (left + 0.42, bottom + 0.42, left + 0.58, bottom + 0.58)))
     return shapes
 
 
 # N+ strip level with the tie, its far end at reach from the tie edge
 def axis_strip(reach):
-    return [(ACTIV, (1.5, 0.25, 1.0 + reach, 0.75))]
+    return [("Activ.drawing", (1.5, 0.25, 1.0 + reach, 0.75))]
 
 
 # Long N+ strip above the tie. Both far corners sit diagonally from the
 # tie corners at 0.995 and 1.005 times a 12-16-20 triangle.
 def diagonal_strip(scale):
     across, up = 12.0 * scale, 16.0 * scale
-    return [(ACTIV, (-across, 1.0 + up - 0.5, 1.0 + across, 1.0 + up))]
+    return [("Activ.drawing", (-across, 1.0 + up - 0.5, 1.0 + across, 1.0 + up))]
 
 
 def names(found):
@@ -65,28 +152,190 @@ def names(found):
 
 
 # ----------------------------------------------------------------------
+# Layer numbers against the kit
+# ----------------------------------------------------------------------
+
+RULE_LAYERS = [
+    # constant       kit layer
+    ("ACTIV",        "Activ.drawing"),
+    ("CONT",         "Cont.drawing"),
+    ("NSD_BLOCK",    "nSD.block"),
+    ("METAL1",       "Metal1.drawing"),
+    ("METAL2",       "Metal2.drawing"),
+    ("PSD",          "pSD.drawing"),
+    ("IND",          "IND.drawing"),
+    ("METAL3",       "Metal3.drawing"),
+    ("NWELL",        "NWell.drawing"),
+    ("PWELL_BLOCK",  "PWell.block"),
+    ("METAL4",       "Metal4.drawing"),
+    ("METAL5",       "Metal5.drawing"),
+    ("TOPMETAL2",    "TopMetal2.drawing"),
+]
+
+METALS = [
+    # constant       stream map      kit layer
+    ("METAL1",       "Metal1",       "Metal1.drawing"),
+    ("METAL2",       "Metal2",       "Metal2.drawing"),
+    ("METAL3",       "Metal3",       "Metal3.drawing"),
+    ("METAL4",       "Metal4",       "Metal4.drawing"),
+    ("METAL5",       "Metal5",       "Metal5.drawing"),
+    ("TOPMETAL2",    "TopMetal2",    "TopMetal2.drawing"),
+]
+
+
+@pytest.mark.parametrize("constant, kit_name", RULE_LAYERS,
+                         ids=[case[0] for case in RULE_LAYERS])
+def test_layer_matches_kit(constant, kit_name):
+    assert getattr(rules, constant) == kit_layer(kit_name)
+
+
+@pytest.mark.parametrize("constant, stream_name, kit_name", METALS,
+                         ids=[case[0] for case in METALS])
+def test_metal_matches_stream_map(constant, stream_name, kit_name):
+    assert kit_layer(stream_name, kit_stream_layers()) == kit_layer(kit_name)
+    assert getattr(rules, constant) == kit_layer(stream_name, kit_stream_layers())
+
+
+def test_wide_rules_use_kit_layers():
+    expected = {"M1.e": "Metal1.drawing", "M1.f": "Metal1.drawing",
+                "M2.e": "Metal2.drawing", "M2.f": "Metal2.drawing",
+                "M3.e": "Metal3.drawing", "M3.f": "Metal3.drawing",
+                "M4.e": "Metal4.drawing", "M4.f": "Metal4.drawing",
+                "M5.e": "Metal5.drawing", "M5.f": "Metal5.drawing",
+                "TM2.bR": "TopMetal2.drawing"}
+    assert {rule.name: rule.layer for rule in rules.WIDE_RULES} == \
+        {name: kit_layer(layer) for name, layer in expected.items()}
+    excludes = {rule.name: rule.exclude for rule in rules.WIDE_RULES if rule.exclude}
+    assert excludes == {"TM2.bR": kit_layer("IND.drawing")}
+
+
+# ----------------------------------------------------------------------
+# Kit map readers
+# ----------------------------------------------------------------------
+
+def properties(*entries):
+    body = "".join(f"<properties>{entry}</properties>" for entry in entries)
+    return f"<?xml version='1.0' encoding='UTF-8'?><layer-properties>{body}</layer-properties>"
+
+
+def test_reader_small_layer_file(tmp_path):
+    path = tmp_path / "small.lyp"
+    path.write_text(properties("<name>Metal1.drawing</name><source>8/0</source>",
+                               "<name>PWell.block</name><source> 46/21 </source>"))
+    layers = read_layer_properties(path)
+    assert layers == {"Metal1.drawing": (8, 0), "PWell.block": (46, 21)}
+
+
+BAD_LAYER_FILES = [
+    # name                 text
+    ("empty",              ""),
+    ("not_xml",            "Metal1.drawing 8/0"),
+    ("truncated",          properties("<name>Metal1.drawing</name><source>8/0</source>")[:-12]),
+    ("other_root",         "<layers><properties><name>Metal1.drawing</name>"
+                           "<source>8/0</source></properties></layers>"),
+    ("no_entries",         properties()),
+    ("no_source",          properties("<name>Metal1.drawing</name>")),
+    ("no_name",            properties("<source>8/0</source>")),
+    ("dash_source",        properties("<name>Metal1.drawing</name><source>8-0</source>")),
+    ("word_source",        properties("<name>Metal1.drawing</name><source>eight/0</source>")),
+    ("conflicting_twice",  properties("<name>Metal1.drawing</name><source>8/0</source>",
+                                      "<name>Metal1.drawing</name><source>4/0</source>")),
+]
+
+
+@pytest.mark.parametrize("text", [case[1] for case in BAD_LAYER_FILES],
+                         ids=[case[0] for case in BAD_LAYER_FILES])
+def test_reader_garbled_layer_file(tmp_path, text):
+    path = tmp_path / "garbled.lyp"
+    path.write_text(text)
+    with pytest.raises(KitMapError):
+        read_layer_properties(path)
+
+
+def test_reader_missing_layer_file(tmp_path):
+    with pytest.raises(KitMapError):
+        read_layer_properties(tmp_path / "absent.lyp")
+
+
+def test_reader_missing_layer_name(tmp_path):
+    path = tmp_path / "small.lyp"
+    path.write_text(properties("<name>Metal1.drawing</name><source>8/0</source>"))
+    layers = read_layer_properties(path)
+    with pytest.raises(KitMapError):
+        kit_layer("PWell.block", layers)
+
+
+def test_reader_small_stream_map(tmp_path):
+    path = tmp_path / "small.map"
+    path.write_text("# Name  Type  Layer  Datatype\n\n"
+                    "Metal1  NET,SPNET,PIN   8  0\n"
+                    "Metal1  PIN,LEFPIN      8  2\n"
+                    "NAME    Metal1/PIN      8  25\n")
+    assert read_stream_map(path) == {"Metal1": (8, 0)}
+
+
+BAD_STREAM_MAPS = [
+    # name                 text
+    ("empty",              ""),
+    ("comments_only",      "# Metal1 NET 8 0\n"),
+    ("no_net_rows",        "Metal1  PIN  8  2\n"),
+    ("three_fields",       "Metal1  NET  8\n"),
+    ("word_layer",         "Metal1  NET  eight  0\n"),
+    ("conflicting_twice",  "Metal1  NET  8  0\nMetal1  NET,VIA  4  0\n"),
+]
+
+
+@pytest.mark.parametrize("text", [case[1] for case in BAD_STREAM_MAPS],
+                         ids=[case[0] for case in BAD_STREAM_MAPS])
+def test_reader_garbled_stream_map(tmp_path, text):
+    path = tmp_path / "garbled.map"
+    path.write_text(text)
+    with pytest.raises(KitMapError):
+        read_stream_map(path)
+
+
+def test_reader_missing_stream_map(tmp_path):
+    with pytest.raises(KitMapError):
+        read_stream_map(tmp_path / "absent.map")
+
+
+def test_reader_needs_pdk_root(tmp_path):
+    with pytest.raises(KitMapError):
+        kit_tech_file("sg13g2.lyp", environ={})
+    with pytest.raises(KitMapError):
+        kit_tech_file("sg13g2.lyp", environ={"PDK_ROOT": ""})
+    with pytest.raises(KitMapError):
+        read_layer_properties(kit_tech_file("sg13g2.lyp",
+                                            environ={"PDK_ROOT": str(tmp_path / "nokit")}))
+
+
+# ----------------------------------------------------------------------
 # Wide-line spacing limits
 # ----------------------------------------------------------------------
 
 SPACING_CASES = [
-    # name                  layer      width  space   run   expected
-    ("m1_at_limit",         METAL1,     0.31,  0.22,   2.0, []),
-    ("m1_past_limit",       METAL1,     0.31,  0.21,   2.0, ["M1.e"]),
-    ("m1_not_wide",         METAL1,     0.30,  0.21,   2.0, []),
-    ("m1_run_at_limit",     METAL1,     0.31,  0.21,   1.0, []),
-    ("m1_run_past_limit",   METAL1,     0.31,  0.21,   1.1, ["M1.e"]),
-    ("m1_10um_past_limit",  METAL1,    10.1,   0.59,  10.1, ["M1.f"]),
-    ("m3_10um_at_limit",    METAL3,    10.1,   0.60,  10.1, []),
-    ("m3_10um_past_limit",  METAL3,    10.1,   0.59,  10.1, ["M3.f"]),
-    ("m3_10um_not_wide",    METAL3,    10.0,   0.59,  10.1, []),
-    ("m3_10um_run_short",   METAL3,    10.1,   0.59,  10.0, []),
-    ("tm2_at_limit",        TOPMETAL2,  5.1,   5.0,   50.1, []),
-    ("tm2_past_limit",      TOPMETAL2,  5.1,   4.9,   50.1, ["TM2.bR"]),
-    ("tm2_not_wide",        TOPMETAL2,  5.0,   4.9,   50.1, []),
-    ("tm2_run_at_limit",    TOPMETAL2,  5.1,   4.9,   50.0, []),
+    # name                  layer                width  space   run   expected
+    ("m1_at_limit",         "Metal1.drawing",     0.31,  0.22,   2.0, []),
+    ("m1_past_limit",       "Metal1.drawing",     0.31,  0.21,   2.0, ["M1.e"]),
+    ("m1_not_wide",         "Metal1.drawing",     0.30,  0.21,   2.0, []),
+    ("m1_run_at_limit",     "Metal1.drawing",     0.31,  0.21,   1.0, []),
+    ("m1_run_past_limit",   "Metal1.drawing",     0.31,  0.21,   1.1, ["M1.e"]),
+    ("m1_10um_at_limit",    "Metal1.drawing",    10.1,   0.60,  10.1, []),
+    ("m1_10um_past_limit",  "Metal1.drawing",    10.1,   0.59,  10.1, ["M1.f"]),
+    ("m1_10um_not_wide",    "Metal1.drawing",    10.0,   0.59,  10.1, []),
+    ("m1_10um_run_short",   "Metal1.drawing",    10.1,   0.59,  10.0, []),
+    ("m3_10um_at_limit",    "Metal3.drawing",    10.1,   0.60,  10.1, []),
+    ("m3_10um_past_limit",  "Metal3.drawing",    10.1,   0.59,  10.1, ["M3.f"]),
+    ("m3_10um_not_wide",    "Metal3.drawing",    10.0,   0.59,  10.1, []),
+    ("m3_10um_run_short",   "Metal3.drawing",    10.1,   0.59,  10.0, []),
+    ("tm2_at_limit",        "TopMetal2.drawing",  5.1,   5.0,   50.1, []),
+    ("tm2_past_limit",      "TopMetal2.drawing",  5.1,   4.9,   50.1, ["TM2.bR"]),
+    ("tm2_not_wide",        "TopMetal2.drawing",  5.0,   4.9,   50.1, []),
+    ("tm2_run_at_limit",    "TopMetal2.drawing",  5.1,   4.9,   50.0, []),
 ]
 
-for index, layer in enumerate((METAL2, METAL3, METAL4, METAL5), start=2):
+for index in (2, 3, 4, 5):
+    layer = f"Metal{index}.drawing"
     SPACING_CASES += [
         (f"m{index}_at_limit",       layer, 0.40, 0.24, 2.0, []),
         (f"m{index}_past_limit",     layer, 0.40, 0.23, 2.0, [f"M{index}.e"]),
@@ -95,47 +344,69 @@ for index, layer in enumerate((METAL2, METAL3, METAL4, METAL5), start=2):
         (f"m{index}_run_past_limit", layer, 0.40, 0.23, 1.1, [f"M{index}.e"]),
     ]
 
+# 10 um rules on the metals that the table above leaves out
+for index in (2, 4, 5):
+    layer = f"Metal{index}.drawing"
+    SPACING_CASES += [
+        (f"m{index}_10um_at_limit",   layer, 10.1, 0.60, 10.1, []),
+        (f"m{index}_10um_past_limit", layer, 10.1, 0.59, 10.1, [f"M{index}.f"]),
+        (f"m{index}_10um_not_wide",   layer, 10.0, 0.59, 10.1, []),
+        (f"m{index}_10um_run_short",  layer, 10.1, 0.59, 10.0, []),
+    ]
+
 
 @pytest.mark.parametrize("layer, width, space, run, expected",
                          [case[1:] for case in SPACING_CASES],
                          ids=[case[0] for case in SPACING_CASES])
 def test_spacing_limits(tmp_path, layer, width, space, run, expected):
     # TopMetal2 neighbour at the kit minimum width, still narrow
-    neighbour = 2.0 if layer == TOPMETAL2 else 0.2
+    neighbour = 2.0 if layer == "TopMetal2.drawing" else 0.2
     found = check(tmp_path, line_pair(layer, width, space, run, neighbour))
     assert names(found) == expected
 
 
 def test_spacing_matches_drawn_gap(tmp_path):
-    found = check(tmp_path, line_pair(METAL1, 0.31, 0.21, 2.0))
+    found = check(tmp_path, line_pair("Metal1.drawing", 0.31, 0.21, 2.0))
     assert len(found) == 1
     assert found[0].value == pytest.approx(0.21, abs=1e-9)
     assert found[0].box == pytest.approx((0.31, 1.0, 0.52, 3.0), abs=1e-9)
 
 
+# Stepped neighbour, narrower gap first on the lower step and then the upper
+@pytest.mark.parametrize("lower, upper", [(0.21, 0.20), (0.20, 0.21)])
+def test_spacing_reports_least_gap(tmp_path, lower, upper):
+    shapes = [("Metal1.drawing", (0.0, 0.0, 0.31, 6.0)),
+              ("Metal1.drawing", (0.31 + lower, 1.0, 0.51 + lower, 2.5)),
+              ("Metal1.drawing", (0.31 + upper, 2.5, 0.51 + upper, 4.0))]
+    found = check(tmp_path, shapes)
+    assert names(found) == ["M1.e"]
+    assert found[0].value == pytest.approx(0.20, abs=1e-9)
+    assert found[0].box == pytest.approx((0.31, 1.0, 0.52, 4.0), abs=1e-9)
+
+
 def test_two_wide_lines_report_once(tmp_path):
-    found = check(tmp_path, line_pair(METAL2, 0.40, 0.23, 2.0, neighbour=0.40))
+    found = check(tmp_path, line_pair("Metal2.drawing", 0.40, 0.23, 2.0, neighbour=0.40))
     assert names(found) == ["M2.e"]
 
 
 def test_partly_wide_neighbour_reports_once(tmp_path):
-    shapes = line_pair(METAL2, 0.40, 0.23, 3.0)
-    shapes.append((METAL2, (0.63, 2.0, 1.03, 4.0)))
+    shapes = line_pair("Metal2.drawing", 0.40, 0.23, 3.0)
+    shapes.append(("Metal2.drawing", (0.63, 2.0, 1.03, 4.0)))
     found = check(tmp_path, shapes)
     assert names(found) == ["M2.e"]
     assert found[0].box == pytest.approx((0.40, 1.0, 0.63, 4.0))
 
 
 def test_wide_pad_with_stubs_is_clean(tmp_path):
-    shapes = [(METAL1, (0.0, 0.0, 2.0, 2.0)),
-              (METAL1, (2.0, 0.9, 5.0, 1.1)),
-              (METAL1, (-3.0, 1.0, 0.0, 1.2))]
+    shapes = [("Metal1.drawing", (0.0, 0.0, 2.0, 2.0)),
+              ("Metal1.drawing", (2.0, 0.9, 5.0, 1.1)),
+              ("Metal1.drawing", (-3.0, 1.0, 0.0, 1.2))]
     assert check(tmp_path, shapes) == []
 
 
 def test_inductor_excluded_on_topmetal2(tmp_path):
-    shapes = line_pair(TOPMETAL2, 5.1, 4.9, 50.1, neighbour=2.0)
-    shapes.append((IND, (-1.0, -1.0, 5.1, 53.1)))
+    shapes = line_pair("TopMetal2.drawing", 5.1, 4.9, 50.1, neighbour=2.0)
+    shapes.append(("IND.drawing", (-1.0, -1.0, 5.1, 53.1)))
     assert check(tmp_path, shapes) == []
 
 
@@ -173,9 +444,41 @@ def test_latchup_far_corner_past(tmp_path):
 
 def test_latchup_ignores_nwell(tmp_path):
     shapes = tie() + diagonal_strip(1.005) + axis_strip(30.0)
-    shapes.append((NWELL, (1.2, 0.0, 40.0, 20.0)))
-    shapes.append((NWELL, (-20.0, 10.0, 1.2, 20.0)))
+    shapes.append(("NWell.drawing", (1.2, 0.0, 40.0, 20.0)))
+    shapes.append(("NWell.drawing", (-20.0, 10.0, 1.2, 20.0)))
     assert check(tmp_path, shapes) == []
+
+
+# N+ strip out to 30 um, blocked from the given edge to past its end. Active
+# under PWell.block is outside the p-well and under nSD.block it is not N+.
+@pytest.mark.parametrize("block", ["PWell.block", "nSD.block"])
+@pytest.mark.parametrize("edge, expected", [(20.9, []), (21.0, []), (21.2, ["LU.b"])])
+def test_latchup_ignores_blocked_area(tmp_path, block, edge, expected):
+    shapes = tie() + axis_strip(30.0) + [(block, (edge, -1.0, 40.0, 2.0))]
+    found = check(tmp_path, shapes)
+    assert names(found) == expected
+    if found:
+        assert found[0].box == pytest.approx((21.0, 0.25, 21.2, 0.75), abs=0.002)
+        assert found[0].value == pytest.approx(20.2, abs=1e-6)
+
+
+def test_latchup_tie_under_pwell_block(tmp_path):
+    shapes = tie() + [("Activ.drawing", (1.5, 0.25, 5.0, 0.75)),
+                      ("PWell.block", (-1.0, -1.0, 1.2, 2.0))]
+    found = check(tmp_path, shapes)
+    assert names(found) == ["LU.b"]
+    assert found[0].value is None
+
+
+# Far corners on a 12-16-20 diagonal from the tie corners, then 1 nm further
+# along each axis on the 1 nm grid.
+@pytest.mark.parametrize("across, up, expected", [(12.0, 16.0, 0), (12.001, 16.001, 2)])
+def test_latchup_diagonal_limit(tmp_path, across, up, expected):
+    shapes = tie() + [("Activ.drawing", (-across, 0.5 + up, 1.0 + across, 1.0 + up))]
+    found = check(tmp_path, shapes)
+    assert names(found) == ["LU.b"] * expected
+    for violation in found:
+        assert violation.value == pytest.approx(math.hypot(across, up), abs=1e-6)
 
 
 def test_latchup_needs_contacted_tie(tmp_path):
@@ -185,21 +488,21 @@ def test_latchup_needs_contacted_tie(tmp_path):
 
 
 def test_latchup_pplus_is_not_nplus(tmp_path):
-    shapes = tie() + [(ACTIV, (40.0, 0.0, 41.0, 1.0)),
-                      (PSD, (39.9, -0.1, 41.1, 1.1))]
+    shapes = tie() + [("Activ.drawing", (40.0, 0.0, 41.0, 1.0)),
+                      ("pSD.drawing",   (39.9, -0.1, 41.1, 1.1))]
     assert check(tmp_path, shapes) == []
 
 
 def test_latchup_inside_tie_ring(tmp_path):
     # pSD covers the ring only, so the squares inside it stay N+
-    shapes = [(CONT, (0.42, 0.42, 0.58, 0.58))]
+    shapes = [("Cont.drawing", (0.42, 0.42, 0.58, 0.58))]
     for box in ((0.0, 0.0, 50.0, 1.0), (0.0, 49.0, 50.0, 50.0),
                 (0.0, 0.0, 1.0, 50.0), (49.0, 0.0, 50.0, 50.0)):
         left, bottom, right, top = box
-        shapes.append((ACTIV, box))
-        shapes.append((PSD, (left - 0.1, bottom - 0.1, right + 0.1, top + 0.1)))
-    shapes.append((ACTIV, (5.0, 5.0, 6.0, 6.0)))
-    shapes.append((ACTIV, (24.5, 24.5, 25.5, 25.5)))
+        shapes.append(("Activ.drawing", box))
+        shapes.append(("pSD.drawing", (left - 0.1, bottom - 0.1, right + 0.1, top + 0.1)))
+    shapes.append(("Activ.drawing", (5.0, 5.0, 6.0, 6.0)))
+    shapes.append(("Activ.drawing", (24.5, 24.5, 25.5, 25.5)))
 
     found = check(tmp_path, shapes)
     assert names(found) == ["LU.b"]
@@ -218,7 +521,7 @@ def test_cli_clean(tmp_path, capsys):
 
 
 def test_cli_violation(tmp_path, capsys):
-    path = write_gds(tmp_path / "bad.gds", line_pair(METAL1, 0.31, 0.21, 2.0))
+    path = write_gds(tmp_path / "bad.gds", line_pair("Metal1.drawing", 0.31, 0.21, 2.0))
     assert rules.main([str(path)]) == 1
     lines = capsys.readouterr().out.splitlines()
     assert lines == [f"{path}: M1.e (0.310 1.000 0.520 3.000) space 0.210 um",
@@ -258,7 +561,7 @@ def test_cli_no_top_cell(tmp_path):
 
 
 def test_cli_cell_choice(tmp_path):
-    path = write_gds(tmp_path / "two.gds", line_pair(METAL1, 0.31, 0.21, 2.0),
+    path = write_gds(tmp_path / "two.gds", line_pair("Metal1.drawing", 0.31, 0.21, 2.0),
                      extra_cells=["SPARE"])
     assert rules.main([str(path)]) == 2
     assert rules.main([str(path), "--cell", "TOP"]) == 1

@@ -62,3 +62,75 @@ def test_size_without_pdk_exits_2(tmp_path):
     assert result.returncode == 2
     assert "PDK_ROOT" in result.stderr
     assert not out.exists()
+
+
+# ----------------------------------------------------------------------
+# Limits of single fields
+# ----------------------------------------------------------------------
+
+def variant(tmp_path, edits):
+    text = HUB.read_text()
+    for old, new in edits:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    path = tmp_path / "variant.toml"
+    path.write_text(text)
+    return path
+
+
+def bits(resolution, comparisons):
+    return [("resolution_bits   = 8", f"resolution_bits   = {resolution}"),
+            ("comparisons       = 9", f"comparisons       = {comparisons}"),
+            ("full_scale_lsb    = 256", f"full_scale_lsb    = {2 ** resolution}")]
+
+
+NOISE_SIZING = "min    = 0.9\nmax    = 1.1"
+SS_COLD = 'name    = "ss_cold"\nprocess = "ss"\nvdd     = 1.08'
+
+
+@pytest.mark.parametrize("edits", [
+    bits(4, 4),
+    bits(14, 16),
+    bits(8, 8),
+    [("nominal_v = 1.2", "nominal_v = 1.5")],
+    [("sag_v     = 1.08", "sag_v     = 1.5")],
+    [("vdd     = 1.2\n", "vdd     = 1.5\n")],
+    [(SS_COLD, SS_COLD.replace("1.08", "1.5"))],
+    [(NOISE_SIZING, "min    = 1.0\nmax    = 1.0")],
+    [("common_mode_high       = 0.98", "common_mode_high       = 1.0")],
+    [("common_mode_low        = 0.5", "common_mode_low        = 0.97")],
+    [("seed   = 1", "seed   = 0")],
+])
+def test_spec_at_its_limits_reads(tmp_path, edits):
+    assert isinstance(spec.load(variant(tmp_path, edits)), spec.Spec)
+
+
+@pytest.mark.parametrize("edits, line", [
+    (bits(3, 4), "converter.resolution_bits: Input should be greater than or equal to 4"),
+    (bits(15, 16), "converter.resolution_bits: Input should be less than or equal to 14"),
+    (bits(4, 3), "converter.comparisons: Input should be greater than or equal to 4"),
+    (bits(8, 17), "converter.comparisons: Input should be less than or equal to 16"),
+    (bits(8, 7), "converter.comparisons: fewer than resolution_bits"),
+    ([("nominal_v = 1.2", "nominal_v = 1.51")],
+     "supply.nominal_v: Input should be less than or equal to 1.5"),
+    ([("sag_v     = 1.08", "sag_v     = 1.51")],
+     "supply.sag_v: Input should be less than or equal to 1.5"),
+    ([("vdd     = 1.2\n", "vdd     = 1.51\n")],
+     "corner.0.vdd: Input should be less than or equal to 1.5"),
+    ([(SS_COLD, SS_COLD.replace("1.08", "1.51"))],
+     "crossing.0.vdd: Input should be less than or equal to 1.5"),
+    ([(NOISE_SIZING, "min    = 1.1\nmax    = 1.0")], "row.7.min: above max"),
+    ([(NOISE_SIZING, "min    = 1.1000001\nmax    = 1.1")], "row.7.min: above max"),
+    ([("common_mode_high       = 0.98", "common_mode_high       = 1.01")],
+     "allot.common_mode_high: Input should be less than or equal to 1"),
+    ([("common_mode_low        = 0.5", "common_mode_low        = 0.98")],
+     "allot.common_mode_low: not below common_mode_high"),
+    ([("seed   = 1", "seed   = -1")], "search.seed: Input should be greater than or equal to 0"),
+    ([('name    = "ff_hot"', 'name    = "ss_cold"')], "crossing: name repeated"),
+    ([('name    = "ff_hot"', 'name    = "tt"')], "crossing: name repeated"),
+])
+def test_spec_past_its_limits_fails_with_one_line(tmp_path, edits, line):
+    path = variant(tmp_path, edits)
+    with pytest.raises(spec.SpecError) as error:
+        spec.load(path)
+    assert str(error.value) == f"{path}: {line}"

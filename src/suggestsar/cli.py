@@ -249,17 +249,33 @@ def size(spec_file: Path, out: Path):
     try:
         loaded = specification.load(spec_file)
         sizes = design.size(loaded, spec_file, out)
+        table = size_table(sizes["sar8_comp"]["predictions"])
     except (specification.SpecError, planner.BudgetError) as error:
         fail(str(error))
     except SimError as error:
         fail(str(error))
     except ValueError as error:
         fail(f"{spec_file}: {error}")
-    comp = sizes["sar8_comp"]
     click.echo(f"{out}/sizes.json written")
-    click.echo(f"{'corner':8}{'sigma LSB':>12}{'delay ns':>12}")
-    for corner, entry in comp["predictions"].items():
-        click.echo(f"{corner:8}{entry['sigma_lsb']:12.3f}{entry['delay_ns']:12.3f}")
+    for line in table:
+        click.echo(line)
+
+
+def size_table(predictions: dict) -> list[str]:
+    """Comparator figures of sizes.json, equations beside transient, and the misses."""
+    from .sizing import comparator
+    lines = ["sar8_comp at the worse common mode, equations (eq) and schematic transient (sim)",
+             f"{'corner':8}{'sigma LSB':>10}{'delay ns eq':>13}{'delay ns sim':>14}"
+             f"{'energy fJ eq':>14}{'energy fJ sim':>15}"]
+    for corner, entry in predictions.items():
+        lines.append(f"{corner:8}{entry['sigma_lsb']:10.3f}{entry['delay_ns']:13.3f}"
+                     f"{entry['delay_ns_sim']:14.3f}{entry['energy_fj']:14.1f}"
+                     f"{entry['energy_fj_sim']:15.1f}")
+    for miss in comparator.misses(predictions):
+        lines.append(f"{miss.figure} at {miss.corner}: equations {miss.predicted:g} {miss.unit}, "
+                     f"transient {miss.simulated:g} {miss.unit}, outside a factor of "
+                     f"{comparator.AGREEMENT_FACTOR}")
+    return lines
 
 
 @main.command()

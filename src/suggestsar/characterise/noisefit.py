@@ -206,7 +206,13 @@ def density_at(frequency: Sequence[float], density: Sequence[float], at: float) 
     """A tabulated density at one frequency, interpolated in log-log."""
     f = np.asarray(frequency, dtype=float)
     d = np.asarray(density, dtype=float)
-    if f.size < 2 or np.any(np.diff(f) <= 0) or not f[0] <= at <= f[-1]:
+    if f.ndim != 1 or f.size < 2 or f.shape != d.shape:
+        raise FitError(f"spectrum: {f.size} frequencies against {d.size} densities")
+    if not np.all(np.isfinite(f)) or f[0] <= 0 or np.any(np.diff(f) <= 0):
+        raise FitError("spectrum: frequencies not positive and strictly rising")
+    if not np.all(np.isfinite(d)) or np.any(d <= 0):
+        raise FitError("spectrum: a density is not a positive number")
+    if not f[0] <= at <= f[-1]:
         raise FitError(f"spectrum: {at:.4g} Hz outside the sweep")
     return float(np.exp(np.interp(math.log(at), np.log(f), np.log(d))))
 

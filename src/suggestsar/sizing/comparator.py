@@ -5,9 +5,10 @@ from __future__ import annotations
 
 import itertools
 import math
-from dataclasses import asdict
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
+from ..characterise.agreement import AgreementError, ratio_ok
 from ..core import comparator as eq
 from ..netlist import render
 from ..sim import devices as tables
@@ -107,47 +108,83 @@ def search(spec, ops, delay_factor: float):
     raise ValueError("allot: no comparator in the candidate range meets the noise and delay allotments")
 
 
-def delay_deck(netlist: str, corner, common_mode: float, input_v: float, load_f: float) -> str:
+# Clock of 10 ns: the first decision gives the delay, the second flips the SR latch and the third
+# holds it. Each energy window starts 1 ns before a clock edge and spans one period with its reset.
+PERIOD_NS = 10.0
+FLIP_WINDOW_NS = (10.0, 20.0)
+HOLD_WINDOW_NS = (20.0, 30.0)
+
+
+@dataclass(frozen=True)
+class Simulated:
+    delay_s: float
+    flip_j:  float                  # supply energy of a decision that flips the outputs
+    hold_j:  float                  # and of one that repeats the last
+
+
+def decision_deck(netlist: str, corner, common_mode: float, input_v: float, load_f: float) -> str:
     half = corner.vdd / 2
-    return f"""* sar8_comp decision delay
+    high, low = common_mode + input_v / 2, common_mode - input_v / 2
+    flip_from, flip_to = FLIP_WINDOW_NS
+    hold_from, hold_to = HOLD_WINDOW_NS
+    return f"""* sar8_comp decision delay and energy
 {netlist}
 {ngspice.corner_libs(corner.process, corner.res, corner.cap)}
 .temp {corner.temp}
 .options num_threads=1
 VDD VDD 0 {corner.vdd}
-VCLK CLK 0 pulse(0 {corner.vdd} 1n 20p 20p 20n 40n)
-VP INP 0 {common_mode + input_v / 2}
-VN INN 0 {common_mode - input_v / 2}
+VCLK CLK 0 pulse(0 {corner.vdd} 1n 20p 20p {PERIOD_NS / 2:g}n {PERIOD_NS:g}n)
+VP INP 0 pwl(0 {high} 8n {high} 8.1n {low})
+VN INN 0 pwl(0 {low} 8n {low} 8.1n {high})
 X1 VDD 0 CLK INP INN OUTP OUTN RDY sar8_comp
 C1 OUTP 0 {load_f}
 C2 OUTN 0 {load_f}
 C3 RDY 0 {load_f}
 .control
-tran 2p 21n
+tran 2p {hold_to:g}n
 meas tran delay trig v(CLK) val={half} rise=1 targ v(RDY) val={half} rise=1
-meas tran outp find v(OUTP) at=20n
+meas tran outp_first avg v(OUTP) from=5n to=6n
+meas tran outp_flip avg v(OUTP) from=15n to=16n
+meas tran outp_hold avg v(OUTP) from=25n to=26n
+meas tran charge_flip integ i(VDD) from={flip_from:g}n to={flip_to:g}n
+meas tran charge_hold integ i(VDD) from={hold_from:g}n to={hold_to:g}n
 .endc
 .end
 """
 
 
-def simulate_delays(devices, spec, workdir: Path) -> dict:
-    """Decision delay of the schematic at each sizing corner and both common-mode ends."""
+def measure(netlist: str, corner, common_mode: float, input_v: float, load_f: float,
+            workdir: Path) -> Simulated:
+    """Delay of the first decision and supply energy of a flipping and a repeated one."""
+    deck = decision_deck(netlist, corner, common_mode, input_v, load_f)
+    output = ngspice.run(deck, workdir, "decision")
+    found = ngspice.measures(output, ["delay", "outp_first", "outp_flip", "outp_hold",
+                                      "charge_flip", "charge_hold"])
+    half = corner.vdd / 2
+    expected = {"outp_first": True, "outp_flip": False, "outp_hold": False}
+    for name, high in expected.items():
+        if (found[name] > half) != high:
+            level = "high" if found[name] > half else "low"
+            raise ngspice.SimError(f"decision at {corner.name}: OUTP {level} at {name.removeprefix('outp_')}")
+
+    # i(VDD) is negative while the supply delivers charge
+    return Simulated(found["delay"], -found["charge_flip"] * corner.vdd,
+                     -found["charge_hold"] * corner.vdd)
+
+
+def simulate(devices, spec, workdir: Path) -> dict:
+    """Decision delay and energy of the schematic at each sizing corner and both common-mode ends."""
     allot = spec.allot
     levels = 2 ** (spec.converter.resolution_bits - 1)
     netlist = render.comparator({r: asdict(d) for r, d in devices.items()}, "sizing")
-    delays = {}
+    found = {}
     for corner in spec.sizing_corners():
         step = eq.lsb(corner.vdd, levels, allot.top_plate_units)
         for label, fraction in (("low", allot.common_mode_low), ("high", allot.common_mode_high)):
-            deck = delay_deck(netlist, corner, fraction * corner.vdd, allot.decision_input_lsb * step,
-                              allot.output_load_ff * 1e-15)
-            output = ngspice.run(deck, workdir / f"delay_{corner.name}_{label}", "delay")
-            found = ngspice.measures(output, ["delay", "outp"])
-            if found["outp"] < corner.vdd / 2:
-                raise ngspice.SimError(f"delay at {corner.name}: OUTP low for a positive input")
-            delays[(corner.name, label)] = found["delay"]
-    return delays
+            found[(corner.name, label)] = measure(
+                netlist, corner, fraction * corner.vdd, allot.decision_input_lsb * step,
+                allot.output_load_ff * 1e-15, workdir / f"decision_{corner.name}_{label}")
+    return found
 
 
 def size(spec, workdir: Path) -> dict:
@@ -161,17 +198,16 @@ def size(spec, workdir: Path) -> dict:
     limit = spec.allot.comparator_decision_ns * 1e-9
     for attempt in range(REFINEMENTS):
         cost, devices, found = search(spec, ops, factor)
-        delays = simulate_delays(devices, spec, workdir / f"refine_{attempt}")
+        simulated = simulate(devices, spec, workdir / f"refine_{attempt}")
+        delays = {key: value.delay_s for key, value in simulated.items()}
         if max(delays.values()) <= limit:
             break
         factor = max([factor] + [delays[key] / found[key][0].delay_s for key in delays])
     else:
         raise ValueError(f"allot: simulated delay above comparator_decision_ns after {REFINEMENTS} refinements")
+
     predictions = summarise(found)
-    for (corner, label), value in delays.items():
-        predictions[corner][f"delay_ns_sim_{label}_cm"] = round(value * 1e9, 4)
-    for entry in predictions.values():
-        entry["delay_ns_sim"] = max(entry["delay_ns_sim_low_cm"], entry["delay_ns_sim_high_cm"])
+    record(predictions, simulated)
     return {
         "devices": {role: asdict(d) for role, d in devices.items()},
         "gate_area_um2": round(cost, 4),
@@ -181,7 +217,7 @@ def size(spec, workdir: Path) -> dict:
 
 
 def summarise(found) -> dict:
-    """Figures per corner, with the worse common mode kept for noise and delay."""
+    """Figures per corner, with the worse common mode kept for noise, delay and energy."""
     predictions = {}
     for (corner, label), value in found.items():
         entry = predictions.setdefault(corner, {})
@@ -195,4 +231,58 @@ def summarise(found) -> dict:
     for entry in predictions.values():
         entry["sigma_lsb"] = max(entry["sigma_lsb_low_cm"], entry["sigma_lsb_high_cm"])
         entry["delay_ns"] = max(entry["delay_ns_low_cm"], entry["delay_ns_high_cm"])
+        entry["energy_fj"] = max(entry["energy_fj_low_cm"], entry["energy_fj_high_cm"])
     return predictions
+
+
+def record(predictions: dict, simulated: dict) -> None:
+    """Transient figures beside the equations', with the worst common mode and decision kept."""
+    for (corner, label), value in simulated.items():
+        entry = predictions[corner]
+        entry[f"delay_ns_sim_{label}_cm"] = round(value.delay_s * 1e9, 4)
+        entry[f"energy_fj_sim_flip_{label}_cm"] = round(value.flip_j * 1e15, 3)
+        entry[f"energy_fj_sim_hold_{label}_cm"] = round(value.hold_j * 1e15, 3)
+    for entry in predictions.values():
+        entry["delay_ns_sim"] = max(entry["delay_ns_sim_low_cm"], entry["delay_ns_sim_high_cm"])
+        entry["energy_fj_sim"] = max(entry[f"energy_fj_sim_{kind}_{label}_cm"]
+                                     for kind in ("flip", "hold") for label in ("low", "high"))
+
+
+# ----------------------------------------------------------------------
+# Predictions against the schematic
+# ----------------------------------------------------------------------
+
+AGREEMENT_FACTOR = 1.5
+
+# figure, predicted key, simulated key, unit
+SIMULATED = (
+    ("delay",  "delay_ns",  "delay_ns_sim",  "ns"),
+    ("energy", "energy_fj", "energy_fj_sim", "fJ"),
+)
+
+
+@dataclass(frozen=True)
+class Miss:
+    figure:    str
+    corner:    str
+    predicted: float
+    simulated: float
+    unit:      str
+
+
+def misses(predictions: dict, factor: float = AGREEMENT_FACTOR) -> list[Miss]:
+    """Corners where an equation figure lies outside the factor of its schematic transient."""
+    found = []
+    for figure, predicted_key, simulated_key, unit in SIMULATED:
+        for corner, entry in predictions.items():
+            try:
+                predicted, simulated = entry[predicted_key], entry[simulated_key]
+            except KeyError as error:
+                raise ValueError(f"sar8_comp predictions at {corner}: {error.args[0]} missing") from None
+            try:
+                agrees = ratio_ok(predicted, simulated, factor)
+            except AgreementError as error:
+                raise ValueError(f"sar8_comp {figure} at {corner}: {error}") from None
+            if not agrees:
+                found.append(Miss(figure, corner, predicted, simulated, unit))
+    return found

@@ -34,14 +34,16 @@ listed in signoff/pending until it is built.
 |---|---|
 | `suggestsar budget specs/hub_8b.toml [--json FILE]` | noise, mismatch and period allotments per corner, and the cap_cmim unit side with what sets it |
 | `suggestsar bridge --coarse 4 --fine 4 [--parasitic CP --at X\|Y]` | exact steps of a bridge-capacitor DAC, unit and terminated bridge, and the weight errors of a grounded parasitic at X or Y (doc/bridge.rst) |
-| `suggestsar size specs/hub_8b.toml --out build/hub8` | sizes.json with predictions per corner and crossing, predictions.toml, sar8_comp.spice |
+| `suggestsar size specs/hub_8b.toml --out build/hub8` | sizes.json with predictions per corner and crossing, the comparator's delay and energy from equations and from its schematic transient, predictions.toml, sar8_comp.spice (doc/comp_sizing.rst) |
 | `suggestsar layout build/hub8` | sar8_comp.gds, sar8_comp.lef and sar8_comp.png |
 | `python -m suggestsar.layout.rules FILE.gds` | the project's LU.b and wide-line spacing checks |
 | `python -m suggestsar.characterise.agreement build/hub8/predictions.toml build/signoff/sar8 --pending signoff/pending` | each prediction against the extracted figure of the last sign-off run, within a factor of 1.5 and with the same worst and best corner |
 
 The comparator is sized by equations on device tables that ngspice writes for each corner, then
 refined by transient runs of its decision delay at the corners and at the crossings ss cold and
-ff hot (1.08 V), until the simulated delays meet the allotment. benches/comp_offset measures the
+ff hot (1.08 V), until the simulated delays meet the allotment. The same runs measure the energy
+of a flipping and of a holding decision, and a figure whose equations miss the transient by more
+than a factor of 1.5 is printed and stays on signoff/pending. benches/comp_offset measures the
 offset at both common-mode ends on the kit's mismatch samples, outside CI (doc/comp_offset.rst).
 
 `budget` reads the cap_cmim model, its mismatch coefficient and the smallest legal unit side from
