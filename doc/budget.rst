@@ -208,10 +208,11 @@ reproduced.
 --pending signoff/pending` holds each prediction against the extracted figure of the last sign-off
 run. A prediction agrees when every corner lies within a factor of 1.5 either way and the greatest
 and least corners are the same. `make check` runs it after the sign-off. The comparator noise of
-four runs of `signoff run signoff/sar8.toml` on the extracted sar8_comp is listed below with its
+five runs of `signoff run signoff/sar8.toml` on the extracted sar8_comp is listed below with its
 ratio to the prediction. Run 1 was made before this budget existed, run 2 by .ci/run on a clean
 clone of the commit that adds it, and runs 3 and 4 by .ci/run on a clean clone of a later commit,
-on 8 cores and on 2 cores.
+on 8 cores and on 2 cores. Run 5 was made by .ci/run on a clean clone of the commit that adds the
+comparator's energy to the sizing, on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -222,29 +223,33 @@ on 8 cores and on 2 cores.
      - Run 2
      - Run 3
      - Run 4
+     - Run 5
    * - tt
      - 0.1159
      - 0.0749 (1.55)
      - 0.0742 (1.56)
      - 0.0649 (1.79)
      - 0.1223 (0.95)
+     - 0.0454 (2.55)
    * - ss
      - 0.1424
      - 0.0798 (1.78)
      - 0.1205 (1.18)
      - 0.1439 (0.99)
      - 0.0865 (1.65)
+     - 0.1006 (1.42)
    * - ff
      - 0.1029
      - 0.0686 (1.50)
      - 0.0777 (1.32)
      - 0.0791 (1.30)
      - 0.0653 (1.58)
+     - 0.0534 (1.93)
 
 Figures are in LSB rms. Every run misses the factor at one corner or more, so the row
-suggestsar:predict:comp_noise stands on signoff/pending. The extracted figure of one corner
-spreads from 0.065 to 0.144 LSB over these runs, a factor of 2.2, and the noisiest corner was ss
-in three runs and tt in one. One run of comp_noise therefore cannot hold a prediction to a factor
+suggestsar:predict:comp_noise stands on signoff/pending. The extracted figure at tt spreads from
+0.045 to 0.122 LSB over these runs, a factor of 2.7, and the noisiest corner was ss in four runs
+and tt in one. One run of comp_noise therefore cannot hold a prediction to a factor
 of 1.5, nor rank corners that the prediction separates by 10 to 40 %. The gated row is not
 affected, because 0.144 LSB still lies far below 0.3 LSB, but the agreement test means little for
 this figure until the bench repeats more tightly. Unit and array capacitance, kT/C noise and the
