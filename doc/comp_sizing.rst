@@ -30,7 +30,9 @@ The input changes sign at 8 ns, during the reset of the first decision, so that 
 charge falls outside both energy windows. Each window starts 1 ns before a rising clock
 edge and holds one evaluation and one reset. The energy is VDD times the charge drawn
 from the supply over the window. The run fails when OUTP is not high after the first
-decision and low after the second and third.
+decision and low after the second and third. These levels are averages over 1 ns, because
+ngspice refused ``find ... at=`` in this deck for every time after 20 ns that was tried
+("out of interval"), while the same measure at 20 ns worked.
 
 The figures go into sizes.json beside the equations' figures of the same corner. The
 following keys are added per corner.
