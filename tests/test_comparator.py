@@ -263,3 +263,13 @@ def test_each_missed_figure_stands_on_pending():
     listed = {key.removeprefix("suggestsar:model:comp_") for key in pending_keys()
               if key.startswith("suggestsar:model:comp_")}
     assert listed == missed
+
+
+def test_conditions_by_hand():
+    # tt: LSB 1.2 V / 132 = 9.0909 mV, input half of it, ends at 0.5 and 0.98 VDD
+    low, high = sizing.conditions(HUB, HUB.corner_named("tt"))
+    assert (low.label, high.label) == ("low", "high")
+    assert low.step == high.step == pytest.approx(9.0909e-3, rel=1e-4)
+    assert (low.common_mode, high.common_mode) == pytest.approx((0.6, 1.176))
+    assert low.input_v == pytest.approx(4.5454e-3, rel=1e-4)
+    assert low.load_f == pytest.approx(5e-15)

@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from suggestsar.layout import comp, tech
+from suggestsar.layout import comp, mimfloor, tech
 from suggestsar.netlist import render
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -291,3 +291,17 @@ def test_rejects_split_fingers(tmp_path):
     (tmp_path / "sizes.json").write_text(json.dumps(sizes))
     with pytest.raises(ValueError, match="0.15"):
         comp.draw_comp(tmp_path)
+
+
+# ----------------------------------------------------------------------
+# layer numbers against the kit's layer file
+# ----------------------------------------------------------------------
+KIT_NAMES = ([(name, "drawing") for name in tech.LAYERS]
+             + [(name, purpose) for name in tech.METALS for purpose in ("pin", "text")])
+
+
+@pytest.mark.parametrize("name, purpose", KIT_NAMES,
+                         ids=[f"{name}.{purpose}" for name, purpose in KIT_NAMES])
+def test_tech_layer_matches_kit(name, purpose):
+    kit = mimfloor.layer_number(mimfloor.kit_root() / mimfloor.LAYER_FILE, f"{name}.{purpose}")
+    assert (tech.LAYERS[name], tech.PURPOSES[purpose]) == kit

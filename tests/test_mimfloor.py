@@ -134,6 +134,54 @@ def test_rule_not_a_number(tmp_path):
         mimfloor.rules(path, CASES / "layers.lyp")
 
 
+def properties(*entries):
+    body = "".join(f"<properties>{entry}</properties>" for entry in entries)
+    return f"<?xml version='1.0' encoding='UTF-8'?><layer-properties>{body}</layer-properties>"
+
+
+def test_layer_number_from_given_file(tmp_path):
+    path = tmp_path / "small.lyp"
+    path.write_text(properties("<name>Metal1.drawing</name><source>8/0</source>",
+                               "<name>PWell.block</name><source> 46/21 </source>"))
+    assert mimfloor.layer_number(path, "Metal1.drawing") == (8, 0)
+    assert mimfloor.layer_number(path, "PWell.block") == (46, 21)
+
+
+BAD_LAYER_FILES = [
+    # name                 text                                                    message
+    ("empty",              "",                                                     "small.lyp"),
+    ("not_xml",            "Metal1.drawing 8/0",                                   "small.lyp"),
+    ("truncated",          properties("<name>Metal1.drawing</name>"
+                                      "<source>8/0</source>")[:-12],               "small.lyp"),
+    ("other_root",         "<layers><properties><name>Metal1.drawing</name>"
+                           "<source>8/0</source></properties></layers>",           "not layer-properties"),
+    ("no_entries",         properties(),                                           "no layer named"),
+    ("no_source",          properties("<name>Metal1.drawing</name>"),              "layer/datatype"),
+    ("no_name",            properties("<source>8/0</source>"),                     "no layer named"),
+    ("dash_source",        properties("<name>Metal1.drawing</name>"
+                                      "<source>8-0</source>"),                     "layer/datatype"),
+    ("word_source",        properties("<name>Metal1.drawing</name>"
+                                      "<source>eight/0</source>"),                 "layer/datatype"),
+    ("conflicting_twice",  properties("<name>Metal1.drawing</name><source>8/0</source>",
+                                      "<name>Metal1.drawing</name><source>4/0</source>"),
+                                                                                   "2 different layers"),
+]
+
+
+@pytest.mark.parametrize("text, message", [case[1:] for case in BAD_LAYER_FILES],
+                         ids=[case[0] for case in BAD_LAYER_FILES])
+def test_layer_number_garbled_file(tmp_path, text, message):
+    path = tmp_path / "small.lyp"
+    path.write_text(text)
+    with pytest.raises(MimFloorError, match=message):
+        mimfloor.layer_number(path, "Metal1.drawing")
+
+
+def test_layer_number_missing_file(tmp_path):
+    with pytest.raises(MimFloorError, match="absent.lyp"):
+        mimfloor.layer_number(tmp_path / "absent.lyp", "Metal1.drawing")
+
+
 @pytest.mark.parametrize("name, message", [
     ("garbled.lyp", "garbled.lyp"),
     ("no_topmetal1.lyp", "TopMetal1.drawing"),

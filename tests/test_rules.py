@@ -3,66 +3,32 @@
 # ----------------------------------------------------------------------
 import functools
 import math
-import os
-import re
 import subprocess
 import sys
-import xml.etree.ElementTree as ElementTree
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from suggestsar.layout import rules
-from suggestsar.sim.ngspice import KIT
+from suggestsar.layout import mimfloor, rules
 
 # ----------------------------------------------------------------------
 # Kit layer map
 # ----------------------------------------------------------------------
 
-SOURCE = re.compile(r"(\d+)/(\d+)")
-
-
 class KitMapError(Exception):
-    """The kit layer map cannot be read."""
+    """The kit stream map cannot be read."""
 
 
-def kit_tech_file(name, environ=os.environ):
-    root = environ.get("PDK_ROOT")
-    if not root:
-        raise KitMapError("PDK_ROOT is not set")
-    return Path(root) / KIT / "libs.tech" / "klayout" / "tech" / name
-
-
-def _add(layers, name, spec, path):
-    if layers.setdefault(name, spec) != spec:
-        raise KitMapError(f"{path}: {name} given as both {layers[name]} and {spec}")
-
-
-def read_layer_properties(path):
-    try:
-        root = ElementTree.parse(path).getroot()
-    except (OSError, ElementTree.ParseError) as error:
-        raise KitMapError(f"{path}: {error}") from error
-    if root.tag != "layer-properties":
-        raise KitMapError(f"{path}: root element is {root.tag}, not layer-properties")
-
-    layers = {}
-    for entry in root.iter("properties"):
-        name = (entry.findtext("name") or "").strip()
-        source = SOURCE.fullmatch((entry.findtext("source") or "").strip())
-        if not name or source is None:
-            raise KitMapError(f"{path}: entry {name or '(no name)'} has no layer/datatype source")
-        _add(layers, name, (int(source[1]), int(source[2])), path)
-    if not layers:
-        raise KitMapError(f"{path}: no layers")
-    return layers
+# Failures are not cached, so every test that draws fails on a bad kit.
+@functools.cache
+def kit_layer(name):
+    return mimfloor.layer_number(mimfloor.kit_root() / mimfloor.LAYER_FILE, name)
 
 
 # Only the NET rows are kept, which are the drawn metals.
 def read_stream_map(path):
     try:
-        text = Path(path).read_text()
+        text = path.read_text()
     except OSError as error:
         raise KitMapError(f"{path}: {error}") from error
 
@@ -74,28 +40,17 @@ def read_stream_map(path):
         if len(fields) != 4 or not (fields[2].isdigit() and fields[3].isdigit()):
             raise KitMapError(f"{path}:{number}: cannot parse {line.strip()!r}")
         if "NET" in fields[1].split(","):
-            _add(layers, fields[0], (int(fields[2]), int(fields[3])), path)
+            spec = (int(fields[2]), int(fields[3]))
+            if layers.setdefault(fields[0], spec) != spec:
+                raise KitMapError(f"{path}: {fields[0]} given as both {layers[fields[0]]} and {spec}")
     if not layers:
         raise KitMapError(f"{path}: no NET layers")
     return layers
 
 
-# Failures are not cached, so every test that draws fails on a bad kit.
-@functools.cache
-def kit_layers():
-    return read_layer_properties(kit_tech_file("sg13g2.lyp"))
-
-
 @functools.cache
 def kit_stream_layers():
-    return read_stream_map(kit_tech_file("sg13g2.map"))
-
-
-def kit_layer(name, layers=None):
-    layers = kit_layers() if layers is None else layers
-    if name not in layers:
-        raise KitMapError(f"{name} is not in the kit layer map")
-    return layers[name]
+    return read_stream_map(mimfloor.kit_root() / mimfloor.TECH_DIR / "sg13g2.map")
 
 
 # ----------------------------------------------------------------------
@@ -192,8 +147,10 @@ def test_layer_matches_kit(constant, kit_name):
 @pytest.mark.parametrize("constant, stream_name, kit_name", METALS,
                          ids=[case[0] for case in METALS])
 def test_metal_matches_stream_map(constant, stream_name, kit_name):
-    assert kit_layer(stream_name, kit_stream_layers()) == kit_layer(kit_name)
-    assert getattr(rules, constant) == kit_layer(stream_name, kit_stream_layers())
+    stream = kit_stream_layers()
+    assert stream_name in stream
+    assert stream[stream_name] == kit_layer(kit_name)
+    assert getattr(rules, constant) == stream[stream_name]
 
 
 def test_wide_rules_use_kit_layers():
@@ -212,58 +169,6 @@ def test_wide_rules_use_kit_layers():
 # ----------------------------------------------------------------------
 # Kit map readers
 # ----------------------------------------------------------------------
-
-def properties(*entries):
-    body = "".join(f"<properties>{entry}</properties>" for entry in entries)
-    return f"<?xml version='1.0' encoding='UTF-8'?><layer-properties>{body}</layer-properties>"
-
-
-def test_reader_small_layer_file(tmp_path):
-    path = tmp_path / "small.lyp"
-    path.write_text(properties("<name>Metal1.drawing</name><source>8/0</source>",
-                               "<name>PWell.block</name><source> 46/21 </source>"))
-    layers = read_layer_properties(path)
-    assert layers == {"Metal1.drawing": (8, 0), "PWell.block": (46, 21)}
-
-
-BAD_LAYER_FILES = [
-    # name                 text
-    ("empty",              ""),
-    ("not_xml",            "Metal1.drawing 8/0"),
-    ("truncated",          properties("<name>Metal1.drawing</name><source>8/0</source>")[:-12]),
-    ("other_root",         "<layers><properties><name>Metal1.drawing</name>"
-                           "<source>8/0</source></properties></layers>"),
-    ("no_entries",         properties()),
-    ("no_source",          properties("<name>Metal1.drawing</name>")),
-    ("no_name",            properties("<source>8/0</source>")),
-    ("dash_source",        properties("<name>Metal1.drawing</name><source>8-0</source>")),
-    ("word_source",        properties("<name>Metal1.drawing</name><source>eight/0</source>")),
-    ("conflicting_twice",  properties("<name>Metal1.drawing</name><source>8/0</source>",
-                                      "<name>Metal1.drawing</name><source>4/0</source>")),
-]
-
-
-@pytest.mark.parametrize("text", [case[1] for case in BAD_LAYER_FILES],
-                         ids=[case[0] for case in BAD_LAYER_FILES])
-def test_reader_garbled_layer_file(tmp_path, text):
-    path = tmp_path / "garbled.lyp"
-    path.write_text(text)
-    with pytest.raises(KitMapError):
-        read_layer_properties(path)
-
-
-def test_reader_missing_layer_file(tmp_path):
-    with pytest.raises(KitMapError):
-        read_layer_properties(tmp_path / "absent.lyp")
-
-
-def test_reader_missing_layer_name(tmp_path):
-    path = tmp_path / "small.lyp"
-    path.write_text(properties("<name>Metal1.drawing</name><source>8/0</source>"))
-    layers = read_layer_properties(path)
-    with pytest.raises(KitMapError):
-        kit_layer("PWell.block", layers)
-
 
 def test_reader_small_stream_map(tmp_path):
     path = tmp_path / "small.map"
@@ -297,16 +202,6 @@ def test_reader_garbled_stream_map(tmp_path, text):
 def test_reader_missing_stream_map(tmp_path):
     with pytest.raises(KitMapError):
         read_stream_map(tmp_path / "absent.map")
-
-
-def test_reader_needs_pdk_root(tmp_path):
-    with pytest.raises(KitMapError):
-        kit_tech_file("sg13g2.lyp", environ={})
-    with pytest.raises(KitMapError):
-        kit_tech_file("sg13g2.lyp", environ={"PDK_ROOT": ""})
-    with pytest.raises(KitMapError):
-        read_layer_properties(kit_tech_file("sg13g2.lyp",
-                                            environ={"PDK_ROOT": str(tmp_path / "nokit")}))
 
 
 # ----------------------------------------------------------------------

@@ -15,7 +15,6 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from suggestsar import spec as specification
-from suggestsar.core.comparator import lsb as step_of
 from suggestsar.netlist import render
 from suggestsar.sim import ngspice
 from suggestsar.sizing import comparator as sizing
@@ -32,13 +31,10 @@ def one(design: Path, spec_path: Path, corner_name: str, label: str, setting: st
     sizes = json.loads((design / "sizes.json").read_text())
     netlist = render.comparator(sizes["sar8_comp"]["devices"], "decision_step")
     corner = spec.corner_named(corner_name)
-    allot = spec.allot
-    fraction = allot.common_mode_low if label == "low" else allot.common_mode_high
-    step = step_of(corner.vdd, 2 ** (spec.converter.resolution_bits - 1), allot.top_plate_units)
+    case = next(case for case in sizing.conditions(spec, corner) if case.label == label)
 
     # same deck as the sizing's, with the step and trtol replaced
-    deck = sizing.decision_deck(netlist, corner, fraction * corner.vdd,
-                                allot.decision_input_lsb * step, allot.output_load_ff * 1e-15)
+    deck = sizing.decision_deck(netlist, corner, case.common_mode, case.input_v, case.load_f)
     tran, options = SETTINGS[setting]
     if deck.count("tran 2p ") != 1 or deck.count(".options num_threads=1\n") != 1:
         raise ngspice.SimError("decision deck changed, update the substitution")

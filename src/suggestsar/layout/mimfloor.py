@@ -67,11 +67,14 @@ def _rule(table: dict, key: str, path: Path) -> float:
     return float(value)
 
 
-def _layer(path: Path, name: str) -> tuple[int, int]:
+def layer_number(path: Path, name: str) -> tuple[int, int]:
+    """GDS layer and datatype of a named layer in a KLayout layer file."""
     try:
         root = ElementTree.parse(path).getroot()
     except (OSError, ElementTree.ParseError) as error:
         raise MimFloorError(f"{path}: {error}") from None
+    if root.tag != "layer-properties":
+        raise MimFloorError(f"{path}: root element {root.tag}, not layer-properties")
 
     found = set()
     for entry in root.iter("properties"):
@@ -110,7 +113,7 @@ def rules(rules_json: str | Path | None = None, layer_file: str | Path | None = 
     return MimRules(grid_um=_rule(table, "grid", rules_json),
                     tm1_min_width_um=_rule(table, "TM1_a", rules_json),
                     mim_min_um=_rule(table, "Mim_a", rules_json),
-                    topmetal1=_layer(layer_file, TOPMETAL1))
+                    topmetal1=layer_number(layer_file, TOPMETAL1))
 
 # ----------------------------------------------------------------------
 # Measurement

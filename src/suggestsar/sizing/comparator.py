@@ -62,22 +62,36 @@ def candidate(input_w, input_l, tail_w, latch_n_w, latch_p_w) -> dict[str, eq.De
     }
 
 
+@dataclass(frozen=True)
+class Condition:
+    label:       str                # common-mode end, low or high
+    step:        float              # one unit's step on the top plates
+    common_mode: float
+    input_v:     float
+    load_f:      float
+
+
+def conditions(spec, corner) -> list[Condition]:
+    """Both common-mode ends of one corner, as the equations and the transient see them."""
+    allot = spec.allot
+    step = eq.lsb(corner.vdd, 2 ** (spec.converter.resolution_bits - 1), allot.top_plate_units)
+    return [Condition(label, step, fraction * corner.vdd, allot.decision_input_lsb * step,
+                      allot.output_load_ff * 1e-15)
+            for label, fraction in (("low", allot.common_mode_low), ("high", allot.common_mode_high))]
+
+
 def evaluate(devices, spec, ops, tails: dict | None = None) -> dict:
     """Equations at every sizing corner; tails caches the pair's source voltage."""
     tails = {} if tails is None else tails
-    allot = spec.allot
-    levels = 2 ** (spec.converter.resolution_bits - 1)
     result = {}
     for corner in spec.sizing_corners():
         op = ops[corner.name][devices["input"].l_um]
-        step = eq.lsb(corner.vdd, levels, allot.top_plate_units)
-        for label, fraction in (("low", allot.common_mode_low), ("high", allot.common_mode_high)):
-            key = (corner.name, devices["tail"], devices["input"], fraction)
+        for case in conditions(spec, corner):
+            key = (corner.name, devices["tail"], devices["input"], case.common_mode)
             if key not in tails:
-                tails[key] = eq.tail_voltage(devices, op, fraction * corner.vdd)
-            found = eq.decision(devices, op, fraction * corner.vdd, allot.decision_input_lsb * step,
-                                allot.output_load_ff * 1e-15, tails[key])
-            result[(corner.name, label)] = (found, step)
+                tails[key] = eq.tail_voltage(devices, op, case.common_mode)
+            found = eq.decision(devices, op, case.common_mode, case.input_v, case.load_f, tails[key])
+            result[(corner.name, case.label)] = (found, case.step)
     return result
 
 
@@ -164,7 +178,7 @@ def measure(netlist: str, corner, common_mode: float, input_v: float, load_f: fl
     expected = {"outp_first": True, "outp_flip": False, "outp_hold": False}
     for name, high in expected.items():
         if (found[name] > half) != high:
-            level = "high" if found[name] > half else "low"
+            level = "low" if high else "high"
             raise ngspice.SimError(f"decision at {corner.name}: OUTP {level} at {name.removeprefix('outp_')}")
 
     # i(VDD) is negative while the supply delivers charge
@@ -174,16 +188,13 @@ def measure(netlist: str, corner, common_mode: float, input_v: float, load_f: fl
 
 def simulate(devices, spec, workdir: Path) -> dict:
     """Decision delay and energy of the schematic at each sizing corner and both common-mode ends."""
-    allot = spec.allot
-    levels = 2 ** (spec.converter.resolution_bits - 1)
     netlist = render.comparator({r: asdict(d) for r, d in devices.items()}, "sizing")
     found = {}
     for corner in spec.sizing_corners():
-        step = eq.lsb(corner.vdd, levels, allot.top_plate_units)
-        for label, fraction in (("low", allot.common_mode_low), ("high", allot.common_mode_high)):
-            found[(corner.name, label)] = measure(
-                netlist, corner, fraction * corner.vdd, allot.decision_input_lsb * step,
-                allot.output_load_ff * 1e-15, workdir / f"decision_{corner.name}_{label}")
+        for case in conditions(spec, corner):
+            found[(corner.name, case.label)] = measure(
+                netlist, corner, case.common_mode, case.input_v, case.load_f,
+                workdir / f"decision_{corner.name}_{case.label}")
     return found
 
 
