@@ -8,7 +8,7 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv hub8 budget size layout rules test signoff agreement pending check clean
+.PHONY: all venv hub8 budget size layout rules test signoff agreement pending check clean loop-draft
 
 all: hub8
 
@@ -58,6 +58,17 @@ pending:
 	@grep -v '^#' signoff/pending | sed '/^$$/d' | sed 's/^/  /'
 
 check: test hub8 signoff agreement
+
+# ----------------------------------------------------------------------
+# studies outside CI
+# ----------------------------------------------------------------------
+WORKERS ?= $(shell nproc)
+
+loop-draft: venv
+	$(PYTHON) benches/loop_draft/run.py study designs/$(DESIGN) --workers $(WORKERS) \
+		--conversions 16
+	$(PYTHON) benches/loop_draft/run.py span designs/$(DESIGN) --workers $(WORKERS) \
+		--conversions 4
 
 clean:
 	rm -rf build

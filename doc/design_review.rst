@@ -98,8 +98,8 @@ covers it today, or says "not covered yet" with the part that will cover it.
 2. Cases from the second review
 -------------------------------
 
-The second review worked four more cases through the plan. Each held on reading. The table below
-gives the part that will cover each; all four stand in signoff/pending.
+The second review worked four more cases through the plan (D1 to D4 in the review). Each held on
+reading. The table below gives the part that covers each, and D1 to D3 stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -109,13 +109,13 @@ gives the part that will cover each; all four stand in signoff/pending.
      - Failing case
      - Rule for the part
      - State
-   * - C1
+   * - D1
      - An early DAC step that has not settled moves a code transition by 0.8 LSB, yet the
        carry bench reads the settled residue and reports a DNL near zero.
      - The carry rows take DNL and INL from the inputs at which the corrected code changes,
        and inputs 0.25 LSB either side of each carry must give the right code.
      - Not built yet (carry bench).
-   * - C2
+   * - D2
      - The mid-scale transition is decided only at VDD/2 and its neighbours near VDD, so an
        offset that moves by 5 mV between these common modes gives 0.6 LSB of DNL, and no
        binding row sees it.
@@ -128,15 +128,78 @@ gives the part that will cover each; all four stand in signoff/pending.
        pair, whose threshold mismatch reaches the input amplified at 0.98 VDD. It is
        to be absorbed by the redundancy of the early steps, so the trellis check must hold
        each step's redundancy against the measured offset change.
-   * - C3
+   * - D3
      - The output word is latched on the DONE edge, so the hub may capture the old word, and a
        late conversion leaves DONE high for 2 ns only.
      - D8 to D0 are latched from an internal end signal, DONE rises once all nine are
        stable and is cleared when CLKS falls. The timing bench checks both.
      - Not built yet (sar8_logic, timing bench).
-   * - C4
+   * - D4
      - 640 clock periods at 0.8 s each cost 8.5 CPU-minutes a corner for the flip-flops
        alone, past the 8 allowed.
      - A draft loop with noise is timed before the logic is designed, and sndr injects the
        comparator noise as seeded values held for about one comparison.
-     - Not built yet (sndr bench).
+     - Answered for the draft. benches/loop_draft times the loop with one seeded noise value
+       a comparison (doc/loop_cost.rst). Noise from trrandom was tried first and set aside,
+       because its breakpoints cost steps and its held values moved with the comparator's
+       clock edge (doc/loop_cost.rst section 5). The sndr bench is not built yet.
+
+3. Cost of the conversion loop
+------------------------------
+
+A draft of the whole loop priced the loop benches before the logic was designed (case D4 and
+findings R15 to R19). The project's own draft is measured in doc/loop_cost.rst, which gives the
+runs behind every figure below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - At its first correct solver setting a conversion of a 1035-transistor draft cost
+       80 CPU-s, so 64 conversions took 85 CPU-minutes a corner.
+     - serious
+     - Logic under 400 transistors with the decision registers as outputs and no flip-flops,
+       and each conversion simulated from sampling to DONE plus 10 ns.
+     - The draft logic maps to 384 transistors of set-reset latches without flip-flops
+       (tests/test_logic_netlist.py holds it under 400). benches/loop_draft simulates the
+       compressed span and checks it against whole 500 ns periods. P is given for tt and ss in
+       doc/loop_cost.rst. P of the extracted sar8 loop comes with the sar8 top level.
+   * - R16
+     - With ngspice's default trtol and a 1 ns or 0.2 ns maximum step the StrongARM settled the
+       wrong way, and runs stopped with "timestep too small".
+     - serious
+     - Every loop bench's solver setting is checked once against a finer reference on the same
+       conversions.
+     - The draft's study at tt and ss against a 0.02 ns, trtol=1 reference (doc/loop_cost.rst
+       section 3) reproduces both faults and picks the setting. The sndr, carry and timing
+       benches repeat the check when they are built.
+   * - R17
+     - Logic under 450 transistors and the shorter span bring a conversion to about 40 CPU-s,
+       not 10, and the loop benches to 156 minutes on 2 cores.
+     - serious
+     - Loop benches priced by P with a goal of 12 CPU-s, and 38 CPU-s as the limit that keeps CI
+       under 120 minutes on 2 cores.
+     - P of the draft at the chosen setting is measured (doc/loop_cost.rst section 4). It misses
+       12 CPU-s and stands on signoff/pending with its figure and what would reach the goal.
+   * - R18
+     - Every run pays 4 to 13 s of set-up and an unboosted first conversion, carry needs 15 runs
+       of bisection, and the table had no margin.
+     - serious
+     - Runs start in the hold phase from initial conditions, carry converts two probes per
+       transition and bisects only a moved one.
+     - The draft starts in the hold phase with the latches set by .ic, so its first conversion
+       is a normal one. The set-up CPU per run is in doc/loop_cost.rst section 4. The carry
+       bench is not built yet.
+   * - R19
+     - The faults line was below its own count, because the MSB fault re-extracts the arrays and
+       reruns 120 linearity samples and the tail fault reruns timing.
+     - serious
+     - Faults other than the tail fault budgeted at 8 CPU-minutes, the tail fault priced with
+       the loop benches.
+     - Not covered yet. The CPU of the faults check comes with the MSB and tail faults.

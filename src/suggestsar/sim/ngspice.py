@@ -36,7 +36,8 @@ def corner_libs(process: str, res: str = "typ", cap: str = "typ") -> str:
     ])
 
 
-def run(deck: str, workdir: Path, name: str = "deck", init_extra: str = "") -> str:
+def run(deck: str, workdir: Path, name: str = "deck", init_extra: str = "",
+        timeout_s: int = TIMEOUT_S) -> str:
     """Run one deck in batch mode on one thread and return its output."""
     init = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
     executable = shutil.which("ngspice")
@@ -49,9 +50,9 @@ def run(deck: str, workdir: Path, name: str = "deck", init_extra: str = "") -> s
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run([executable, "-b", path.name], cwd=workdir, env=environment,
-                                capture_output=True, text=True, timeout=TIMEOUT_S)
+                                capture_output=True, text=True, timeout=timeout_s)
     except subprocess.TimeoutExpired:
-        raise SimError(f"{path}: ngspice timed out after {TIMEOUT_S} s") from None
+        raise SimError(f"{path}: ngspice timed out after {timeout_s} s") from None
     output = result.stdout + result.stderr
     (workdir / f"{name}.out").write_text(output)
     if result.returncode != 0 or re.search(r"^\s*Error\b|could not find a valid modelname", output,

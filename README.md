@@ -38,6 +38,7 @@ listed in signoff/pending until it is built.
 | `suggestsar layout build/hub8` | sar8_comp.gds, sar8_comp.lef and sar8_comp.png |
 | `python -m suggestsar.layout.rules FILE.gds` | the project's LU.b and wide-line spacing checks |
 | `python -m suggestsar.characterise.agreement build/hub8/predictions.toml build/signoff/sar8 --pending signoff/pending` | each prediction against the extracted figure of the last sign-off run, within a factor of 1.5 and with the same worst and best corner |
+| `make loop-draft` | the draft conversion loop at tt and ss: solver settings against a 0.02 ns, trtol=1 reference, the compressed span against whole 500 ns periods, and P, the CPU cost of one conversion (benches/loop_draft, outside CI, doc/loop_cost.rst) |
 
 The comparator is sized by equations on device tables that ngspice writes for each corner, then
 refined by transient runs of its decision delay at the corners and at the crossings ss cold and
@@ -59,7 +60,7 @@ missing tool.
 |---|---|
 | src/suggestsar | the tool: spec, core equations, sim, sizing, netlist, layout, characterise |
 | specs | hub_8b.toml, the hub's specification |
-| benches | ngspice benches run by signoff's spec check |
+| benches | ngspice benches run by signoff's spec check, and studies run outside CI (comp_offset, decision_step, loop_draft) |
 | signoff | sar8.toml, the locked sar8.limits.toml, pending |
 | designs/hub8 | committed small views, held equal to build/hub8 by signoff's rebuilt check |
 | tests | pytest; tests/cases holds own inputs, tests/faults deliberate test bugs |
