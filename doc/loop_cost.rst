@@ -93,10 +93,10 @@ values, and was compared with a reference at a 0.02 ns maximum step and trtol=1.
 matches when every code equals the reference's and every top-plate residue lies within 0.1 LSB
 of it. P below is the CPU time of the whole ngspice process over 16, set-up included, with eight
 runs in parallel on 8 cores. The run was
-``benches/loop_draft/run.py study designs/hub8 --workers 8 --conversions 16 --settings ...``.
-The compressed deck has changed since only in the order of the commands at each stop. Its records are in build/loop_draft/study.json, and the table gives for
-each corner P in CPU-s, the conversions whose code differs and the greatest residue
-difference in LSB.
+``benches/loop_draft/run.py study designs/hub8 --workers 8 --conversions 16 --settings ...``,
+and its records are in build/loop_draft/study.json. The compressed deck has changed since only
+in the order of the commands at each stop. The table gives for each corner P in CPU-s, the
+conversions whose code differs and the greatest residue difference in LSB.
 
 =======================  =========  =====================================  =====================================
 Setting                  Options    tt                                     ss
@@ -126,12 +126,14 @@ Two kinds of failure were seen.
   too few conversions. The loop state at that instant was not examined.
 
 Conversion 6 at tt is the hardest case of the record. Its last comparison sees 0.011 LSB
-including the noise, so a residue error of a few hundredths of an LSB turns its last bit. Four
-settings differ from the reference there and nowhere else.
+including the noise, so a residue error of a few hundredths of an LSB turns its last bit. Two
+settings (1 ns with trtol=1, and gear at 0.05 ns) differ from the reference there alone, with
+every residue within 0.1 LSB.
 
 The setting chosen for the loop benches is a 0.05 ns maximum step with ngspice's other
 defaults, the setting of the plan's second draft. It matched at both corners here and in the
-run before the last change of the bench, in which CLKS was a smooth source without breakpoints.
+run before the last change of the bench, in which CLKS was a smooth source without breakpoints
+(build/loop_draft/tanh_clks).
 The 0.2 ns, trtol=1 setting matched both corners at 17.2 CPU-s in this run, but in that earlier
 run it turned the last bit of conversion 6 at tt, so it is not taken.
 
@@ -185,7 +187,24 @@ buf_1, buf_2, inv_1            3      10
 4.3 Comparator as extracted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-EXTRACTED_TEXT
+The same 16 conversions were run with the comparator that ``signoff extract`` writes from
+sar8_comp's layout (31 devices with its parasitic R and C), by
+``benches/loop_draft/run.py cost designs/hub8 --setting step50p --conversions 16 --comparator
+build/extracted/sar8_comp.spice``, two runs beside six others on 8 cores. Every code lies within
+one LSB of the ideal quantiser. The results are listed below.
+
+=============================================  ==========  ==========
+Figure                                         tt          ss
+=============================================  ==========  ==========
+P, CPU-s                                       21.6        25.5
+accepted time points a conversion              2813        3191
+CLKS fall to DONE, longest, ns                 30.9        49.7
+codes unlike the schematic comparator's        2 of 16     1 of 16
+=============================================  ==========  ==========
+
+The extracted comparator is slower, so the conversion phase takes more points and P rises by
+7 % at tt and 13 % at ss. The codes that differ do so by one LSB, as different decisions near a
+transition do. Its solver setting was not checked against a reference.
 
 5. Compressed span
 ------------------
@@ -199,8 +218,8 @@ noise values. The results are listed below.
 Corner   Codes       Greatest residue     P, compressed        P, whole periods
                      difference
 =======  ==========  ===================  ===================  =========================
-tt       equal       0.041 LSB            17.9 CPU-s           47.0 CPU-s
-ss       equal       0.016 LSB            20.0 CPU-s           51.0 CPU-s
+tt       equal       0.041 LSB            18.4 CPU-s           46.7 CPU-s
+ss       equal       0.016 LSB            21.6 CPU-s           47.7 CPU-s
 =======  ==========  ===================  ===================  =========================
 
 Power was not compared, because the draft bench does not compute it yet. The sndr bench must
@@ -218,12 +237,14 @@ CMPCLK opened (runs kept in build/loop_draft/trrandom). Two faults were measured
   none with the noise set per comparison, 24 % more points.
 - The held value depends on the instant of the comparator's clock edge. A setting whose codes
   and residues matched the reference (gear, 1 ns, trtol=1, residues within 0.007 LSB at tt)
-  still held values up to 0.43 LSB apart at tt and 0.53 LSB at ss, wherever an edge moved by a
-  few ps across a 1 ns boundary. A solver setting then cannot be compared with its reference,
-  and an sndr run that differs by one step of timing also differs in noise.
+  still held values up to 0.43 LSB apart at tt and 0.53 LSB at ss at a few comparisons, while
+  most held values agreed within 1 uV. Each new value starts at a fixed time, so a clock edge
+  that moves across such a time takes the next value. A solver setting then cannot be compared
+  with its reference, and an sndr run whose timing moves also changes its noise. The single
+  comparisons were not traced further.
 
-trrandom repeats between runs of one deck under .option seed, as the plan says, but its values
-follow the time axis, not the comparisons. The draft therefore sets one seeded value a
+The plan records that trrandom repeats between runs of one deck under .option seed, which was
+not tested here. Its values follow the time axis, not the comparisons. The draft therefore sets one seeded value a
 comparison (section 2), which costs no breakpoint and follows the comparison index. The sndr
 bench should do the same.
 
