@@ -21,6 +21,7 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -400,7 +401,6 @@ def main(argv=None) -> int:
 
 
 def _prediction(text: str, name: str) -> dict:
-    import tomllib
     for item in tomllib.loads(text)["prediction"]:
         if item["name"] == name:
             return item["values"]
