@@ -106,6 +106,14 @@ def test_broken_conversion_fails(change, message):
         conv.split(waves, VDD, 9, 1, REGISTERS)
 
 
+@pytest.mark.parametrize("name", ["nzh", "d3", "cmpclk"])
+def test_a_missing_waveform_fails(name):
+    waves = synthetic((1,) * 9, [0.0] * 9)
+    del waves[name]
+    with pytest.raises(conv.ConversionError, match=f"no waveform {name}"):
+        conv.split(waves, VDD, 9, 1, REGISTERS)
+
+
 def test_register_just_decided_passes():
     waves = synthetic((1,) * 9, [0.0] * 9, register_level=0.71 * VDD)
     assert conv.split(waves, VDD, 9, 1, REGISTERS)[0].decisions == (1,) * 9

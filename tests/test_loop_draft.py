@@ -26,7 +26,7 @@ def logic(tmp_path_factory):
 
 def job(tmp_path, logic_dir, compressed=True, setting="step50p"):
     return draft.Job(str(ROOT / "designs" / "hub8"), str(ROOT / "specs" / "hub_8b.toml"), "ss",
-                     setting, 3, compressed, 0.14, 1, str(tmp_path / "run"), str(logic_dir))
+                     setting, 3, compressed, 0.14, 1, str(tmp_path / "run"), str(logic_dir), 2.4)
 
 
 def test_each_array_holds_128_units_half_at_each_rail():
@@ -50,7 +50,8 @@ def test_the_higher_side_drops_and_the_lower_side_rises():
 
 
 def test_an_odd_split_weight_is_refused():
-    with pytest.raises(ValueError, match="halves"):
+    # the core loop's own rule
+    with pytest.raises(ValueError, match="not a positive even number"):
         draft.drivers([55, 32, 16, 10, 6, 4, 2, 1])
 
 
@@ -63,6 +64,7 @@ def test_deck_repeats_units_and_names_real_nodes(tmp_path, logic):
     for node in re.findall(r"\.ic v\(XLOGIC\.(\w+)\)", text):
         assert re.search(rf"\b{node}\b", body), node
     assert ".options num_threads=1 \n.option seed=1\n" in text
+    assert "cap_cmim w=2.40u l=2.40u" in units[0]
 
 
 def test_gear_setting_reaches_the_options_line(tmp_path, logic):

@@ -21,7 +21,6 @@ import shutil
 import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -31,7 +30,10 @@ import jinja2
 import numpy as np
 
 from suggestsar import spec as specification
+from suggestsar.characterise import agreement
 from suggestsar.characterise import conversions as conv
+from suggestsar.core import loop
+from suggestsar.layout import mimfloor
 from suggestsar.logic import netlist
 from suggestsar.sim import ngspice
 
@@ -42,8 +44,6 @@ REGISTERS = [f"d{bit}" for bit in range(8, -1, -1)]
 # ----------------------------------------------------------------------
 # draft values
 # ----------------------------------------------------------------------
-UNIT_SIDE_UM = 2.40          # the budget's legal floor (doc/budget.rst)
-TOP_PLATE_UNITS = 4.0        # c_p allotment of the specification
 DRIVER_NMOS_UM_PER_UNIT = 0.10
 DRIVER_PMOS_RATIO = 2.5
 DRIVER_SMALLEST_UM = 0.30
@@ -90,6 +90,11 @@ SETTINGS = {s.name: s for s in [
 ]}
 
 
+# the settings of doc/loop_cost.rst section 3; the others were tried in earlier rounds
+STUDY = ["reference", "step50p", "step100p", "step200p", "step1n", "step200p_trtol1",
+         "step1n_trtol1", "step50p_gear", "step1n_gear_trtol1", "step1n_gear_trtol2"]
+
+
 # ----------------------------------------------------------------------
 # netlists
 # ----------------------------------------------------------------------
@@ -123,11 +128,10 @@ def drivers(weights: list[int]) -> list[SimpleNamespace]:
                                      inverting=inverting, wn=wn, wp=DRIVER_PMOS_RATIO * wn,
                                      wn_pre=wn_pre, wp_pre=DRIVER_PMOS_RATIO * wn_pre))
 
+    weights = loop.check_weights(weights)
     last = len(weights)
     for step, weight in enumerate(weights, start=1):
         if step < last:
-            if weight % 2:
-                raise ValueError(f"weight {weight} of step {step} cannot be split in halves")
             half = weight // 2
             # the higher side drops its VDD half, the lower side raises its VSS half
             add(f"BP{step}H", "CTOPP", half, "VDD", f"DRVP{step}", True)
@@ -182,6 +186,7 @@ class Job:
     seed: int
     workdir: str
     logic: str
+    unit_side_um: float
     comparator: str = ""
 
 
@@ -195,7 +200,7 @@ def deck(job: Job, logic: netlist.Subcircuit, waves: Path) -> str:
     setting = SETTINGS[job.setting]
     vdd = corner.vdd
     levels = 2 ** spec.converter.resolution_bits
-    lsb = vdd / (levels / 2 + TOP_PLATE_UNITS)
+    lsb = vdd / (levels / 2 + spec.allot.top_plate_units)
     amplitude = levels / 2 * lsb * 10 ** (-BACKOFF_DB / 20)
     period = 1e-6 / spec.converter.sample_rate_msps
     frequency = SIGNAL_BIN / RECORD / period
@@ -221,7 +226,7 @@ def deck(job: Job, logic: netlist.Subcircuit, waves: Path) -> str:
         source_ohm=SOURCE_OHM, source_f=SOURCE_F,
         noise=noise_values(job, len(WEIGHTS) + 1, lsb), noise_sum=noise_sum(vdd, len(WEIGHTS) + 1),
         logic_ports=" ".join("0" if port == "VSS" else port for port in logic.ports),
-        drivers=drivers(WEIGHTS), unit_side=f"{UNIT_SIDE_UM:.2f}",
+        drivers=drivers(WEIGHTS), unit_side=f"{job.unit_side_um:.2f}",
         start_state=start_state(vdd, len(WEIGHTS) + 1), compressed=job.compressed,
         after_done=AFTER_DONE_S, period=period,
         stop_time=FIRST_RISE_S + job.conversions * span + 100e-9,
@@ -256,8 +261,7 @@ def simulate(job: Job) -> dict:
               "transistors": transistor_count(_comparator(job), text, logic)}
     try:
         record["accounting"] = conv.accounting(output)
-        table = conv.read_waves(waves, ["clks", "done", "cmpclk", "ctopp", "ctopn", "nzh",
-                                        *REGISTERS, "i(vdd)"])
+        table = conv.read_waves(waves, [*conv.NEEDED, *REGISTERS, "i(vdd)"])
         found = conv.split(table, corner.vdd, len(WEIGHTS) + 1, job.conversions, REGISTERS)
     except conv.ConversionError as error:
         cause = _cause(workdir / "loop.out")
@@ -335,7 +339,7 @@ def main(argv=None) -> int:
     parser.add_argument("--workdir", type=Path, default=Path("build/loop_draft"))
     parser.add_argument("--workers", type=int, default=1)
     parser.add_argument("--corners", default="tt,ss")
-    parser.add_argument("--settings", default=",".join(SETTINGS))
+    parser.add_argument("--settings", default=",".join(STUDY))
     parser.add_argument("--setting", default="step50p")
     parser.add_argument("--conversions", type=int, default=16)
     parser.add_argument("--noise-lsb", type=float, default=None)
@@ -350,8 +354,12 @@ def main(argv=None) -> int:
     print(f"draft logic: {logic.transistors} transistors in {sum(logic.cells.values())} cells")
     noise = options.noise_lsb
     if noise is None:
-        predictions = (options.design / "predictions.toml").read_text()
-        noise = _prediction(predictions, "comp_noise")
+        _, predictions = agreement.load_predictions(options.design / "predictions.toml")
+        found = [p.values for p in predictions if p.name == "comp_noise"]
+        if not found:
+            raise SystemExit(f"{options.design / 'predictions.toml'}: no comp_noise prediction")
+        noise = found[0]
+    unit_side = mimfloor.smallest_legal_side()
 
     corners = options.corners.split(",")
     if options.mode == "study":
@@ -366,7 +374,7 @@ def main(argv=None) -> int:
                 compressed, noise.get(corner, 0.0) if isinstance(noise, dict) else noise,
                 options.seed, str(options.workdir / options.mode /
                                   f"{corner}_{setting}_{'c' if compressed else 'u'}"),
-                str(options.workdir / "logic"), options.comparator)
+                str(options.workdir / "logic"), unit_side, options.comparator)
             for corner, setting, compressed in shape]
     if options.reference is not None:
         earlier = json.loads(options.reference.read_text())
@@ -398,13 +406,6 @@ def main(argv=None) -> int:
         if group and "transistors" in group[0]:
             print(f"{corner:4} transistors {group[0]['transistors']}")
     return 1 if failed else 0
-
-
-def _prediction(text: str, name: str) -> dict:
-    for item in tomllib.loads(text)["prediction"]:
-        if item["name"] == name:
-            return item["values"]
-    raise SystemExit(f"predictions: no {name}")
 
 
 if __name__ == "__main__":

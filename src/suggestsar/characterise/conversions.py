@@ -18,6 +18,9 @@ LEVEL_LOW, LEVEL_HIGH = 0.3, 0.7
 NOISE_DELAY_S = 50e-12
 
 
+NEEDED = ("clks", "done", "cmpclk", "ctopp", "ctopn", "nzh")
+
+
 class ConversionError(Exception):
     pass
 
@@ -85,6 +88,9 @@ def crossings(time: np.ndarray, value: np.ndarray, level: float, rising: bool) -
 def split(waves: dict[str, np.ndarray], vdd: float, comparisons: int, conversions: int,
           registers: list[str]) -> list[Conversion]:
     """Each conversion from the fall of CLKS to the rise of DONE."""
+    missing = [name for name in ["time", *NEEDED, *registers] if name not in waves]
+    if missing:
+        raise ConversionError(f"no waveform {', '.join(missing)}")
     time = waves["time"]
     half = vdd / 2
     starts = crossings(time, waves["clks"], half, rising=False)
@@ -113,8 +119,7 @@ def split(waves: dict[str, np.ndarray], vdd: float, comparisons: int, conversion
         for name, level in zip(registers, levels):
             if LEVEL_LOW * vdd < level < LEVEL_HIGH * vdd:
                 raise ConversionError(f"conversion {k}: {name} at {level:.3f} V is undecided")
-        noise = np.interp(edges + NOISE_DELAY_S, time, waves["nzh"]) if "nzh" in waves \
-            else np.zeros(len(edges))
+        noise = np.interp(edges + NOISE_DELAY_S, time, waves["nzh"])
         found.append(Conversion(tuple(int(level > half) for level in levels),
                                 tuple(float(v) for v in np.interp(edges, time, difference)),
                                 tuple(float(v) for v in noise), float(start), float(done)))
