@@ -11,8 +11,10 @@ Budget of hub8
 `suggestsar budget specs/hub_8b.toml` splits the specification into the allotments that the later
 steps size to. The converter is judged at the LSB of its own array, VDD/(128 + c_p), with a full
 scale of 256 LSB, and c_p is the allotted 4 units until sar8_cdac is drawn. The allotments below
-are held in the [allot] table of the specification. The weights are the draft set 56, 32, 16, 10,
-6, 4, 2, 1 of design review case R5 until the trellis step chooses them.
+are held in the [allot] table of the specification. The weights are chosen by core/weights.py
+for the slowest DAC that every step's redundancy allows, 64, 30, 16, 8, 4, 2, 2, 1
+(doc/trellis.rst). Before that choice the budget used the draft set 56, 32, 16, 10, 6, 4, 2, 1 of
+design review case R5, and the Monte Carlo of section 4 still uses it.
 
 .. list-table::
    :header-rows: 1
@@ -125,17 +127,19 @@ below full scale with quantisation, comparator and kT/C noise added in power.
      - 47.72
      - 47.72
    * - MSB half driver, largest (kohm)
-     - 28.0
-     - 25.6
-     - 31.0
+     - 48.8
+     - 44.5
+     - 54.0
    * - sampling switch, largest (kohm)
      - 10.9
      - 9.9
      - 12.1
 
 The period is split as T = t_sample + 9 (t_comp + t_logic + t_DAC) at every corner. Sampling is
-booked at its longest, 110 ns, which leaves 43.3 ns a cycle and 38.3 ns for the DAC. A 56 LSB step
-settled to 0.25 LSB in that time allows a time constant of 7.08 ns. The input must settle from a
+booked at its longest, 110 ns, which leaves 43.3 ns a cycle and 38.3 ns for the DAC. With the draft
+set, a 56 LSB step settled to 0.25 LSB in that time allowed a time constant of 7.08 ns. The chosen
+weights let every step keep 6.58 % of its move, within its redundancy, so the time constant may now
+reach 14.09 ns. The input must settle from a
 full-scale step to 0.25 LSB in the shortest tracking time, 90 ns, so the sampling time constant may
 reach 12.98 ns.
 
@@ -147,13 +151,13 @@ so its sigma is sqrt(w) unit sigmas. Each code transition is set by the first co
 nominal level equals it. The level there is linearised in the error of every half, the last unit
 and the dummy on both sides, including their share of the top-plate total, and the DNL and the
 end-point INL follow from the transitions. With a 2.40 um unit the worst sigma of DNL is 0.047 LSB
-at codes 127 and 128, where every weight flips, and the next are 71/72 and 183/184, the carries
-that design review case R5 names. The worst sigma of INL is 0.033 LSB at mid-scale, and the
+at codes 127 and 128, where every weight flips, and the next (0.033 LSB) are 63/64 and 191/192,
+the carries of the second comparison (doc/trellis.rst section 5). The worst sigma of INL is 0.033 LSB at mid-scale, and the
 failure bound is below 1e-25.
 
 The linear model takes only the first comparison at a transition. Where the redundancy brings a
 later comparison back to the same level, the transition lies between the two, which lowers its
-spread. A behavioural Monte Carlo of 300 dies at a unit sigma of 2 % (seed 20261224, 32 points a
+spread. On the draft set, a behavioural Monte Carlo of 300 dies at a unit sigma of 2 % (seed 20261224, 32 points a
 LSB, tests/test_mismatch.py) gave a worst DNL sigma of 0.200 LSB against 0.225 predicted, and a
 worst INL sigma of 0.172 LSB against 0.159 predicted.
 

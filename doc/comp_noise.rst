@@ -22,7 +22,9 @@ Row                    Figure                        Limit
 Every common mode of the conversion entry in ``build/$design/sizes.json`` is simulated,
 and ``sigma_lsb`` is the worse of them. The LSB is VDD / (``levels`` + ``c_p_units``) at the
 corner's supply. The bench fails when that entry is missing. The following figures are
-printed for each common mode, tagged with its percentage of VDD (``cm50``, ``cm98``).
+printed for each common mode, tagged with it in tenths of a percent of VDD (``cm496``,
+``cm501``). Two common modes that share a tag stop the bench. Sections 3 to 7 were run at the
+earlier ends of 0.5 and 0.98 VDD, tagged ``cm50`` and ``cm98``.
 
 ==============================  ====================================================
 Figure                          Meaning
@@ -225,3 +227,23 @@ ff_hot     ff, 1.08 V, 125 C, res and cap wcs    0.104        0.947          117
 The decision time at ss cold (3.6 ns at 0.1 LSB above threshold, extracted) is longer than
 the sizing allotment of 2.0 ns, which sizing meets on the schematic at 0.5 LSB (1.36 ns). It
 is well inside a 43 ns conversion cycle, and the timing bench of the converter will judge it.
+
+8. Constant common-mode switching
+---------------------------------
+
+With the arrays switched at a constant common mode, ``size`` writes the range 0.4957 to
+0.5005 VDD and the bench runs at these two ends (doc/trellis.rst section 6). The sign-off run of
+that change (``signoff run signoff/sar8.toml`` on the extracted cell) gave the figures below, in
+LSB rms with the standard error of each fit.
+
+=======  ================  ================  ===========  =============  ======
+Corner   sigma_lsb_cm496   sigma_lsb_cm501   sigma_lsb    trnoise_ratio  cpu_s
+=======  ================  ================  ===========  =============  ======
+tt       0.045 +- 0.011    0.038 +- 0.010    0.045        1.042          46.4
+ss       0.049 +- 0.011    0.051 +- 0.011    0.051        0.998          53.4
+ff       0.033 +- 0.011    0.020 +- 0.008    0.033        1.025          40.3
+=======  ================  ================  ===========  =============  ======
+
+The two ends lie 0.5 % of VDD apart and differ by less than their standard errors, as expected.
+The standard error is 22 to 40 % of the figure, well above the 10 % that a repeatable bench
+needs, and stands on signoff/pending with the prediction it blocks.

@@ -35,8 +35,8 @@ covers it today, or says "not covered yet" with the part that will cover it.
      - Eight weights summing to 127 units, LSB = VDD/(128 + c_p), full scale 256 LSB.
      - Partly. sar8_comp's sizing and the comp_noise bench use LSB = VDD/(128 + c_p) with
        c_p = 4 units taken as an allotment until the array exists (tests/test_comparator.py,
-       test_lsb_by_hand). The weights and the full-scale sndr case are not covered yet
-       (suggestsar trellis, sndr bench).
+       test_lsb_by_hand). The weights sum to 127 units (tests/test_trellis.py,
+       test_sar8_weights). The full-scale sndr case is not covered yet (sndr bench).
    * - R3
      - CLKS high for 250 ns leaves too little time for nine cycles, and D is valid for only
        4 ns before CLKS clears it.
@@ -49,15 +49,17 @@ covers it today, or says "not covered yet" with the part that will cover it.
        1.06 V at ss, which doubles the noise against a judgement at VDD/2.
      - serious
      - comp_noise is run at every common mode a conversion reaches and the worst is kept.
-     - Sizing holds noise at both ends, 0.5 VDD and 0.98 VDD (test_size_hub8 asserts the
-       high end is the noisier one). The comp_noise bench runs both ends at tt, ss and ff
-       (doc/comp_noise.rst). The ends move to the weights' own common modes once the
-       weights exist.
+     - Superseded by constant common-mode switching (R11). size computes the common mode of
+       every comparison from the weights, 0.4957 to 0.5005 VDD with three spreads of the
+       halves' mismatch, and sizing and the comp_noise bench run at both ends
+       (doc/trellis.rst section 6, doc/comp_noise.rst section 8).
    * - R5
      - Carry codes at binary major carries miss the codes where non-binary weights flip.
      - serious
      - Carry codes from the design's weights through the trellis model.
-     - Not covered yet. The carry-code finder of suggestsar trellis and the carry bench.
+     - The carry-code finder of the trellis model gives 128, 72 and 184 for the draft set and
+       is checked on a hand-worked set (tests/test_trellis.py), and size writes the design's
+       carry codes. The carry bench that uses them is not built yet.
    * - R6
      - On 2 cores the plan's budgets sum to about 75 min before install, tests and checks.
      - serious
@@ -121,13 +123,10 @@ reading. The table below gives the part that covers each, and D1 to D3 stand in 
        binding row sees it.
      - Offset at each comparison's common mode is measured on mismatch samples of the
        extracted comparator and applied in the linearity loop and the redundancy check.
-     - Still open. The case holds for the first cut of sar8_comp. Without mismatch the
-       comparator's own asymmetry moved the offset by 10 mV between the two ends, which the
-       latch-node buffers now remove (below 0.5 mV). With the kit's mismatch the offset change
-       remains about 4 LSB sigma at ss (doc/comp_offset.rst), mostly from the latch NMOS
-       pair, whose threshold mismatch reaches the input amplified at 0.98 VDD. It is
-       to be absorbed by the redundancy of the early steps, so the trellis check must hold
-       each step's redundancy against the measured offset change.
+     - The plan changed to constant common-mode switching (R11 below), which keeps every
+       comparison within 0.4957 to 0.5005 VDD. The offset study at the old ends measured
+       about 4 LSB sigma of offset change at ss (doc/comp_offset.rst). The study over the new
+       range and the linearity loop with each sample's offset stand on signoff/pending.
    * - D3
      - The output word is latched on the DONE edge, so the hub may capture the old word, and a
        late conversion leaves DONE high for 2 ns only.
@@ -203,3 +202,57 @@ runs behind every figure below.
      - Faults other than the tail fault budgeted at 8 CPU-minutes, the tail fault priced with
        the loop benches.
      - Not covered yet. The CPU of the faults check comes with the MSB and tail faults.
+
+4. Review of the constant common-mode change
+--------------------------------------------
+
+The offset study behind D2 changed the switching of the arrays, and one reviewer then read the
+changed plan. The findings are listed below with their cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Monotonic switching decides mid-scale at VDD/2 and its neighbours near VDD, and the
+       offset moved by 3.9 LSB sigma between these, so DNL at 1.08 V would exceed 0.5 LSB on
+       most dies.
+     - serious
+     - Seven even weights split into halves reset to VDD and VSS, a last weight of one unit,
+       and every comparison's common mode computed by size.
+     - The weights are even but the last (tests/test_trellis.py, and the check of
+       suggestsar trellis --check). core/loop.py computes the common mode of every comparison
+       and its spread, checked by hand, by an ngspice transient of an ideal-switch array and
+       by Monte Carlo (tests/test_common_mode.py). The computed common modes stay within half
+       an LSB plus the halves' mismatch (doc/trellis.rst section 6). The offset study over that
+       range and the linearity loop with offsets are on signoff/pending.
+   * - R12
+     - Carry transitions bisected on real conversions cost 17 CPU-minutes for three corners,
+       and nine output latches add about 160 transistors.
+     - serious
+     - Carry counted in conversions with brackets from the trellis prediction, one run a
+       round. Decision registers double as outputs.
+     - Partly. The carry codes come from the trellis model (doc/trellis.rst section 5), and the
+       draft logic has no output latches (doc/loop_cost.rst). The carry bench and its CPU are
+       not built yet.
+   * - R13
+     - Halving the MSB of 62, 32, 16, 8, 4, 2, 2, 1 leaves 31 units, which cannot form two
+       halves, so the fault stops in layout and spec:dnl never catches it.
+     - moderate
+     - The patch makes each MSB half floor(W1/4) units.
+     - Not covered yet. The chosen MSB is 64 units, so each half of the patched copy is
+       16 units. The fault comes with sar8_cdac and the linearity bench.
+   * - R14
+     - The literal binary table 64, 32, 16, 8, 4, 2, 1 has seven weights and can be refused as
+       bad input before any redundancy is computed.
+     - moderate
+     - The patch writes 64, 32, 16, 8, 2, 2, 2, 1, and the check must exit 1 naming step 1.
+     - The fault plain_binary (tests/faults/plain_binary.patch) in signoff/sar8.toml. The
+       faults check of signoff run applies it to a copy and requires suggestsar trellis
+       --check to exit 1 and print "step 1 (64)", and tests/test_trellis.py runs the same
+       table against the committed design.

@@ -221,3 +221,22 @@ def test_predictions_file_reads_back(tmp_path, found):
     assert named["unit_cap"].values["tt"] == pytest.approx(found["corners"]["tt"]["unit_ff"], rel=1e-4)
     # the committed view is this text
     assert (ROOT / "designs" / "hub8" / "predictions.toml").read_text() == text
+
+
+def test_chosen_weights_set_the_dac_time_constant(found):
+    # 38.33 ns a step, 6.577 % of a step left at the binding step: 38.33 / ln(1 / 0.06577)
+    assert found["weights"] == [64, 30, 16, 8, 4, 2, 2, 1]
+    assert found["weights_source"] == budget.CHOSEN_SOURCE
+    tt = found["corners"]["tt"]
+    assert tt["dac_ns"] == pytest.approx(38.333, abs=1e-3)
+    assert tt["dac_tau_ns"] == pytest.approx(38.333 / 2.7216, rel=1e-3)
+    # MSB half of 32 units of 9.024 fF
+    assert tt["driver_kohm"] == pytest.approx(tt["dac_tau_ns"] * 1e-9 / (32 * 9.024e-15) / 1e3,
+                                              rel=1e-3)
+    assert found["settling"]["redundancy_lsb"] == [4, 2, 2, 2, 2, 0, 0, 0]
+
+
+def test_given_weights_get_their_own_time_constant(hub, kit_model):
+    given = budget.budget(hub, HUB, [56, 32, 16, 10, 6, 4, 2, 1], cap_model=kit_model,
+                          legal_side_um=2.4, grid_um=0.005)
+    assert given["corners"]["tt"]["dac_tau_ns"] == pytest.approx(11.81, abs=0.01)

@@ -101,7 +101,8 @@ def test_delay_factor_scales_the_allotment(delay_ns, expected):
 # ----------------------------------------------------------------------
 @pytest.fixture(scope="module")
 def sized(tmp_path_factory):
-    return sizing.size(HUB, tmp_path_factory.mktemp("size"))
+    return sizing.size(HUB, tmp_path_factory.mktemp("size"),
+                       tuple(COMMITTED_SIZES["conversion"]["common_modes_rel"]))
 
 
 def test_size_hub8(sized):
@@ -161,6 +162,24 @@ def test_wrong_decision_fails(tmp_path, line, where):
     netlist = "\n".join(line if text.startswith("BOUTP") else text
                         for text in STANDIN.splitlines())
     with pytest.raises(ngspice.SimError, match=where):
+        standin_measure(tmp_path, netlist)
+
+
+def test_decision_past_the_window_is_slow_not_wrong(tmp_path):
+    # RDY through 1.2 Mohm into 5 fF crosses half VDD 4.16 ns after CLK, OUTP never moves
+    netlist = STANDIN.replace("RDELAY  clock RDY 100k", "RDELAY  clock RDY 1.2meg")
+    netlist = netlist.replace("BOUTP   OUTP VSS V = V(INP) > V(INN) ? V(VDD) : 0",
+                              "BOUTP   OUTP VSS V = 0")
+    found = standin_measure(tmp_path, netlist)
+    assert found.delay_s == pytest.approx(1.2e6 * 5e-15 * math.log(2), rel=1e-3)
+
+
+def test_decision_just_inside_the_window_is_still_judged(tmp_path):
+    # 1.15 Mohm gives 3.99 ns, so the wrong OUTP is caught
+    netlist = STANDIN.replace("RDELAY  clock RDY 100k", "RDELAY  clock RDY 1.15meg")
+    netlist = netlist.replace("BOUTP   OUTP VSS V = V(INP) > V(INN) ? V(VDD) : 0",
+                              "BOUTP   OUTP VSS V = 0")
+    with pytest.raises(ngspice.SimError, match="OUTP low at first"):
         standin_measure(tmp_path, netlist)
 
 
@@ -237,7 +256,8 @@ def test_misses_refuse_a_missing_figure():
 # ----------------------------------------------------------------------
 # committed design: printed table and pending rows
 # ----------------------------------------------------------------------
-COMMITTED = json.loads((ROOT / "designs" / "hub8" / "sizes.json").read_text())["sar8_comp"]
+COMMITTED_SIZES = json.loads((ROOT / "designs" / "hub8" / "sizes.json").read_text())
+COMMITTED = COMMITTED_SIZES["sar8_comp"]
 
 
 def test_size_table_prints_both_delays():
@@ -266,10 +286,16 @@ def test_each_missed_figure_stands_on_pending():
 
 
 def test_conditions_by_hand():
-    # tt: LSB 1.2 V / 132 = 9.0909 mV, input half of it, ends at 0.5 and 0.98 VDD
-    low, high = sizing.conditions(HUB, HUB.corner_named("tt"))
+    # tt: LSB 1.2 V / 132 = 9.0909 mV, input half of it, ends at 0.495 and 0.501 VDD
+    low, high = sizing.conditions(HUB, HUB.corner_named("tt"), (0.495, 0.501))
     assert (low.label, high.label) == ("low", "high")
     assert low.step == high.step == pytest.approx(9.0909e-3, rel=1e-4)
-    assert (low.common_mode, high.common_mode) == pytest.approx((0.6, 1.176))
+    assert (low.common_mode, high.common_mode) == pytest.approx((0.594, 0.6012))
     assert low.input_v == pytest.approx(4.5454e-3, rel=1e-4)
     assert low.load_f == pytest.approx(5e-15)
+
+
+@pytest.mark.parametrize("ends", [(0.51, 0.5), (0.0, 0.5), (0.5, 1.0)])
+def test_conditions_refuse_a_garbled_range(ends):
+    with pytest.raises(ValueError, match="common modes"):
+        sizing.conditions(HUB, HUB.corner_named("tt"), ends)

@@ -123,7 +123,15 @@ def conversion(design: Path) -> tuple[float, list[float]]:
         raise BenchError(f"{path}: conversion entry unreadable ({error!r})") from None
     if units <= 0 or not common_modes or not all(0 < value <= 1 for value in common_modes):
         raise BenchError(f"{path}: conversion entry out of range")
+
+    # figures are tagged by the common mode in tenths of a percent of VDD
+    if len({tag(value) for value in common_modes}) != len(common_modes):
+        raise BenchError(f"{path}: common modes {common_modes} share a tag")
     return units, common_modes
+
+
+def tag(relative: float) -> str:
+    return f"cm{round(1000 * relative)}"
 
 
 def input_devices(netlist: str) -> list[str]:
@@ -336,8 +344,8 @@ def separated(inputs, outcomes, states) -> dict[int, tuple[float, float]]:
 # ----------------------------------------------------------------------
 
 def common_mode(corner: Corner, relative: float, lsb: float, devices: list[str]) -> dict:
-    tag = f"cm{round(100 * relative)}"
-    workdir = corner.workdir / tag
+    label = tag(relative)
+    workdir = corner.workdir / label
     vcm = relative * corner.vdd
 
     instant = decision_instant(corner, vcm, lsb, workdir)
@@ -370,10 +378,10 @@ def common_mode(corner: Corner, relative: float, lsb: float, devices: list[str])
 
     inputs, outcomes, states, decided = (np.concatenate(part) for part in zip(*runs))
     if np.mean(~decided) > UNDECIDED_MAX:
-        raise BenchError(f"{tag}: {np.sum(~decided)} of {decided.size} decisions unsettled "
+        raise BenchError(f"{label}: {np.sum(~decided)} of {decided.size} decisions unsettled "
                          f"by {stop * 1e9:.2f} ns")
     fit = noisefit.probit_fit(inputs, outcomes, states)
-    return dict(tag=tag, vcm=vcm, instant=instant, static=static, interval=interval,
+    return dict(tag=label, vcm=vcm, instant=instant, static=static, interval=interval,
                 amplitude=amplitude, predicted=predicted, fit=fit,
                 undecided=int(np.sum(~decided)), workdir=workdir)
 

@@ -31,7 +31,9 @@ def one(design: Path, spec_path: Path, corner_name: str, label: str, setting: st
     sizes = json.loads((design / "sizes.json").read_text())
     netlist = render.comparator(sizes["sar8_comp"]["devices"], "decision_step")
     corner = spec.corner_named(corner_name)
-    case = next(case for case in sizing.conditions(spec, corner) if case.label == label)
+    common_modes = sizes["conversion"]["common_modes_rel"]
+    case = next(case for case in sizing.conditions(spec, corner, common_modes)
+                if case.label == label)
 
     # same deck as the sizing's, with the step and trtol replaced
     deck = sizing.decision_deck(netlist, corner, case.common_mode, case.input_v, case.load_f)

@@ -8,12 +8,10 @@ from pathlib import Path
 
 from .core import budget as eq
 from .core.comparator import lsb as lsb_v
-from .core import loop, mismatch
+from .core import loop, mismatch, trellis
+from .core import weights as chooser
 
-# The weights are chosen by the trellis step, which does not exist yet. Until it does, the budget
-# uses the draft set that the plan's review worked its carry codes on.
-DRAFT_WEIGHTS = (56, 32, 16, 10, 6, 4, 2, 1)
-DRAFT_SOURCE = "draft set of design review case R5, until the trellis chooses"
+CHOSEN_SOURCE = "chosen for the slowest DAC within each step's redundancy"
 
 LARGEST_SIDE_UM = 100.0
 REFERENCE_CAP = "typ"
@@ -57,6 +55,13 @@ def check_weights(spec, weights) -> tuple[int, ...]:
     return weights
 
 
+def choose_weights(spec) -> tuple[int, ...]:
+    bits = spec.converter.resolution_bits
+    choice = chooser.choose(spec.converter.comparisons - 1, 2 ** (bits - 1) - 1,
+                            spec.allot.settle_error_lsb)
+    return choice.weights
+
+
 def budget(spec, spec_path, weights=None, cap_model=None, legal_side_um=None, grid_um=None) -> dict:
     """Allotments and predictions of one specification, per corner.
 
@@ -71,10 +76,15 @@ def budget(spec, spec_path, weights=None, cap_model=None, legal_side_um=None, gr
     levels = 2 ** (conv.resolution_bits - 1)
     c_p = allot.top_plate_units
     try:
-        weights = check_weights(spec, DRAFT_WEIGHTS if weights is None else weights)
+        if weights is None:
+            weights, source = choose_weights(spec), CHOSEN_SOURCE
+        else:
+            source = "given"
+        weights = check_weights(spec, weights)
     except ValueError as problem:
         raise error("weights", str(problem)) from None
-    source = DRAFT_SOURCE if weights == DRAFT_WEIGHTS else "given"
+    sar_trellis = trellis.sar(weights)
+    left = trellis.allowed_left(sar_trellis, allot.settle_error_lsb)
 
     if cap_model is None:
         from .sim import capmodel
@@ -154,7 +164,7 @@ def budget(spec, spec_path, weights=None, cap_model=None, legal_side_um=None, gr
         ktc_lsb = ktc_v / lsb
         other = eq.rss(allot.comparator_noise_lsb, ktc_lsb)
         sndr = eq.sndr_db(signal, eq.rss(eq.quantisation_lsb(), other))
-        dac_tau = eq.settling_tau(period.dac_ns * 1e-9, max(weights), allot.settle_error_lsb)
+        dac_tau = period.dac_ns * 1e-9 / -math.log(left)
         half = max(weights) / 2 * unit
         sample_tau = eq.settling_tau(track_ns * 1e-9, conv.full_scale_lsb, allot.settle_error_lsb)
         corners[corner.name] = {
@@ -194,6 +204,12 @@ def budget(spec, spec_path, weights=None, cap_model=None, legal_side_um=None, gr
         "spec": spec_path.as_posix(),
         "weights": list(weights),
         "weights_source": source,
+        "settling": {
+            "error_lsb": allot.settle_error_lsb,
+            "left": left,
+            "time_constants": -math.log(left),
+            "redundancy_lsb": trellis.redundancy(sar_trellis)[1:],
+        },
         "unit": {
             "side_um": side,
             "dominates": dominant,

@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import json
+import math
 import os
 import sys
 import tempfile
@@ -79,6 +80,10 @@ def _print_budget(found: dict):
     unit = found["unit"]
     click.echo(f"specification  {found['spec']}")
     click.echo(f"weights        {','.join(str(w) for w in found['weights'])} ({found['weights_source']})")
+    settling = found["settling"]
+    click.echo(f"redundancy     {','.join(str(r) for r in settling['redundancy_lsb'])} LSB a step, "
+               f"each step may stay {settling['left'] * 100:.2f} % short of settled "
+               f"({settling['time_constants']:.2f} time constants)")
     click.echo("")
     click.echo("cap_cmim unit side, square")
     for name, side in unit["sides_um"].items():
@@ -120,6 +125,231 @@ def budget(spec_file: Path, json_file: Path | None, weights: str | None):
     if json_file is not None:
         _write_atomic(json_file, json.dumps(found, indent=2) + "\n")
         click.echo(f"\n{json_file} written")
+
+
+# ----------------------------------------------------------------------
+# trellis
+# ----------------------------------------------------------------------
+
+def _numbers(label: str, text: str) -> list[float]:
+    from .core.trellis import TrellisError
+    values = []
+    for item in text.split(","):
+        try:
+            values.append(float(item.strip()))
+        except ValueError:
+            raise TrellisError(f"--{label}: {item.strip()!r} is not a number") from None
+    if any(v < 0 for v in values):
+        raise TrellisError(f"--{label}: a value is negative")
+    return values
+
+
+def _settling(weights, first_settle, taus, time):
+    from .core import trellis as model
+    if first_settle is not None and (taus is not None or time is not None):
+        raise model.TrellisError("--first-settle: give it alone or --tau with --time, not both")
+    if first_settle is not None:
+        return model.first_unsettled(weights, first_settle)
+    if taus is None and time is None:
+        return None
+    if taus is None or time is None:
+        raise model.TrellisError("--tau: needs --time, and --time needs --tau")
+    taus = _numbers("tau", taus)
+    times = _numbers("time", time)
+    if len(taus) == 1:
+        taus = taus * len(weights)
+    if len(times) == 1:
+        times = times * len(weights)
+    if len(taus) != len(weights) or len(times) != len(weights):
+        raise model.TrellisError(f"--tau, --time: one value or {len(weights)} values needed")
+    return model.Settling(tuple(taus), tuple(times))
+
+
+def _print_walk(walk, settling, first_settle):
+    from .core import trellis as model
+    weights = walk.weights
+    click.echo(f"trellis {','.join(map(str, weights))}, range 0 to {model.levels(weights)} LSB, "
+               f"input {walk.vin:g} LSB")
+    if first_settle is not None:
+        click.echo(f"first step of {first_settle:g} LSB not settled at the first comparison "
+                   f"(DAC seen at {settling.start:g} LSB)")
+    elif settling is None:
+        click.echo("every step settled")
+    else:
+        click.echo("single-pole settling, time constant and time of every step as given")
+    click.echo("")
+    click.echo(f"{'comparison':>10}{'step':>6}{'DAC settled':>13}{'DAC seen':>10}"
+               f"{'decision':>10}{'if settled':>12}")
+    for c in walk.comparisons:
+        mark = "   wrong" if c.decision != c.settled_decision else ""
+        click.echo(f"{c.step:>10}{weights[c.step - 1]:>6}{c.target:>13.2f}{c.seen:>10.2f}"
+                   f"{c.decision:>10}{c.settled_decision:>12}{mark}")
+
+    wrong = walk.first_wrong()
+    click.echo("")
+    if wrong is None:
+        click.echo("every decision is the one a settled DAC gives")
+    elif wrong.step < len(weights):
+        margin = model.margins(weights)[wrong.step - 1]
+        moved = weights[wrong.step]
+        sign = 1 if wrong.decision else -1
+        later = " + ".join(str(w) for w in weights[wrong.step + 1:]) or "nothing"
+        click.echo(f"comparison {wrong.step} decided on an unsettled DAC and moved it "
+                   f"{moved} LSB the wrong way, to {wrong.target + sign * moved:g} LSB "
+                   f"instead of {wrong.target - sign * moved:g} LSB")
+        click.echo(f"  error       {margin.error:>4} LSB  ({wrong.target + sign * moved:g} LSB "
+                   f"against {wrong.target:g} LSB)")
+        click.echo(f"  correction  {margin.correction:>4} LSB  ({later})")
+        click.echo(f"  tolerance   {margin.tolerance:>4} LSB  (correction less error)")
+        click.echo(f"  the input lies {abs(wrong.target - walk.vin):g} LSB from {wrong.target:g} LSB")
+    else:
+        click.echo("the final comparison decided on an unsettled DAC")
+
+    click.echo("")
+    click.echo("redundancy of every step (tolerance plus the LSB of the final comparison)")
+    click.echo(f"{'step':>6}{'weight':>8}{'error':>7}{'correction':>12}{'tolerance':>11}"
+               f"{'redundancy':>12}")
+    for m, weight in zip(model.margins(weights), weights):
+        click.echo(f"{m.step:>6}{weight:>8}{m.error:>7}{m.correction:>12}{m.tolerance:>11}"
+                   f"{m.redundancy:>12}")
+    click.echo("")
+    verdict = "right" if walk.right else "WRONG"
+    click.echo(f"code {walk.code}, ideal {walk.ideal}, {verdict}")
+
+
+def _print_sweep(weights, settling, first_settle, per_lsb):
+    from .core import trellis as model
+    found = model.sweep(weights, settling, per_lsb)
+    wrong = sum(round((high - low) * per_lsb) for low, high in found.wrong)
+    click.echo("")
+    click.echo(f"sweep from 0 to {model.levels(weights)} LSB in steps of 1/{per_lsb} LSB: "
+               f"{wrong} of {found.inputs} inputs converted wrongly")
+    for low, high in found.wrong:
+        click.echo(f"  wrong from {low:g} up to {high:g} LSB")
+    if first_settle is not None:
+        lowest = found.lowest_right_below(weights[0])
+        tolerance = model.margins(weights)[0].tolerance
+        click.echo(f"every input from {lowest:g} LSB up to {weights[0]} LSB converts right, so the "
+                   f"largest first-step error converted right is {weights[0] - lowest:g} LSB "
+                   f"against a tolerance of {tolerance} LSB")
+    return found
+
+
+def _check_design(path: Path) -> int:
+    from .core import trellis as model
+    from .core import weights as chooser
+    try:
+        sizes = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise model.TrellisError(f"{path}: no such file") from None
+    except json.JSONDecodeError as error:
+        raise model.TrellisError(f"{path}: not JSON ({error.msg})") from None
+    try:
+        switched = sizes["weights"]["switched"]
+        settling = sizes["settling"]
+        error_lsb = float(settling["error_lsb"])
+        corners = {name: (float(c["dac_ns"]), float(c["tau_ns"]))
+                   for name, c in settling["corners"].items()}
+    except (KeyError, TypeError, ValueError) as problem:
+        raise model.TrellisError(f"{path}: weights or settling: {problem} missing or garbled") from None
+    if not corners or any(t <= 0 or tau <= 0 for t, tau in corners.values()) or error_lsb <= 0:
+        raise model.TrellisError(f"{path}: settling: times, time constants and error must be positive")
+    if not isinstance(switched, list):
+        raise model.TrellisError(f"{path}: weights.switched: not a list")
+    sar_trellis = model.sar(model.check(switched))
+
+    click.echo(f"{path}: weights {','.join(map(str, switched))}, settling error allotted "
+               f"{error_lsb:g} LSB")
+    failures = []
+    for step in chooser.check_even(switched):
+        failures.append(f"step {step} ({switched[step - 1]}): odd, so its halves differ and it "
+                        f"moves the common mode")
+    for name, (time, tau) in corners.items():
+        left = math.exp(-time / tau)
+        click.echo("")
+        click.echo(f"corner {name}: {time:.2f} ns for a step, time constant {tau:.2f} ns, "
+                   f"{left * 100:.2f} % of a step left")
+        click.echo(f"{'step':>6}{'weight':>8}{'error LSB':>11}{'redundancy':>12}{'allowed':>9}")
+        for item in model.hold(sar_trellis, left, error_lsb):
+            mark = "   short" if item.short else ""
+            click.echo(f"{item.step:>6}{item.weight:>8}{item.error:>11.3f}{item.redundancy:>12}"
+                       f"{item.allowed:>9.3f}{mark}")
+            if item.short:
+                failures.append(f"step {item.step} ({item.weight}): settling error "
+                                f"{item.error:.3f} LSB at {name} exceeds its redundancy "
+                                f"{item.redundancy} LSB plus {error_lsb:g} LSB")
+    click.echo("")
+    if not failures:
+        click.echo("every step within its redundancy, every weight but the last even")
+        return 0
+    seen = []
+    for line in failures:
+        head = line.split(":")[0]
+        if head not in seen:
+            seen.append(head)
+            click.echo(line)
+    return 1
+
+
+@main.command()
+@click.option("--weights", "weights_text", default=None, help="steps in LSB, the first to mid-scale")
+@click.option("--vin", default=None, help="input in LSB, 0 to twice the first step")
+@click.option("--first-settle", "first_settle", default=None,
+              help="size in LSB of a first step not settled at the first comparison")
+@click.option("--tau", "taus", default=None, help="time constant of every step, one or one a step")
+@click.option("--time", "time", default=None, help="settling time of every step, one or one a step")
+@click.option("--sweep", "sweep_on", is_flag=True, help="convert the whole range in fine steps")
+@click.option("--per-lsb", "per_lsb", default="64", help="sweep inputs per LSB")
+@click.option("--plot", "plot", type=click.Path(path_type=Path), default=None,
+              help="PNG of the trellis for --vin")
+@click.option("--check", "check", type=click.Path(path_type=Path), default=None,
+              help="hold a design's sizes.json to its settling budget")
+def trellis(weights_text, vin, first_settle, taus, time, sweep_on, per_lsb, plot, check):
+    """Walk a redundant SAR search, or check a design's weights."""
+    from .core import trellis as model
+    try:
+        if check is not None:
+            if any(v is not None for v in (weights_text, vin, first_settle, taus, time, plot)) \
+                    or sweep_on:
+                raise model.TrellisError("--check: takes no other option")
+            status = _check_design(check)
+            sys.exit(status)
+        if weights_text is None:
+            raise model.TrellisError("--weights: missing")
+        weights = model.parse(weights_text)
+        size = None
+        if first_settle is not None:
+            size = _numbers("first-settle", first_settle)
+            if len(size) != 1:
+                raise model.TrellisError("--first-settle: one value")
+            size = size[0]
+        settling = _settling(weights, size, taus, time)
+        try:
+            per_lsb = int(per_lsb)
+        except ValueError:
+            raise model.TrellisError(f"--per-lsb: {per_lsb!r} is not a whole number") from None
+        if vin is None and not sweep_on:
+            raise model.TrellisError("--vin: missing, give an input or --sweep")
+        if plot is not None and vin is None:
+            raise model.TrellisError("--plot: needs --vin")
+        walk = None
+        if vin is not None:
+            value = _numbers("vin", vin)
+            if len(value) != 1:
+                raise model.TrellisError("--vin: one value")
+            walk = model.walk(weights, value[0], settling)
+        if per_lsb < 1:
+            raise model.TrellisError(f"--per-lsb: {per_lsb}, must be at least 1")
+    except model.TrellisError as error:
+        fail(str(error))
+
+    if walk is not None:
+        _print_walk(walk, settling, size)
+    if sweep_on:
+        _print_sweep(weights, settling, size, per_lsb)
+    if plot is not None:
+        from .characterise import trellis_plot
+        click.echo(f"{trellis_plot.draw(walk, plot)} written")
 
 
 # ----------------------------------------------------------------------

@@ -141,3 +141,66 @@ def linearity(codes: np.ndarray, per_lsb: int, codes_total: int) -> tuple[np.nda
     edges = np.concatenate([[0.0], np.cumsum(widths)])
     inl = edges / average - np.arange(edges.size)
     return dnl, inl
+
+
+def common_modes(array: Array, decisions, input_cm: float = 0.5) -> np.ndarray:
+    """Top-plate common mode at every comparison, in units of VDD, for one decision path.
+
+    decisions holds one bit a switched weight (one: P above N). Charge is conserved on each top
+    plate, so a bottom plate moving by VDD moves its top plate by its share of that side's total.
+    """
+    decisions = [int(d) for d in decisions]
+    if len(decisions) != len(array.weights) or any(d not in (0, 1) for d in decisions):
+        raise ValueError(f"decisions: {len(array.weights)} bits of 0 or 1 needed")
+    total = {s: array.total(s) for s in SIDES}
+    top = {s: float(input_cm) for s in SIDES}
+    found = [input_cm]
+    last = len(array.weights) - 1
+    for k, decision in enumerate(decisions):
+        higher, lower = ("p", "n") if decision else ("n", "p")
+        if k < last:
+            top[higher] -= array.high[higher][k] / total[higher]
+            top[lower] += array.low[lower][k] / total[lower]
+        else:
+            top[higher] -= array.last[higher] / total[higher]
+        found.append(0.5 * (top["p"] + top["n"]))
+    return np.array(found)
+
+
+def common_mode_sigma_lsb(weights, sigma_unit: float, parasitic: float, decisions) -> np.ndarray:
+    """Spread of the common mode at every comparison of one path from unit mismatch, in LSB.
+
+    To first order a unit's error moves its top plate through the group it belongs to, when that
+    group has switched, and through the side's total, in proportion to the net units switched.
+    """
+    weights = check_weights(weights)
+    decisions = [int(d) for d in decisions]
+    if len(decisions) != len(weights) or any(d not in (0, 1) for d in decisions):
+        raise ValueError(f"decisions: {len(weights)} bits of 0 or 1 needed")
+    halves = [w // 2 for w in weights[:-1]]
+    edges = np.cumsum([0] + halves + halves + [1, 1])
+    count = int(edges[-1])
+    total = count + float(parasitic)
+    n = len(halves)
+    moved = {s: np.zeros(count) for s in SIDES}
+    found = [0.0]
+    for k, decision in enumerate(decisions):
+        higher, lower = ("p", "n") if decision else ("n", "p")
+        if k < n:
+            moved[higher][edges[k]:edges[k + 1]] = -1.0
+            moved[lower][edges[n + k]:edges[n + k + 1]] = 1.0
+        else:
+            moved[higher][edges[2 * n]:edges[2 * n + 1]] = -1.0
+        variance = sum(((moved[s] - moved[s].sum() / total) ** 2).sum() for s in SIDES)
+        found.append(0.5 * sigma_unit * np.sqrt(variance))
+    return np.array(found)
+
+
+def common_mode_sigma_worst(weights, sigma_unit: float, parasitic: float) -> np.ndarray:
+    """Largest spread at every comparison over every decision path."""
+    weights = check_weights(weights)
+    worst = np.zeros(len(weights) + 1)
+    for path in range(2 ** len(weights)):
+        decisions = [(path >> k) & 1 for k in range(len(weights))]
+        worst = np.maximum(worst, common_mode_sigma_lsb(weights, sigma_unit, parasitic, decisions))
+    return worst

@@ -71,22 +71,28 @@ class Condition:
     load_f:      float
 
 
-def conditions(spec, corner) -> list[Condition]:
-    """Both common-mode ends of one corner, as the equations and the transient see them."""
+def conditions(spec, corner, common_modes) -> list[Condition]:
+    """Both common-mode ends of one corner, as the equations and the transient see them.
+
+    common_modes holds the lowest and highest top-plate common mode of any comparison, in VDD.
+    """
     allot = spec.allot
+    low, high = common_modes
+    if not 0 < low <= high < 1:
+        raise ValueError(f"common modes: {low:g} to {high:g} VDD, must rise within (0, 1)")
     step = eq.lsb(corner.vdd, 2 ** (spec.converter.resolution_bits - 1), allot.top_plate_units)
     return [Condition(label, step, fraction * corner.vdd, allot.decision_input_lsb * step,
                       allot.output_load_ff * 1e-15)
-            for label, fraction in (("low", allot.common_mode_low), ("high", allot.common_mode_high))]
+            for label, fraction in (("low", low), ("high", high))]
 
 
-def evaluate(devices, spec, ops, tails: dict | None = None) -> dict:
+def evaluate(devices, spec, ops, common_modes, tails: dict | None = None) -> dict:
     """Equations at every sizing corner; tails caches the pair's source voltage."""
     tails = {} if tails is None else tails
     result = {}
     for corner in spec.sizing_corners():
         op = ops[corner.name][devices["input"].l_um]
-        for case in conditions(spec, corner):
+        for case in conditions(spec, corner, common_modes):
             key = (corner.name, devices["tail"], devices["input"], case.common_mode)
             if key not in tails:
                 tails[key] = eq.tail_voltage(devices, op, case.common_mode)
@@ -110,13 +116,13 @@ def area(devices) -> float:
     return sum(counts[r] * d.w_um * d.l_um for r, d in devices.items())
 
 
-def search(spec, ops, delay_factor: float):
+def search(spec, ops, delay_factor: float, common_modes):
     """Smallest gate area whose equations meet the allotments, delay scaled by the factor."""
     grid = itertools.product(INPUT_WIDTHS, INPUT_LENGTHS, TAIL_WIDTHS, LATCH_WIDTHS, LATCH_WIDTHS)
     tails = {}
     for cost, sizes in sorted((area(candidate(*sizes)), sizes) for sizes in grid):
         devices = candidate(*sizes)
-        found = evaluate(devices, spec, ops, tails)
+        found = evaluate(devices, spec, ops, common_modes, tails)
         if meets(found, spec.allot, delay_factor):
             return cost, devices, found
     raise ValueError("allot: no comparator in the candidate range meets the noise and delay allotments")
@@ -125,6 +131,7 @@ def search(spec, ops, delay_factor: float):
 # Clock of 10 ns: the first decision gives the delay, the second flips the SR latch and the third
 # holds it. Each energy window starts 1 ns before a clock edge and spans one period with its reset.
 PERIOD_NS = 10.0
+DECIDE_WINDOW_NS = 4.0
 FLIP_WINDOW_NS = (10.0, 20.0)
 HOLD_WINDOW_NS = (20.0, 30.0)
 
@@ -175,6 +182,12 @@ def measure(netlist: str, corner, common_mode: float, input_v: float, load_f: fl
     found = ngspice.measures(output, ["delay", "outp_first", "outp_flip", "outp_hold",
                                       "charge_flip", "charge_hold"])
     half = corner.vdd / 2
+
+    # OUTP is read 4 ns after the clock edge. A slower candidate is returned with its delay and
+    # is refined away; its levels say nothing about a wrong decision.
+    if found["delay"] >= DECIDE_WINDOW_NS * 1e-9:
+        return Simulated(found["delay"], -found["charge_flip"] * corner.vdd,
+                         -found["charge_hold"] * corner.vdd)
     expected = {"outp_first": True, "outp_flip": False, "outp_hold": False}
     for name, high in expected.items():
         if (found[name] > half) != high:
@@ -186,19 +199,19 @@ def measure(netlist: str, corner, common_mode: float, input_v: float, load_f: fl
                      -found["charge_hold"] * corner.vdd)
 
 
-def simulate(devices, spec, workdir: Path) -> dict:
+def simulate(devices, spec, workdir: Path, common_modes) -> dict:
     """Decision delay and energy of the schematic at each sizing corner and both common-mode ends."""
     netlist = render.comparator({r: asdict(d) for r, d in devices.items()}, "sizing")
     found = {}
     for corner in spec.sizing_corners():
-        for case in conditions(spec, corner):
+        for case in conditions(spec, corner, common_modes):
             found[(corner.name, case.label)] = measure(
                 netlist, corner, case.common_mode, case.input_v, case.load_f,
                 workdir / f"decision_{corner.name}_{case.label}")
     return found
 
 
-def size(spec, workdir: Path) -> dict:
+def size(spec, workdir: Path, common_modes) -> dict:
     """Equation search, refined until the simulated delays meet the allotment.
 
     The equations' delay is scaled by the worst ratio of simulated to predicted delay seen so
@@ -207,9 +220,12 @@ def size(spec, workdir: Path) -> dict:
     ops = {c.name: operating(c, workdir) for c in spec.sizing_corners()}
     factor = 1.0
     limit = spec.allot.comparator_decision_ns * 1e-9
+    if limit >= DECIDE_WINDOW_NS * 1e-9:
+        raise ValueError(f"allot.comparator_decision_ns: {limit * 1e9:g} ns, the decision deck "
+                         f"reads OUTP {DECIDE_WINDOW_NS:g} ns after the clock")
     for attempt in range(REFINEMENTS):
-        cost, devices, found = search(spec, ops, factor)
-        simulated = simulate(devices, spec, workdir / f"refine_{attempt}")
+        cost, devices, found = search(spec, ops, factor, common_modes)
+        simulated = simulate(devices, spec, workdir / f"refine_{attempt}", common_modes)
         delays = {key: value.delay_s for key, value in simulated.items()}
         if max(delays.values()) <= limit:
             break

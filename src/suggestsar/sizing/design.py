@@ -9,9 +9,14 @@ import tempfile
 from pathlib import Path
 
 from .. import budget as planner
+from ..core import loop, trellis
+from ..logic import correct
 from ..spec import REQUIRED_CORNERS as CORNERS
 from ..netlist import render
 from . import comparator
+
+# common-mode range the comparator is sized over, in spreads of the halves' mismatch
+COMMON_MODE_SPREADS = 3.0
 
 # predictions held against sign-off: name, row of the specification that measures it, unit, source
 PREDICTED = [
@@ -42,6 +47,49 @@ def predictions(design: str, spec_path: Path, found: dict, comp: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
+def weights_entry(found: dict) -> dict:
+    """Switched weights with their redundancy and the carry codes of the redundant steps."""
+    switched = found["weights"]
+    sar_trellis = trellis.sar(switched)
+    redundancy = trellis.redundancy(sar_trellis)[1:]
+    carries = trellis.carries(sar_trellis)
+    early = [k for k, r in enumerate(redundancy, start=1) if r > 0]
+    return {
+        "switched": switched,
+        "source": found["weights_source"],
+        "redundancy_lsb": redundancy,
+        "carry_codes": {str(k): carries.get(k, []) for k in early},
+    }
+
+
+def settling_entry(found: dict) -> dict:
+    settling = found["settling"]
+    return {
+        "error_lsb": settling["error_lsb"],
+        "left": round(settling["left"], 6),
+        "time_constants": round(settling["time_constants"], 4),
+        "tau_source": "budget maximum, until sar8_capdrv is sized",
+        "corners": {c: {"dac_ns": found["corners"][c]["dac_ns"],
+                        "tau_ns": found["corners"][c]["dac_tau_ns"]} for c in CORNERS},
+    }
+
+
+def common_mode_entry(found: dict, c_p: float) -> dict:
+    """Common mode at every comparison of the nominal array, and the range with mismatch."""
+    switched = found["weights"]
+    units = sum(switched) + 1 + c_p
+    nominal = loop.common_modes(loop.nominal(switched, c_p), [1] * len(switched))
+    sigma_lsb = loop.common_mode_sigma_worst(switched, found["unit"]["sigma_rel"], c_p)
+    spread = COMMON_MODE_SPREADS * sigma_lsb / units
+    return {
+        "per_comparison_rel": [round(float(v), 6) for v in nominal],
+        "sigma_lsb": [round(float(v), 5) for v in sigma_lsb],
+        "range_rel": [round(float((nominal - spread).min()), 6),
+                      round(float((nominal + spread).max()), 6)],
+        "spreads": COMMON_MODE_SPREADS,
+    }
+
+
 def size(spec, spec_path: Path, out: Path) -> dict:
     """Size every built cell into a temporary folder, then move it to out."""
     out = Path(out)
@@ -49,23 +97,30 @@ def size(spec, spec_path: Path, out: Path) -> dict:
     staging = Path(tempfile.mkdtemp(prefix=f".{out.name}.", dir=out.parent))
     try:
         found = planner.budget(spec, spec_path)
-        comp = comparator.size(spec, staging / "sim")
+        c_p = spec.allot.top_plate_units
+        common_modes = common_mode_entry(found, c_p)
+        comp = comparator.size(spec, staging / "sim", tuple(common_modes["range_rel"]))
         shutil.rmtree(staging / "sim")
         sizes = {
             "design": out.name,
             "spec": spec_path.as_posix(),
             "conversion": {
                 "levels": 2 ** (spec.converter.resolution_bits - 1),
-                "c_p_units": spec.allot.top_plate_units,
+                "c_p_units": c_p,
                 "c_p_source": "allotment, until the array is drawn",
-                "common_modes_rel": [spec.allot.common_mode_low, spec.allot.common_mode_high],
+                "common_modes_rel": common_modes["range_rel"],
+                "common_modes": common_modes,
             },
+            "weights": weights_entry(found),
+            "settling": settling_entry(found),
             "sar8_comp": comp,
         }
         (staging / "sizes.json").write_text(json.dumps(sizes, indent=2) + "\n")
         (staging / "predictions.toml").write_text(predictions(out.name, spec_path, found, comp))
         (staging / "sar8_comp.spice").write_text(
             render.comparator(comp["devices"], spec_path.as_posix()))
+        (staging / "sar8_correct.v").write_text(
+            correct.render(found["weights"], spec_path.as_posix()))
         if out.exists():
             shutil.rmtree(out)
         staging.rename(out)

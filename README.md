@@ -14,9 +14,9 @@ draws hub8 from the embedded specification, the second runs the tests, the build
     make hub8
     make check
 
-The machine must provide the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, KLayout, Magic, Netgen and
-the sign-off command `signoff`. `make` builds a Python 3.11 virtual environment in `.venv` from
-pyproject.toml. `.ci/run` checks for the tools and calls `make check`.
+The machine must provide the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, KLayout, Magic, Netgen,
+Yosys, Icarus Verilog and the sign-off command `signoff`. `make` builds a Python 3.11 virtual
+environment in `.venv` from pyproject.toml. `.ci/run` checks for the tools and calls `make check`.
 
 ## 2. Sign-off
 
@@ -27,14 +27,16 @@ of `make check`. signoff/sar8.limits.toml is an exact copy of the locked specifi
 
 ## 3. Commands
 
-The commands below are available now. The rest of the plan (trellis and the datasheet step) is
-listed in signoff/pending until it is built.
+The commands below are available now. The rest of the plan (the datasheet step) is listed in
+signoff/pending until it is built.
 
 | command | result |
 |---|---|
 | `suggestsar budget specs/hub_8b.toml [--json FILE]` | noise, mismatch and period allotments per corner, and the cap_cmim unit side with what sets it |
 | `suggestsar bridge --coarse 4 --fine 4 [--parasitic CP --at X\|Y]` | exact steps of a bridge-capacitor DAC, unit and terminated bridge, and the weight errors of a grounded parasitic at X or Y (doc/bridge.rst) |
-| `suggestsar size specs/hub_8b.toml --out build/hub8` | sizes.json with predictions per corner and crossing, the comparator's delay and energy from equations and from its schematic transient, predictions.toml, sar8_comp.spice (doc/comp_sizing.rst) |
+| `suggestsar trellis --weights 16,7,5,3,2,1,1 --vin 12.5 [--first-settle S \| --tau T --time T] [--sweep] [--plot FILE]` | the redundant search step by step: DAC levels and decisions, error, correction and tolerance of a wrong decision, redundancy of every step, code against the ideal code, and a sweep of the range (doc/trellis.rst) |
+| `suggestsar trellis --check build/hub8/sizes.json` | the design's weights against its settling budget at every corner; exits 1 naming a step whose settling error exceeds its redundancy or whose weight is odd |
+| `suggestsar size specs/hub_8b.toml --out build/hub8` | sizes.json with the weights, their redundancy, carry codes, settling budget and the common mode of every comparison, the comparator's predictions per corner and crossing from equations and from its schematic transient, predictions.toml, sar8_comp.spice and sar8_correct.v (doc/comp_sizing.rst, doc/trellis.rst) |
 | `suggestsar layout build/hub8` | sar8_comp.gds, sar8_comp.lef and sar8_comp.png |
 | `python -m suggestsar.layout.rules FILE.gds` | the project's LU.b and wide-line spacing checks |
 | `python -m suggestsar.characterise.agreement build/hub8/predictions.toml build/signoff/sar8 --pending signoff/pending` | each prediction against the extracted figure of the last sign-off run, within a factor of 1.5 and with the same worst and best corner |
