@@ -244,6 +244,17 @@ ss       0.049 +- 0.011    0.051 +- 0.011    0.051        0.998          53.4
 ff       0.033 +- 0.011    0.020 +- 0.008    0.033        1.025          40.3
 =======  ================  ================  ===========  =============  ======
 
-The two ends lie 0.5 % of VDD apart and differ by less than their standard errors, as expected.
-The standard error is 22 to 40 % of the figure, well above the 10 % that a repeatable bench
-needs, and stands on signoff/pending with the prediction it blocks.
+The clean-clone CI run of the same commit (``bash .ci/run``) gave the figures below.
+
+=======  ================  ================  ===========  ======
+Corner   sigma_lsb_cm496   sigma_lsb_cm501   sigma_lsb    cpu_s
+=======  ================  ================  ===========  ======
+tt       0.041 +- 0.011    0.041 +- 0.012    0.041        45.3
+ss       0.054 +- 0.011    0.097 +- 0.022    0.097        58.5
+ff       0.021 +- 0.010    0.017 +- 0.005    0.021        48.9
+=======  ================  ================  ===========  ======
+
+The two ends lie 0.5 % of VDD apart. The ss figure moved from 0.051 to 0.097 LSB between the two
+runs, 1.8 combined standard errors, so the runs do not show a difference between the ends. The
+standard error is 22 to 59 % of the figure, well above the 10 % that a repeatable bench needs,
+and it stands on signoff/pending with the prediction that it blocks.

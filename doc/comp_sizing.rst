@@ -7,8 +7,13 @@ smallest gate area whose noise and delay meet the allotments at every sizing cor
 crossing, at both ends of the common-mode range. A transient of the chosen schematic then
 measures the decision delay and the supply energy. When a simulated delay exceeds the
 allotment of 2.0 ns, the equations' delay is scaled by the worst ratio seen and the search
-is repeated, at most five times. The committed design (designs/hub8) was found with a
-delay factor of 2.633.
+is repeated, at most five times. The common-mode range is the one that ``size`` computes
+for the weights, 0.4957 to 0.5005 VDD for hub8 (doc/trellis.rst section 6). The committed
+design (designs/hub8) was found with a delay factor of 2.523. Its devices are those found
+earlier at the ends 0.5 and 0.98 VDD. The first search at the new range picked a smaller
+candidate (input pair 1 um by 0.13 um, tail 1 um) whose transient at ss cold had not
+decided 4 ns after the clock (RDY at 4.2 to 4.6 ns), and the refinement then returned to the
+committed devices.
 
 1. Decision transient
 ---------------------
@@ -30,7 +35,9 @@ The input changes sign at 8 ns, during the reset of the first decision, so that 
 charge falls outside both energy windows. Each window starts 1 ns before a rising clock
 edge and holds one evaluation and one reset. The energy is VDD times the charge drawn
 from the supply over the window. The run fails when OUTP is not high after the first
-decision and low after the second and third. These levels are averages over 1 ns, because
+decision and low after the second and third. A first decision slower than 4 ns is returned
+with its delay and without that check, because OUTP is read 4 ns after the clock, and the
+refinement then rejects the candidate as too slow. These levels are averages over 1 ns, because
 ngspice refused ``find ... at=`` in this deck for every time after 20 ns that was tried
 ("out of interval"), while the same measure at 20 ns worked.
 
@@ -50,39 +57,41 @@ Key                                 Meaning
 2. Solver settings
 ------------------
 
-The deck runs at ngspice's default tolerances with a 2 ps step. It was run once against
-a reference at a 0.5 ps step and trtol=1, on every sizing corner and both common-mode
-ends of designs/hub8, by ``python3 benches/decision_step/run.py designs/hub8 --workers 8``.
-The greatest differences were 0.27 ps in delay, 0.006 fJ in the energy of a flipping
-decision and 0.003 fJ in that of a holding one. The default settings are kept.
+The deck runs at ngspice's default tolerances with a 2 ps step. It was run once against a
+reference at a 0.5 ps step and trtol=1, on every sizing corner and both common-mode ends of
+designs/hub8 as they then were (0.5 and 0.98 VDD), by ``python3 benches/decision_step/run.py
+designs/hub8 --workers 8``. The greatest differences were 0.27 ps in delay, 0.006 fJ in the
+energy of a flipping decision and 0.003 fJ in that of a holding one. The same command (with
+3 workers) on the ends 0.4957 and 0.5005 VDD gave at most 0.26 ps, 0.006 fJ and 0.003 fJ.
+The default settings are kept.
 
 3. Equations against the transient
 ----------------------------------
 
 The table below compares the equations with the transient for designs/hub8, as printed
 by ``suggestsar size specs/hub_8b.toml --out build/hub8``. Energy is per decision, and
-the transient figure is the flipping decision at the high common mode, which was the
+the transient figure is the flipping decision at the higher common-mode end, which was the
 greatest at every corner.
 
 =========  =========  =========  ========  ==========  ==========  ========
 Corner     Delay eq   Delay sim  Ratio     Energy eq   Energy sim  Ratio
 =========  =========  =========  ========  ==========  ==========  ========
-tt         0.240 ns   0.528 ns   2.20      25.8 fJ     60.6 fJ     2.35
-ss         0.436 ns   0.929 ns   2.13      20.7 fJ     48.1 fJ     2.33
-ff         0.254 ns   0.556 ns   2.19      20.7 fJ     49.3 fJ     2.38
-ss_cold    0.749 ns   1.361 ns   1.82      19.9 fJ     45.5 fJ     2.29
-ff_hot     0.204 ns   0.515 ns   2.53      21.0 fJ     54.3 fJ     2.58
+tt         0.243 ns   0.534 ns   2.19      25.8 fJ     54.3 fJ     2.11
+ss         0.442 ns   0.940 ns   2.13      20.7 fJ     43.5 fJ     2.10
+ff         0.258 ns   0.563 ns   2.18      20.7 fJ     44.0 fJ     2.12
+ss_cold    0.768 ns   1.400 ns   1.82      19.9 fJ     41.0 fJ     2.06
+ff_hot     0.205 ns   0.519 ns   2.53      21.0 fJ     48.9 fJ     2.33
 =========  =========  =========  ========  ==========  ==========  ========
 
 Both figures miss the agreement factor of 1.5 at every corner, so ``size`` prints one
 line for each miss, and the rows ``suggestsar:model:comp_delay`` and
-``suggestsar:model:comp_energy`` stand on signoff/pending. A holding decision drew 40.4
-to 46.6 fJ at tt, which also lies outside the factor. The equations count the drain and
+``suggestsar:model:comp_energy`` stand on signoff/pending. A holding decision drew 40.3
+to 40.4 fJ at tt, which also lies outside the factor. The equations count the drain and
 latch nodes of both sides, the buffer and NOR loads and one 5 fF load at VDD squared. How
 the missing energy divides among the SR latch, the ready path, the tail and short-circuit
 current was not measured. The StrongARM model is to be improved by the optuna search of
-the sizing and is not changed here. At 2 MS/s and nine decisions per conversion, 60.6 fJ
-per decision is 1.1 uW, a small share of the 60 uW power limit at tt.
+the sizing and is not changed here. At 2 MS/s and nine decisions per conversion, 54.3 fJ
+per decision is 1.0 uW, a small share of the 60 uW power limit at tt.
 
 4. Hand checks
 --------------
