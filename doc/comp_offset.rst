@@ -12,8 +12,10 @@ benches/comp_offset/run.py converts a slow differential ramp of +-80 mV at a fix
 and takes the offset as the input at which OUTP first decides high. The ramp moves 0.5 mV per
 decision, so each offset is known to that step. One ngspice run of the schematic netlist is made
 per common mode and mismatch sample, with the kit's mos_ss_mismatch library, ss at 1.08 V and
-125 C, and the sample's seed as ngspice's rndseed. The two ends are 0.5 VDD and 0.98 VDD. The
-bench is run outside CI and gates nothing.
+125 C, and the sample's seed as ngspice's rndseed. The two ends are read from
+``conversion.common_modes_rel`` in the design's sizes.json. Sections 2 to 4 were run at the ends of
+the earlier monotonic switching, 0.5 VDD and 0.98 VDD, and section 5 at those of constant
+common-mode switching. The bench is run outside CI and gates nothing.
 
 2. Results
 ----------
@@ -111,3 +113,45 @@ listed below.
 The change of one die between the ends is 3.6 LSB sigma, close to the 3.9 LSB of section 2, so
 the conclusion of section 3 and the constant common-mode switching that followed from it are
 unchanged.
+
+5. Constant common mode
+-----------------------
+
+With constant common-mode switching every comparison is made at VDD/2 except the last, which is
+half an LSB lower, and the halves' mismatch spreads both slightly. suggestsar size gives the span
+as 0.4957 to 0.5005 VDD with three sigma of that mismatch included, and the bench now takes these
+as its two ends. The study was repeated over this span at ss on seeds 1 to 20, with the same deck
+seeding as section 4 and an unchanged bench, by
+`.venv/bin/python benches/comp_offset/run.py build/hub8 --corner ss --samples 20 --first 1 --work /tmp/comp_offset_cm`.
+It ran on one thread for 28 minutes. Every offset lay inside the +-80 mV ramp, so each is known
+to 0.5 mV (0.06 LSB). The LSB is 8.18 mV. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - offset sigma at 0.4957 VDD
+     - 1.64 LSB (13.4 mV)
+   * - offset sigma at 0.5005 VDD
+     - 1.64 LSB (13.5 mV)
+   * - sigma of the change between the ends
+     - 0.024 LSB
+   * - largest change in 20 samples
+     - 0.061 LSB (seeds 3, 4 and 17)
+
+Seventeen samples gave the same offset at both ends. Seeds 3, 4 and 17 moved by one ramp step
+(0.5 mV), which is the resolution of the bench.
+
+The draws were checked against section 4 by running seeds 1 to 20 at the old ends. The bench was
+pointed at a copy of build/hub8 whose common_modes_rel was set to 0.5 and 0.98, and the seeds were
+split into four runs of `--corner ss --samples 5 --first M` for M = 1, 6, 11 and 16. That run
+reproduced every figure of section 4 (1.65 LSB, 4.73 LSB, 0.76, 3.64 LSB and 8.5 LSB at seed 7).
+Its offsets at 0.5 VDD equal those at 0.4957 VDD above for 18 seeds and differ by one ramp step
+for seeds 3 and 4, so both runs drew the same devices.
+
+An offset that is the same at every comparison of one conversion shifts the whole transfer and
+leaves the DNL alone. Only a change of the offset between comparisons moves one transition
+against its neighbours. Over the new span that change stayed within one ramp step (0.06 LSB) on
+all 20 samples of the schematic netlist, against 3.6 LSB sigma between 0.5 and 0.98 VDD in
+section 4. The extracted cell was not run over the new span.

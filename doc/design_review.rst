@@ -125,8 +125,10 @@ reading. The table below gives the part that covers each, and D1 to D3 stand in 
        extracted comparator and applied in the linearity loop and the redundancy check.
      - The plan changed to constant common-mode switching (R11 below), which keeps every
        comparison within 0.4957 to 0.5005 VDD. The offset study at the old ends measured
-       about 4 LSB sigma of offset change at ss (doc/comp_offset.rst). The study over the new
-       range and the linearity loop with each sample's offset stand on signoff/pending.
+       3.6 LSB sigma of offset change at ss, and over the new range on the same 20 samples
+       0.024 LSB sigma, worst 0.061 LSB, one step of the bench (doc/comp_offset.rst section 5).
+       The extracted cell over the new range and the linearity loop with each sample's offset
+       stand on signoff/pending.
    * - D3
      - The output word is latched on the DONE edge, so the hub may capture the old word, and a
        late conversion leaves DONE high for 2 ns only.
@@ -230,7 +232,8 @@ changed plan. The findings are listed below with their cover.
        and its spread, checked by hand, by an ngspice transient of an ideal-switch array and
        by Monte Carlo (tests/test_common_mode.py). The computed common modes stay within half
        an LSB plus the halves' mismatch (doc/trellis.rst section 6). The offset study over that
-       range and the linearity loop with offsets are on signoff/pending.
+       range moved the offset by 0.024 LSB sigma on 20 samples at ss (doc/comp_offset.rst
+       section 5). The linearity loop with offsets is on signoff/pending.
    * - R12
      - Carry transitions bisected on real conversions cost 17 CPU-minutes for three corners,
        and nine output latches add about 160 transistors.
