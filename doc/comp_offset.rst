@@ -122,7 +122,8 @@ half an LSB lower, and the halves' mismatch spreads both slightly. suggestsar si
 as 0.4957 to 0.5005 VDD with three sigma of that mismatch included, and the bench now takes these
 as its two ends. The study was repeated over this span at ss on seeds 1 to 20, with the same deck
 seeding as section 4 and an unchanged bench, by
-`.venv/bin/python benches/comp_offset/run.py build/hub8 --corner ss --samples 20 --first 1 --work /tmp/comp_offset_cm`.
+`.venv/bin/python benches/comp_offset/run.py build/hub8 --corner ss --samples 20 --first 1`
+with a scratch folder outside the repository as ``--work``.
 It ran on one thread for 28 minutes. Every offset lay inside the +-80 mV ramp, so each is known
 to 0.5 mV (0.06 LSB). The LSB is 8.18 mV. The results are listed below.
 

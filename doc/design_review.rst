@@ -229,8 +229,8 @@ changed plan. The findings are listed below with their cover.
        and every comparison's common mode computed by size.
      - The weights are even but the last (tests/test_trellis.py, and the check of
        suggestsar trellis --check). core/loop.py computes the common mode of every comparison
-       and its spread, checked by hand, by an ngspice transient of an ideal-switch array and
-       by Monte Carlo (tests/test_common_mode.py). The computed common modes stay within half
+       and its spread, checked against a hand calculation, an ngspice transient of an
+       ideal-switch array and a Monte Carlo (tests/test_common_mode.py). The computed common modes stay within half
        an LSB plus the halves' mismatch (doc/trellis.rst section 6). The offset study over that
        range moved the offset by 0.024 LSB sigma on 20 samples at ss (doc/comp_offset.rst
        section 5). The linearity loop with offsets is on signoff/pending.

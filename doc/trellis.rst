@@ -117,7 +117,7 @@ The first step of 16 LSB is seen at 0 LSB, so the first decision is wrong and th
 12 against an ideal 12. The sweep converts the range in steps of 1/64 LSB and finds every input
 below 10 LSB wrong. Its largest first-step error converted right is therefore 6 LSB, one above the
 tolerance, because the final comparison resolves one LSB beyond the last step. tests/test_trellis.py
-holds that relation on the worked case and on two more sets worked by hand in
+holds that relation on the worked case and on two more sets whose answers are derived in
 tests/cases/trellis (8, 4, 3, 2, 1, 1 and the binary 16, 8, 4, 2, 1). A general single-pole model
 takes a time constant and a time for every step (``--tau`` and ``--time``), and ``--plot FILE``
 draws the trellis as in Fig. 12.

@@ -49,9 +49,7 @@ def check_weights(spec, weights) -> tuple[int, ...]:
         raise ValueError(f"weights: {len(weights)} given, {spec.converter.comparisons - 1} needed")
     if sum(weights) != 2 ** (bits - 1) - 1:
         raise ValueError(f"weights: sum {sum(weights)}, must be {2 ** (bits - 1) - 1}")
-    for k in range(len(weights)):
-        if weights[k] > sum(weights[k + 1:]) + 1:
-            raise ValueError(f"weights: step {k + 1} ({weights[k]}) exceeds the later steps plus one")
+    trellis.sar(weights)
     return weights
 
 

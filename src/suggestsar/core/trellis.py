@@ -15,10 +15,9 @@ class TrellisError(ValueError):
     """A weight list or input that no trellis can take."""
 
 
-def check(weights) -> tuple[int, ...]:
-    """Positive integer steps, each at most the later steps plus one."""
+def _entries(weights, first: int) -> list[int]:
     found = []
-    for position, weight in enumerate(weights, start=1):
+    for position, weight in enumerate(weights, start=first):
         if isinstance(weight, bool) or not isinstance(weight, (int, float)):
             raise TrellisError(f"weights: step {position} ({weight!r}) is not a number")
         if not math.isfinite(weight) or weight != int(weight):
@@ -26,14 +25,20 @@ def check(weights) -> tuple[int, ...]:
         if weight <= 0:
             raise TrellisError(f"weights: step {position} ({int(weight)}) is not positive")
         found.append(int(weight))
+    return found
+
+
+def check(weights, first: int = 1) -> tuple[int, ...]:
+    """Positive integer steps, each at most the later steps plus one; steps named from first."""
+    found = _entries(weights, first)
     if len(found) < 2:
         raise TrellisError("weights: at least two steps are needed")
     for k, weight in enumerate(found):
         later = sum(found[k + 1:])
         if weight > later + 1:
             what = "the range" if k == 0 else "the codes below it"
-            raise TrellisError(f"weights: step {k + 1} ({weight}) exceeds the later steps plus one "
-                               f"({later + 1}), so they cannot cover {what}")
+            raise TrellisError(f"weights: step {k + first} ({weight}) exceeds the later steps plus "
+                               f"one ({later + 1}), so they cannot cover {what}")
     return tuple(found)
 
 
@@ -54,9 +59,12 @@ def levels(weights) -> int:
 
 
 def sar(switched) -> tuple[int, ...]:
-    """Trellis of a SAR whose first comparison is at mid-scale with no DAC step before it."""
-    switched = tuple(int(w) for w in switched)
-    return check((sum(switched) + 1,) + switched)
+    """Trellis of a SAR whose first comparison is at mid-scale with no DAC step before it.
+
+    The switched weights keep their own step numbers from one; mid-scale is step zero.
+    """
+    switched = _entries(switched, 1)
+    return check([sum(switched) + 1] + switched, first=0)
 
 
 # ----------------------------------------------------------------------
