@@ -323,3 +323,13 @@ def test_design_common_modes_within_half_an_lsb_and_the_mismatch(design_sizes):
     assert low == pytest.approx(0.5 - 0.5 / units - spread, abs=2e-6)
     assert high == pytest.approx(0.5 + 3 * entry["sigma_lsb"][-2] / units, abs=2e-6)
     assert 0.5 - low <= (0.5 + 3 * 0.03) / units
+
+
+def test_a_step_both_odd_and_short_gives_both_reasons(tmp_path, design_sizes):
+    design_sizes["weights"]["switched"] = [64, 31, 15, 8, 4, 2, 2, 1]
+    for corner in design_sizes["settling"]["corners"].values():
+        corner["tau_ns"] *= 2
+    result = check_copy(tmp_path, design_sizes)
+    assert result.returncode == 1
+    assert "step 2 (31): settling error" in result.stdout
+    assert "step 2 (31): odd" in result.stdout

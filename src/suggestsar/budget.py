@@ -49,7 +49,6 @@ def check_weights(spec, weights) -> tuple[int, ...]:
         raise ValueError(f"weights: {len(weights)} given, {spec.converter.comparisons - 1} needed")
     if sum(weights) != 2 ** (bits - 1) - 1:
         raise ValueError(f"weights: sum {sum(weights)}, must be {2 ** (bits - 1) - 1}")
-    trellis.sar(weights)
     return weights
 
 
@@ -79,9 +78,9 @@ def budget(spec, spec_path, weights=None, cap_model=None, legal_side_um=None, gr
         else:
             source = "given"
         weights = check_weights(spec, weights)
+        sar_trellis = trellis.sar(weights)
     except ValueError as problem:
         raise error("weights", str(problem)) from None
-    sar_trellis = trellis.sar(weights)
     left = trellis.allowed_left(sar_trellis, allot.settle_error_lsb)
 
     if cap_model is None:

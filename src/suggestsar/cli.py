@@ -260,10 +260,9 @@ def _check_design(path: Path) -> int:
 
     click.echo(f"{path}: weights {','.join(map(str, switched))}, settling error allotted "
                f"{error_lsb:g} LSB")
-    failures = []
-    for step in chooser.check_even(switched):
-        failures.append(f"step {step} ({switched[step - 1]}): odd, so its halves differ and it "
-                        f"moves the common mode")
+    odd = [f"step {step} ({switched[step - 1]}): odd, so its halves differ and it moves the "
+           f"common mode" for step in chooser.check_even(switched)]
+    short = {}
     for name, (time, tau) in corners.items():
         left = math.exp(-time / tau)
         click.echo("")
@@ -274,20 +273,16 @@ def _check_design(path: Path) -> int:
             mark = "   short" if item.short else ""
             click.echo(f"{item.step:>6}{item.weight:>8}{item.error:>11.3f}{item.redundancy:>12}"
                        f"{item.allowed:>9.3f}{mark}")
-            if item.short:
-                failures.append(f"step {item.step} ({item.weight}): settling error "
-                                f"{item.error:.3f} LSB at {name} exceeds its redundancy "
-                                f"{item.redundancy} LSB plus {error_lsb:g} LSB")
+            if item.short and item.step not in short:
+                short[item.step] = (f"step {item.step} ({item.weight}): settling error "
+                                    f"{item.error:.3f} LSB at {name} exceeds its redundancy "
+                                    f"{item.redundancy} LSB plus {error_lsb:g} LSB")
     click.echo("")
-    if not failures:
+    if not odd and not short:
         click.echo("every step within its redundancy, every weight but the last even")
         return 0
-    seen = []
-    for line in failures:
-        head = line.split(":")[0]
-        if head not in seen:
-            seen.append(head)
-            click.echo(line)
+    for line in [short[step] for step in sorted(short)] + odd:
+        click.echo(line)
     return 1
 
 

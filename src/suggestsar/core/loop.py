@@ -49,23 +49,28 @@ def nominal(weights, parasitic: float = 0.0) -> Array:
                  {s: 1.0 for s in SIDES}, {s: 1.0 for s in SIDES}, float(parasitic))
 
 
+def group_edges(weights) -> np.ndarray:
+    """Unit index bounds of each group of a side: high halves, low halves, last, dummy."""
+    halves = [w // 2 for w in weights[:-1]]
+    return np.cumsum([0] + halves + halves + [1, 1])
+
+
 def drawn(weights, unit_errors: dict[str, np.ndarray], parasitic: float = 0.0) -> Array:
     """One die from the relative error of every unit.
 
     Each side holds sum(weights) + 1 units, taken in order: high halves, low halves, last, dummy.
     """
     weights = check_weights(weights)
-    halves = [w // 2 for w in weights[:-1]]
-    count = 2 * sum(halves) + 2
+    edges = group_edges(weights)
+    count = int(edges[-1])
+    n = len(weights) - 1
     high, low, last, dummy = {}, {}, {}, {}
     for side in SIDES:
         errors = np.asarray(unit_errors[side], dtype=float)
         if errors.shape != (count,):
             raise ValueError(f"unit errors of side {side}: {errors.shape}, expected ({count},)")
         units = 1.0 + errors
-        edges = np.cumsum([0] + halves + halves + [1, 1])
         groups = [units[a:b].sum() for a, b in zip(edges[:-1], edges[1:])]
-        n = len(halves)
         high[side] = np.array(groups[:n])
         low[side] = np.array(groups[n:2 * n])
         last[side] = groups[2 * n]
@@ -177,11 +182,10 @@ def common_mode_sigma_lsb(weights, sigma_unit: float, parasitic: float, decision
     decisions = [int(d) for d in decisions]
     if len(decisions) != len(weights) or any(d not in (0, 1) for d in decisions):
         raise ValueError(f"decisions: {len(weights)} bits of 0 or 1 needed")
-    halves = [w // 2 for w in weights[:-1]]
-    edges = np.cumsum([0] + halves + halves + [1, 1])
+    edges = group_edges(weights)
     count = int(edges[-1])
     total = count + float(parasitic)
-    n = len(halves)
+    n = len(weights) - 1
     moved = {s: np.zeros(count) for s in SIDES}
     found = [0.0]
     for k, decision in enumerate(decisions):

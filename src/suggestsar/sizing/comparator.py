@@ -131,7 +131,9 @@ def search(spec, ops, delay_factor: float, common_modes):
 # Clock of 10 ns: the first decision gives the delay, the second flips the SR latch and the third
 # holds it. Each energy window starts 1 ns before a clock edge and spans one period with its reset.
 PERIOD_NS = 10.0
-DECIDE_WINDOW_NS = 4.0
+CLOCK_EDGE_NS = 1.0
+READ_FIRST_NS = 5.0
+DECIDE_WINDOW_NS = READ_FIRST_NS - CLOCK_EDGE_NS
 FLIP_WINDOW_NS = (10.0, 20.0)
 HOLD_WINDOW_NS = (20.0, 30.0)
 
@@ -154,7 +156,7 @@ def decision_deck(netlist: str, corner, common_mode: float, input_v: float, load
 .temp {corner.temp}
 .options num_threads=1
 VDD VDD 0 {corner.vdd}
-VCLK CLK 0 pulse(0 {corner.vdd} 1n 20p 20p {PERIOD_NS / 2:g}n {PERIOD_NS:g}n)
+VCLK CLK 0 pulse(0 {corner.vdd} {CLOCK_EDGE_NS:g}n 20p 20p {PERIOD_NS / 2:g}n {PERIOD_NS:g}n)
 VP INP 0 pwl(0 {high} 8n {high} 8.1n {low})
 VN INN 0 pwl(0 {low} 8n {low} 8.1n {high})
 X1 VDD 0 CLK INP INN OUTP OUTN RDY sar8_comp
@@ -164,7 +166,7 @@ C3 RDY 0 {load_f}
 .control
 tran 2p {hold_to:g}n
 meas tran delay trig v(CLK) val={half} rise=1 targ v(RDY) val={half} rise=1
-meas tran outp_first avg v(OUTP) from=5n to=6n
+meas tran outp_first avg v(OUTP) from={READ_FIRST_NS:g}n to={READ_FIRST_NS + 1:g}n
 meas tran outp_flip avg v(OUTP) from=15n to=16n
 meas tran outp_hold avg v(OUTP) from=25n to=26n
 meas tran charge_flip integ i(VDD) from={flip_from:g}n to={flip_to:g}n
@@ -183,7 +185,7 @@ def measure(netlist: str, corner, common_mode: float, input_v: float, load_f: fl
                                       "charge_flip", "charge_hold"])
     half = corner.vdd / 2
 
-    # OUTP is read 4 ns after the clock edge. A slower candidate is returned with its delay and
+    # OUTP is read DECIDE_WINDOW_NS after the clock edge. A slower candidate is returned with its delay and
     # is refined away; its levels say nothing about a wrong decision.
     if found["delay"] >= DECIDE_WINDOW_NS * 1e-9:
         return Simulated(found["delay"], -found["charge_flip"] * corner.vdd,

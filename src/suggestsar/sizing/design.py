@@ -50,9 +50,8 @@ def predictions(design: str, spec_path: Path, found: dict, comp: dict) -> str:
 def weights_entry(found: dict) -> dict:
     """Switched weights with their redundancy and the carry codes of the redundant steps."""
     switched = found["weights"]
-    sar_trellis = trellis.sar(switched)
-    redundancy = trellis.redundancy(sar_trellis)[1:]
-    carries = trellis.carries(sar_trellis)
+    redundancy = found["settling"]["redundancy_lsb"]
+    carries = trellis.carries(trellis.sar(switched))
     early = [k for k, r in enumerate(redundancy, start=1) if r > 0]
     return {
         "switched": switched,
