@@ -25,9 +25,11 @@ covers it today, or says "not covered yet" with the part that will cover it.
      - A 2.38 um cap_cmim unit gets 1.26 um of TopMetal1 from the PCell and fails TM1.a.
      - serious
      - Smallest unit 2.40 um, derived from the drawn PCell, never typed in.
-     - Partly. suggestsar budget draws the PCell from Mim.a upward and measures TopMetal1
-       against TM1.a (tests/test_mimfloor.py: 2.39 um illegal, 2.40 um legal, floor 2.40 um).
-       The unit choice of size and drc of sar8_cdac are not covered yet.
+     - suggestsar budget draws the PCell from Mim.a upward and measures TopMetal1 against
+       TM1.a (tests/test_mimfloor.py: 2.39 um illegal, 2.40 um legal, floor 2.40 um). size
+       takes the floor as the unit and the array generator refuses a 2.39 um unit
+       (tests/test_cdac.py, test_unit_below_the_floor_refused). The 360 units of 2.40 um in
+       sar8_cdac pass the kit's DRC deck in signoff run.
    * - R2
      - A redundant weight on 2^7 units plus c_p makes the DAC reach about 0.92 VDD, so a
        -0.5 dBFS tone referred to VDD clips (SNDR 37 to 43 dB).

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_rules.py  LU.b and wide-line spacing checks
+# test_rules.py  LU.b, wide-line spacing, dummy ring and centroid
 # ----------------------------------------------------------------------
 import functools
 import math
@@ -118,12 +118,21 @@ RULE_LAYERS = [
     ("METAL1",       "Metal1.drawing"),
     ("METAL2",       "Metal2.drawing"),
     ("PSD",          "pSD.drawing"),
+    ("VIA1",         "Via1.drawing"),
     ("IND",          "IND.drawing"),
+    ("VIA2",         "Via2.drawing"),
     ("METAL3",       "Metal3.drawing"),
     ("NWELL",        "NWell.drawing"),
+    ("MIM",          "MIM.drawing"),
     ("PWELL_BLOCK",  "PWell.block"),
+    ("VIA3",         "Via3.drawing"),
     ("METAL4",       "Metal4.drawing"),
+    ("VIA4",         "Via4.drawing"),
     ("METAL5",       "Metal5.drawing"),
+    ("TOPVIA1",      "TopVia1.drawing"),
+    ("TOPMETAL1",    "TopMetal1.drawing"),
+    ("VMIM",         "Vmim.drawing"),
+    ("TOPVIA2",      "TopVia2.drawing"),
     ("TOPMETAL2",    "TopMetal2.drawing"),
 ]
 
@@ -151,6 +160,15 @@ def test_metal_matches_stream_map(constant, stream_name, kit_name):
     assert stream_name in stream
     assert stream[stream_name] == kit_layer(kit_name)
     assert getattr(rules, constant) == stream[stream_name]
+
+
+LABEL_LAYERS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+
+def test_label_layers_match_kit():
+    expected = [kit_layer(f"{name}.text") for name in LABEL_LAYERS]
+    assert [(layer, rules.LABEL) for layer, _ in rules.LABELLED] == expected
+    assert list(rules.LABELLED) == [kit_layer(f"{name}.drawing") for name in LABEL_LAYERS]
 
 
 def test_wide_rules_use_kit_layers():
@@ -467,3 +485,443 @@ def test_cli_cell_choice(tmp_path):
 def test_cli_bad_file_among_good(tmp_path):
     path = write_gds(tmp_path / "clean.gds", tie() + axis_strip(19.9))
     assert rules.main([str(path), str(tmp_path / "absent.gds")]) == 2
+
+
+# ----------------------------------------------------------------------
+# MIM array builders
+# ----------------------------------------------------------------------
+
+PITCH     = 4.0                         # um, Metal5 plates 0.4 um apart
+UNIT_SIDE = 2.4
+
+# bottom-plate nets by grid letter, D for a dummy and . for an empty site
+WEIGHTS = {"a": "P1_64_VDD", "A": "P1_64_VSS",
+           "b": "P2_32_VDD", "B": "P2_32_VSS",
+           "c": "N1_64",     "x": "VSS"}
+
+SWAPPED = {"a": "P2_32_VDD", "A": "P2_32_VSS",
+           "b": "P1_64_VDD", "B": "P1_64_VSS"}
+
+# 4 x 2 active units, both groups point-symmetric about the centre
+SMALL = ["aAbB",
+         "bBaA"]
+
+
+# Units are (left, bottom, top net, bottom net, width, height) in um, rows
+# are listed from the top.
+def grid(rows, top="CTOPP", origin=(0.0, 0.0), nets=WEIGHTS):
+    units = []
+    for row, line in enumerate(rows):
+        bottom = origin[1] + (len(rows) - 1 - row) * PITCH
+        for column, letter in enumerate(line):
+            left = origin[0] + column * PITCH
+            if letter == "D":
+                units.append((left, bottom, "VSS", "VSS", UNIT_SIDE, UNIT_SIDE))
+            elif letter != ".":
+                units.append((left, bottom, top, nets[letter], UNIT_SIDE, UNIT_SIDE))
+    return units
+
+
+def ringed(rows):
+    width = len(rows[0]) + 2
+    return ["D" * width] + [f"D{line}D" for line in rows] + ["D" * width]
+
+
+def put(rows, column, row, letter):
+    rows = list(rows)
+    rows[row] = rows[row][:column] + letter + rows[row][column + 1:]
+    return rows
+
+
+# Centre of the unit at a grid site, as the rule messages give it
+def site_text(rows, column, row):
+    x = column * PITCH + UNIT_SIDE / 2
+    y = (len(rows) - 1 - row) * PITCH + UNIT_SIDE / 2
+    return f"unit at ({x:.3f}, {y:.3f}) um"
+
+
+# cmim at the kit's drawn sizes, in nm from the MIM corner
+def unit_cell(layout, width, height):
+    cell = layout.create_cell(f"CMIM_{width}_{height}")
+    shapes = [("MIM.drawing",       (0, 0, width, height)),
+              ("Metal5.drawing",    (-600, -600, width + 600, height + 600)),
+              ("TopMetal1.drawing", (-60, -60, width + 60, height + 60))]
+    for x in (300, width - 720):
+        for y in (300, height - 720):
+            shapes.append(("Vmim.drawing", (x, y, x + 420, y + 420)))
+    for name, box in shapes:
+        cell.shapes(layout.layer(*kit_layer(name))).insert(db.Box(*box))
+    return cell
+
+
+# Each unit's plates carry their own labels unless labels is false.
+def write_units(path, units, shapes=(), texts=(), labels=True):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("TOP")
+    top_label = layout.layer(*kit_layer("TopMetal1.text"))
+    bottom_label = layout.layer(*kit_layer("Metal5.text"))
+
+    cells = {}
+    for left, bottom, top_net, bottom_net, width, height in units:
+        size = (round(width * 1000), round(height * 1000))
+        if size not in cells:
+            cells[size] = unit_cell(layout, *size)
+        x, y = round(left * 1000), round(bottom * 1000)
+        top.insert(db.CellInstArray(cells[size].cell_index(), db.Trans(x, y)))
+        if labels:
+            top.shapes(top_label).insert(db.Text(top_net, db.Trans(x + size[0] // 2, y + size[1] // 2)))
+            top.shapes(bottom_label).insert(db.Text(bottom_net, db.Trans(x - 300, y - 300)))
+
+    for name, box in shapes:
+        top.shapes(layout.layer(*kit_layer(name))).insert(db.DBox(*box))
+    for name, string, x, y in texts:
+        top.shapes(layout.layer(*kit_layer(name))).insert(db.DText(string, db.DTrans(x, y)))
+    layout.write(str(path))
+    return path
+
+
+def check_units(tmp_path, units, only=("ring", "centroid"), shapes=()):
+    notes = []
+    path = write_units(tmp_path / "array.gds", units, shapes)
+    return rules.check_file(path, only=only, notes=notes), notes
+
+
+# Point-symmetric pairs of sites in a columns x rows array, handed out in
+# site order, so that every letter's centroid is the array centre.
+def centred_rows(columns, rows, pairs):
+    sites = [(column, row) for row in range(rows) for column in range(columns)]
+    sites = [site for site in sites if site < (columns - 1 - site[0], rows - 1 - site[1])]
+    letters = [letter for letter, count in pairs for _ in range(count)]
+    assert len(letters) == len(sites)
+    cells = [["."] * columns for _ in range(rows)]
+    for (column, row), letter in zip(sites, letters):
+        cells[row][column] = letter
+        cells[rows - 1 - row][columns - 1 - column] = letter
+    return ["".join(line) for line in cells]
+
+
+# ----------------------------------------------------------------------
+# MIM units and nets
+# ----------------------------------------------------------------------
+
+def test_units_read_through_hierarchy(tmp_path):
+    path = write_units(tmp_path / "small.gds", grid(ringed(SMALL)))
+    layout, cell = rules.load(path)
+    capacitors = rules.find_capacitors(layout, cell)
+    assert len(capacitors.units) == 24
+    assert capacitors.faults == ()
+    assert sum(unit.dummy for unit in capacitors.units) == 16
+    assert {unit.size for unit in capacitors.units} == {(2400, 2400)}
+    assert {(unit.top, unit.bottom) for unit in capacitors.units if not unit.dummy} == \
+        {("CTOPP", net) for net in ("P1_64_VDD", "P1_64_VSS", "P2_32_VDD", "P2_32_VSS")}
+
+    arrays = rules.find_arrays(capacitors)
+    assert [(array.net, len(array.units)) for array in arrays] == [("CTOPP", 8)]
+    assert (arrays[0].pitch_x, arrays[0].pitch_y) == (8000, 8000)   # doubled dbu
+
+
+# Top plates meet on a TopMetal2 strap through TopVia2, bottom plates come
+# down the via stack to a Metal1 label, and a third unit ties its top plate
+# to its own bottom plate through TopVia1 into a dummy.
+def test_nets_traced_through_stacks(tmp_path):
+    units = [(0.0, 0.0, "", "", 2.4, 2.4), (4.0, 0.0, "", "", 2.4, 2.4),
+             (8.0, 0.0, "", "", 2.4, 2.4)]
+    shapes = [("TopVia2.drawing",   (1.0, 1.0, 1.9, 1.9)),
+              ("TopVia2.drawing",   (5.0, 1.0, 5.9, 1.9)),
+              ("TopMetal2.drawing", (0.5, 0.5, 6.5, 2.4))]
+    for left in (0.0, 4.0):
+        shapes += [("Via4.drawing",   (left - 0.5, -0.5, left - 0.3, -0.3)),
+                   ("Metal4.drawing", (left - 0.55, -1.5, left - 0.25, -0.25))]
+    shapes += [("Metal4.drawing", (-0.55, -1.5, 3.75, -1.2)),
+               ("Via3.drawing",   (0.0, -1.45, 0.2, -1.25)),
+               ("Metal3.drawing", (-0.1, -1.5, 0.3, -1.2)),
+               ("Via2.drawing",   (0.0, -1.45, 0.2, -1.25)),
+               ("Metal2.drawing", (-0.1, -1.5, 0.3, -1.2)),
+               ("Via1.drawing",   (0.0, -1.45, 0.2, -1.25)),
+               ("Metal1.drawing", (-0.1, -1.5, 0.3, -1.2))]
+    shapes += [("TopMetal1.drawing", (10.4, 1.0, 11.0, 1.6)),
+               ("TopVia1.drawing",   (10.6, 1.1, 10.9, 1.5))]
+    texts = [("TopMetal2.text", "CTOPP", 3.0, 1.5),
+             ("Metal1.text", "P1_64_VDD", 0.1, -1.35),
+             ("Metal5.text", "VSS", 7.7, -0.3)]
+    path = write_units(tmp_path / "stack.gds", units, shapes, texts, labels=False)
+
+    layout, cell = rules.load(path)
+    capacitors = rules.find_capacitors(layout, cell)
+    assert [(unit.top, unit.bottom) for unit in capacitors.units] == \
+        [("CTOPP", "P1_64_VDD"), ("CTOPP", "P1_64_VDD"), ("VSS", "VSS")]
+    assert [unit.dummy for unit in capacitors.units] == [False, False, True]
+
+
+# VSS labels inside the unit cell are not top-cell labels and name nothing
+def test_unlabelled_unit_is_active(tmp_path):
+    path = write_units(tmp_path / "bare.gds", grid(["a"]), labels=False)
+    layout = db.Layout()
+    layout.read(str(path))
+    unit = layout.cell("CMIM_2400_2400")
+    for name in ("TopMetal1.text", "Metal5.text"):
+        unit.shapes(layout.layer(*kit_layer(name))).insert(db.Text("VSS", db.Trans(1200, 1200)))
+    layout.write(str(path))
+
+    layout, cell = rules.load(path)
+    capacitors = rules.find_capacitors(layout, cell)
+    assert len(capacitors.units) == 1
+    assert not capacitors.units[0].dummy
+    assert len(rules.find_arrays(capacitors)) == 1
+
+
+# ----------------------------------------------------------------------
+# Dummy ring
+# ----------------------------------------------------------------------
+
+def test_common_centroid_passes(tmp_path):
+    notes = []
+    path = write_units(tmp_path / "small.gds", grid(ringed(SMALL)))
+    assert rules.check_file(path, notes=notes) == []
+    assert notes == ["ring: 1 array (CTOPP), 8 active and 16 dummy units",
+                     "centroid: CTOPP worst P1 (P1_64_VDD, P1_64_VSS) 0.000 pitch, limit 0.1"]
+
+
+# Sites are (column, row from the top) of the 6 x 4 ringed array.
+MISSING_DUMMIES = [
+    # name      removed   units that miss it
+    ("left",    (0, 1),   [((1, 1), "left"), ((1, 2), "top-left")]),
+    ("right",   (5, 2),   [((4, 2), "right"), ((4, 1), "bottom-right")]),
+    ("top",     (2, 0),   [((2, 1), "top"), ((1, 1), "top-right"), ((3, 1), "top-left")]),
+    ("bottom",  (3, 3),   [((3, 2), "bottom"), ((2, 2), "bottom-right"), ((4, 2), "bottom-left")]),
+    ("corner",  (5, 0),   [((4, 1), "top-right")]),
+]
+
+
+@pytest.mark.parametrize("removed, expected", [case[1:] for case in MISSING_DUMMIES],
+                         ids=[case[0] for case in MISSING_DUMMIES])
+def test_ring_missing_dummy(tmp_path, removed, expected):
+    rows = put(ringed(SMALL), *removed, ".")
+    found, _ = check_units(tmp_path, grid(rows))
+    assert names(found) == ["ring"] * len(expected)
+    messages = {violation.message for violation in found}
+    assert messages == {f"{site_text(rows, *site)} has no {direction} neighbour"
+                        for site, direction in expected}
+
+
+def test_ring_dummy_of_other_size(tmp_path):
+    rows = put(ringed(SMALL), 0, 1, ".")
+    units = grid(rows) + [(0.2, 2 * PITCH, "VSS", "VSS", 2.0, 2.4)]
+    found, _ = check_units(tmp_path, units)
+    assert names(found) == ["ring", "ring"]
+    other = "2.000 x 2.400 um"
+    assert {violation.message for violation in found} == {
+        f"{site_text(rows, 1, 1)} has a {other} left neighbour, not 2.400 x 2.400 um",
+        f"{site_text(rows, 1, 2)} has a {other} top-left neighbour, not 2.400 x 2.400 um"}
+
+
+def test_ring_lone_unit_fails(tmp_path):
+    rows = ["a"]
+    found, _ = check_units(tmp_path, grid(rows), only=("ring",))
+    expected = {f"{site_text(rows, 0, 0)} has no {direction} neighbour (no {'x' if across else 'y'} pitch)"
+                for direction, across, _ in rules.NEIGHBOURS}
+    assert names(found) == ["ring"] * 8
+    assert {violation.message for violation in found} == expected
+
+
+# Two arrays side by side in one ring, each the other's neighbour
+def test_ring_shared_between_arrays(tmp_path):
+    negative = {"a": "N1_64_VDD", "A": "N1_64_VSS", "b": "N2_32_VDD", "B": "N2_32_VSS"}
+    units = grid(["DDDDDDDDDD",
+                  "DaAbB....D",
+                  "DbBaA....D",
+                  "DDDDDDDDDD"])
+    units += grid(["..........",
+                   ".....aAbB.",
+                   ".....bBaA.",
+                   ".........."], top="CTOPN", nets=negative)
+    found, notes = check_units(tmp_path, units)
+    assert found == []
+    assert notes[0] == "ring: 2 arrays (CTOPN, CTOPP), 16 active and 24 dummy units"
+    assert "centroid: CTOPN worst N1 (N1_64_VDD, N1_64_VSS) 0.000 pitch, limit 0.1" in notes
+
+
+# ----------------------------------------------------------------------
+# Weight centroids
+# ----------------------------------------------------------------------
+
+# Ten and nine units of P1 in a 5 x 5 array, centred before one of them
+# swaps sites with its P2 neighbour to the right.
+TEN = ["aAabb",
+       "AbAbb",
+       "bbbbb",
+       "bbbaA",
+       "bbAaA"]
+
+NINE = ["aAbbb",
+        "AbAbb",
+        "bbabb",
+        "bbbaA",
+        "bbbAa"]
+
+
+@pytest.mark.parametrize("rows, expected", [(TEN, []), (NINE, [1 / 9])], ids=["ten", "nine"])
+def test_centroid_limit(tmp_path, rows, expected):
+    found, notes = check_units(tmp_path, grid(ringed(rows)))
+    assert names(found) == ["centroid"] * len(expected)
+    assert [violation.value for violation in found] == pytest.approx(expected, abs=1e-6)
+    if expected:
+        assert found[0].message == \
+            "P1 (P1_64_VDD, P1_64_VSS) centroid 0.111 pitch from the CTOPP centre, limit 0.1"
+    distance = 0.1 if rows is TEN else 1 / 9
+    assert f"centroid: CTOPP worst P1 (P1_64_VDD, P1_64_VSS) {distance:.3f} pitch, limit 0.1" in notes
+
+
+def test_centroid_centred_before_swap(tmp_path):
+    for rows in (TEN, NINE):
+        centred = put(put(rows, 1, 1, "A"), 2, 1, "b")
+        found, notes = check_units(tmp_path, grid(ringed(centred)))
+        assert found == []
+        assert notes[-1] == "centroid: CTOPP worst P1 (P1_64_VDD, P1_64_VSS) 0.000 pitch, limit 0.1"
+
+
+# P1 at 0.1 pitch and P2 at 1/15 pitch, then the same with the names swapped
+@pytest.mark.parametrize("nets, worst", [(WEIGHTS, "P1 (P1_64_VDD, P1_64_VSS) 0.100"),
+                                         (SWAPPED, "P2 (P2_32_VDD, P2_32_VSS) 0.100")],
+                         ids=["worst_first", "worst_last"])
+def test_centroid_reports_worst(tmp_path, nets, worst):
+    found, notes = check_units(tmp_path, grid(ringed(TEN), nets=nets))
+    assert found == []
+    assert f"centroid: CTOPP worst {worst} pitch, limit 0.1" in notes
+
+
+def test_centroid_exemptions_noted(tmp_path):
+    rows = ["aAcbB",
+            "BbxAa"]
+    found, notes = check_units(tmp_path, grid(ringed(rows)))
+    assert found == []
+    assert notes[1:] == ["centroid: CTOPP 1 active unit on VSS in no weight group, not judged",
+                         "centroid: CTOPP N1 (N1_64) has 1 unit, not judged",
+                         "centroid: CTOPP worst P1 (P1_64_VDD, P1_64_VSS) 0.000 pitch, limit 0.1"]
+
+
+def test_centroid_groups_by_step(tmp_path):
+    # P1_64 and P1_2 share step 1, so the pair below is judged as one group
+    nets = {"a": "P1_64", "b": "P1_2_VSS"}
+    rows = ["ab",
+            "ba"]
+    found, notes = check_units(tmp_path, grid(ringed(rows), nets=nets))
+    assert found == []
+    assert notes[-1] == "centroid: CTOPP worst P1 (P1_2_VSS, P1_64) 0.000 pitch, limit 0.1"
+
+
+def test_centroid_arrays_judged_apart(tmp_path):
+    units = grid(ringed(SMALL)) + grid(ringed(["aAbB", "abBA"]), top="CTOPN",
+                                        origin=(8 * PITCH, 0.0))
+    found, notes = check_units(tmp_path, units, only=("centroid",))
+    assert names(found) == ["centroid", "centroid"]
+    assert all("from the CTOPN centre" in violation.message for violation in found)
+    assert "centroid: CTOPP worst P1 (P1_64_VDD, P1_64_VSS) 0.000 pitch, limit 0.1" in notes
+
+
+def test_full_size_arrays_pass(tmp_path):
+    pairs = [("1", 32), ("2", 16), ("3", 8), ("4", 4), ("5", 2), ("6", 1), ("7", 1)]
+    rows = ringed(centred_rows(16, 8, pairs))
+    weights = {"1": 64, "2": 32, "3": 16, "4": 8, "5": 4, "6": 2, "7": 1}
+    units = []
+    for index, (top, side) in enumerate((("CTOPP", "P"), ("CTOPN", "N"))):
+        nets = {letter: f"{side}{letter}_{weight}" for letter, weight in weights.items()}
+        units += grid(rows, top=top, origin=(index * 19 * PITCH, 0.0), nets=nets)
+    found, notes = check_units(tmp_path, units)
+    assert found == []
+    assert notes[0] == "ring: 2 arrays (CTOPN, CTOPP), 256 active and 104 dummy units"
+
+
+# ----------------------------------------------------------------------
+# Rules that cannot run
+# ----------------------------------------------------------------------
+
+def test_centroid_without_pitch_fails(tmp_path):
+    found, _ = check_units(tmp_path, grid(["a", "A"]), only=("centroid",))
+    assert names(found) == ["centroid"]
+    assert found[0].message == "cannot judge CTOPP, no x pitch"
+
+
+def test_centroid_lone_unit_noted(tmp_path):
+    found, notes = check_units(tmp_path, grid(["a"]), only=("centroid",))
+    assert found == []
+    assert notes == ["centroid: CTOPP P1 (P1_64_VDD) has 1 unit, not judged",
+                     "centroid: CTOPP has no group of two or more units"]
+
+
+def test_no_mim_passes(tmp_path):
+    notes = []
+    path = write_gds(tmp_path / "plain.gds", tie() + axis_strip(10.0))
+    assert rules.check_file(path, only=("ring", "centroid"), notes=notes) == []
+    assert notes == []
+
+
+def test_mim_not_rectangle_fails(tmp_path):
+    shapes = [("MIM.drawing",    (0.0, 0.0, 2.4, 2.4)),
+              ("MIM.drawing",    (0.0, 0.0, 4.8, 1.2)),
+              ("Metal5.drawing", (-0.6, -0.6, 5.4, 3.0))]
+    found = check(tmp_path, shapes)
+    assert names(found) == ["centroid", "ring"]
+    for violation in found:
+        assert violation.box == pytest.approx((0.0, 0.0, 4.8, 2.4))
+        assert violation.message == "cannot judge, MIM shape is not a rectangle"
+
+
+def test_mim_without_bottom_plate_fails(tmp_path):
+    found = check(tmp_path, [("MIM.drawing", (0.0, 0.0, 2.4, 2.4))])
+    assert names(found) == ["centroid", "ring"]
+    assert all("no Metal5 bottom plate" in violation.message for violation in found)
+
+
+def test_unknown_rule_refused(tmp_path):
+    path = write_gds(tmp_path / "plain.gds", tie())
+    with pytest.raises(ValueError):
+        rules.check_file(path, only=("rings",))
+
+
+# ----------------------------------------------------------------------
+# MIM command line
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("only", [[], ["--only", "ring"], ["--only", "centroid"]],
+                         ids=["all", "ring", "centroid"])
+def test_cli_bad_input_with_rules(tmp_path, only):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(bytes(range(256)) * 8)
+    assert rules.main([str(tmp_path / "absent.gds")] + only) == 2
+    assert rules.main([str(garbled)] + only) == 2
+
+
+def test_cli_only_ring(tmp_path, capsys):
+    rows = put(ringed(SMALL), 0, 0, ".")
+    path = write_units(tmp_path / "mixed.gds", grid(rows),
+                       line_pair("Metal1.drawing", 0.31, 0.21, 2.0))
+    assert rules.main([str(path), "--only", "ring"]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == f"{path}: note: ring: 1 array (CTOPP), 8 active and 15 dummy units"
+    assert lines[1].startswith(f"{path}: ring (") and "has no top-left neighbour" in lines[1]
+    assert lines[2:] == [f"{path}: 1 violation (ring 1)"]
+
+    assert rules.main([str(path), "--only", "wide"]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == f"{path}: 1 violation (M1.e 1)"
+
+    assert rules.main([str(path), "--only", "centroid", "--only", "latchup"]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == f"{path}: clean"
+
+
+def test_cli_array_notes(tmp_path, capsys):
+    path = write_units(tmp_path / "small.gds", grid(ringed(SMALL)))
+    assert rules.main([str(path)]) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        f"{path}: note: ring: 1 array (CTOPP), 8 active and 16 dummy units",
+        f"{path}: note: centroid: CTOPP worst P1 (P1_64_VDD, P1_64_VSS) 0.000 pitch, limit 0.1",
+        f"{path}: clean"]
+
+
+def test_cli_unknown_rule(tmp_path, capsys):
+    path = write_gds(tmp_path / "plain.gds", tie())
+    with pytest.raises(SystemExit) as exit_info:
+        rules.main([str(path), "--only", "rings"])
+    assert exit_info.value.code == 2
+    assert "invalid choice" in capsys.readouterr().err

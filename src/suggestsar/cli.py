@@ -474,7 +474,7 @@ def size(spec_file: Path, out: Path):
     try:
         loaded = specification.load(spec_file)
         sizes = design.size(loaded, spec_file, out)
-        table = size_table(sizes["sar8_comp"]["predictions"])
+        table = size_table(sizes["sar8_comp"]["predictions"]) + cdac_table(sizes["sar8_cdac"])
     except (specification.SpecError, planner.BudgetError) as error:
         fail(str(error))
     except SimError as error:
@@ -503,6 +503,23 @@ def size_table(predictions: dict) -> list[str]:
     return lines
 
 
+def cdac_table(entry: dict) -> list[str]:
+    """Unit side with what set it, and the predicted capacitances of the arrays."""
+    unit, grid = entry["unit"], entry["grid"]
+    others = ", ".join(f"{name} {side:.3f}" for name, side in unit["sides_um"].items()
+                       if name != unit["dominates"])
+    lines = ["",
+             f"sar8_cdac unit {unit['side_um']:.3f} um square, set by the {unit['dominates']} "
+             f"({others} um)",
+             f"  {entry['units_per_side']} units a side on {grid['columns']} x {grid['rows']} sites, "
+             f"{grid['ring']} dummies in the ring",
+             f"{'corner':8}{'unit fF':>10}{'array pF':>10}{'top-plate parasitic fF':>24}"]
+    for corner, figures in entry["corners"].items():
+        lines.append(f"{corner:8}{figures['unit_ff']:10.3f}{figures['array_pf']:10.4f}"
+                     f"{figures['top_plate_parasitic_ff']:24.2f}")
+    return lines
+
+
 @main.command()
 @click.argument("design_dir", type=click.Path(path_type=Path))
 def layout(design_dir: Path):
@@ -510,16 +527,17 @@ def layout(design_dir: Path):
     if not (design_dir / "sizes.json").is_file():
         fail(f"{design_dir}/sizes.json: missing, run suggestsar size first")
     try:
-        from .layout import comp
+        from .layout import cdac, comp, mimfloor
     except ImportError as error:
         fail(f"layout: {error}")
-    try:
-        path = comp.draw_comp(design_dir)
-    except (KeyError, ValueError) as error:
-        fail(f"{design_dir}/sizes.json: {error}")
-    except RuntimeError as error:
-        fail(f"layout of sar8_comp: {error}", 1)
-    click.echo(f"{path} written")
+    for cell, draw in (("sar8_comp", comp.draw_comp), ("sar8_cdac", cdac.draw_cdac)):
+        try:
+            path = draw(design_dir)
+        except (KeyError, ValueError, mimfloor.MimFloorError) as error:
+            fail(f"{design_dir}/sizes.json, {cell}: {error}")
+        except RuntimeError as error:
+            fail(f"layout of {cell}: {error}", 1)
+        click.echo(f"{path} written")
 
 
 if __name__ == "__main__":

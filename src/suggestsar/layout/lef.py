@@ -10,7 +10,7 @@ import klayout.db as kdb
 
 from suggestsar.layout import tech
 
-USED_METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+USED_METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 
 def _um(value: int) -> str:
@@ -105,11 +105,11 @@ def abstract(layout: kdb.Layout, pins: dict[str, tuple[str, str]], supply_layer:
     return "\n".join(lines)
 
 
-def write_lef(gds: Path, lef: Path, pins: dict[str, tuple[str, str]]) -> Path:
+def write_lef(gds: Path, lef: Path, pins: dict[str, tuple[str, str]], supply_layer: str = "Metal1") -> Path:
     """Abstract of the GDS top cell, written next to it."""
     layout = kdb.Layout()
     layout.read(str(gds))
-    text = abstract(layout, pins)
+    text = abstract(layout, pins, supply_layer)
     lef = Path(lef)
     partial = lef.with_name(f".{lef.name}.part")
     partial.write_text(text)

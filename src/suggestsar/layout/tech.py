@@ -35,6 +35,12 @@ LAYERS = {
     "Metal4":    50,
     "Via4":      66,
     "Metal5":    67,
+    "MIM":       36,
+    "TopVia1":  125,
+    "TopMetal1": 126,
+    "Vmim":     129,
+    "TopVia2":  133,
+    "TopMetal2": 134,
     "prBoundary": 189,
 }
 PURPOSES = {"drawing": 0, "pin": 2, "text": 25}

@@ -13,7 +13,7 @@ from ..core import loop, trellis
 from ..logic import correct
 from ..spec import REQUIRED_CORNERS as CORNERS
 from ..netlist import render
-from . import comparator
+from . import cdac, comparator
 
 # common-mode range the comparator is sized over, in spreads of the halves' mismatch
 COMMON_MODE_SPREADS = 3.0
@@ -113,11 +113,14 @@ def size(spec, spec_path: Path, out: Path) -> dict:
             "weights": weights_entry(found),
             "settling": settling_entry(found),
             "sar8_comp": comp,
+            "sar8_cdac": cdac.entry(found, c_p),
         }
         (staging / "sizes.json").write_text(json.dumps(sizes, indent=2) + "\n")
         (staging / "predictions.toml").write_text(predictions(out.name, spec_path, found, comp))
         (staging / "sar8_comp.spice").write_text(
             render.comparator(comp["devices"], spec_path.as_posix()))
+        (staging / "sar8_cdac.spice").write_text(
+            render.cdac(sizes["sar8_cdac"], spec_path.as_posix()))
         (staging / "sar8_correct.v").write_text(
             correct.render(found["weights"], spec_path.as_posix()))
         if out.exists():

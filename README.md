@@ -36,9 +36,10 @@ signoff/pending until it is built.
 | `suggestsar bridge --coarse 4 --fine 4 [--parasitic CP --at X\|Y]` | exact steps of a bridge-capacitor DAC, unit and terminated bridge, and the weight errors of a grounded parasitic at X or Y (doc/bridge.rst) |
 | `suggestsar trellis --weights 16,7,5,3,2,1,1 --vin 12.5 [--first-settle S \| --tau T --time T] [--sweep] [--plot FILE]` | the redundant search step by step: DAC levels and decisions, error, correction and tolerance of a wrong decision, redundancy of every step, code against the ideal code, and a sweep of the range (doc/trellis.rst) |
 | `suggestsar trellis --check build/hub8/sizes.json` | the design's weights against its settling budget at every corner; exits 1 naming a step whose settling error exceeds its redundancy or whose weight is odd |
-| `suggestsar size specs/hub_8b.toml --out build/hub8` | sizes.json with the weights, their redundancy, carry codes, settling budget and the common mode of every comparison, the comparator's predictions per corner and crossing from equations and from its schematic transient, predictions.toml, sar8_comp.spice and sar8_correct.v (doc/comp_sizing.rst, doc/trellis.rst) |
-| `suggestsar layout build/hub8` | sar8_comp.gds, sar8_comp.lef and sar8_comp.png |
-| `python -m suggestsar.layout.rules FILE.gds` | the project's LU.b and wide-line spacing checks |
+| `suggestsar size specs/hub_8b.toml --out build/hub8` | sizes.json with the weights, their redundancy, carry codes, settling budget and the common mode of every comparison, the comparator's predictions per corner and crossing from equations and from its schematic transient, the cap_cmim unit with what set it and the arrays' groups and grid, predictions.toml, sar8_comp.spice, sar8_cdac.spice and sar8_correct.v (doc/comp_sizing.rst, doc/trellis.rst, doc/cdac.rst) |
+| `suggestsar layout build/hub8` | GDS, LEF and PNG of sar8_comp and sar8_cdac |
+| `python -m suggestsar.layout.rules FILE.gds [--only RULE]` | the project's own checks: LU.b (latchup), wide-line spacing (wide), the CDAC dummy ring (ring) and each weight's centroid (centroid) |
+| `python -m suggestsar.characterise.extracted build/signoff/sar8/netlists/sar8_cdac.spice --sizes build/hub8/sizes.json` | every bottom-plate group of the extracted arrays (units, model capacitance, wiring to the top plate, excess) and the top-plate parasitic per side and corner (doc/cdac.rst) |
 | `python -m suggestsar.characterise.agreement build/hub8/predictions.toml build/signoff/sar8 --pending signoff/pending` | each prediction against the extracted figure of the last sign-off run, within a factor of 1.5 and with the same worst and best corner |
 | `make loop-draft` | the draft conversion loop at tt and ss: solver settings against a 0.02 ns, trtol=1 reference, the compressed span against whole 500 ns periods, and P, the CPU cost of one conversion (benches/loop_draft, outside CI, doc/loop_cost.rst) |
 
