@@ -213,6 +213,14 @@ def test_every_weight_about_the_centre(entry):
     assert len(single) == 2 and single[0][0] + single[1][0] == 17 and single[0][1] + single[1][1] == 9
 
 
+def test_sides_placed_alike(entry):
+    placed = {side: drawing.place([g for g in entry["groups"] if g["side"] == side], 16, 8)
+              for side in cdac.SIDES}
+    assert placed["P"].keys() == placed["N"].keys()
+    for site, net in placed["P"].items():
+        assert placed["N"][site] == (net if net == "VSS" else "N" + net[1:])
+
+
 def test_msb_spread_over_the_radii(entry):
     groups = [g for g in entry["groups"] if g["side"] == "P"]
     nets = drawing.place(groups, 16, 8)

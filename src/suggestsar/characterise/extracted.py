@@ -26,8 +26,7 @@ FF = 1e-15
 UNIT_TOLERANCE = 1e-6
 
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
-          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+SCALES = capmodel.SUFFIXES
 UNITS = {"capacitance": "f", "resistance": "ohm", "length": "m"}
 
 

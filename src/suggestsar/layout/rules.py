@@ -6,7 +6,6 @@ from __future__ import annotations
 import argparse
 import bisect
 import math
-import re
 import sys
 from collections import Counter, defaultdict
 from dataclasses import dataclass
@@ -14,6 +13,8 @@ from pathlib import Path
 
 import klayout.db as db
 import numpy as np
+
+from suggestsar.sizing.cdac import PORT
 
 # ----------------------------------------------------------------------
 # Layers (GDS layer, datatype)
@@ -66,7 +67,7 @@ CENTROID_SLACK  = 1e-9                  # pitches, so that exactly the limit pas
 RULE_NAMES      = (RING_RULE, CENTROID_RULE, "latchup", "wide")
 
 SUPPLY_NET      = "VSS"
-WEIGHT_NET      = re.compile(r"^([PN])(\d+)_(\d+)(_VDD|_VSS)?$")
+WEIGHT_NET      = PORT                  # side, step, weight, reset level
 
 NEIGHBOURS = (
     # direction        x   y
