@@ -51,7 +51,7 @@ signoff: venv
 
 agreement: venv
 	$(PYTHON) -m suggestsar.characterise.agreement $(BUILD)/predictions.toml build/signoff/sar8 \
-		--pending signoff/pending
+		--sizes $(BUILD)/sizes.json --pending signoff/pending
 
 pending:
 	@echo "signoff/pending:"

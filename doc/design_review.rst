@@ -97,7 +97,10 @@ covers it today, or says "not covered yet" with the part that will cover it.
      - The MSB and tail faults re-run long benches after a rebuild, 40 to 44 CPU-minutes.
      - moderate
      - Linearity at 2 s a sample and timing at 1 min a corner.
-     - Not covered yet. The faults check, once the faults exist.
+     - Partly. The linearity bench takes 0.75 CPU-s a sample (120 samples in 90 CPU-s, doc/cdac.rst
+       section 8). In a whole `signoff run` on 6 cores the faults check took 66 s with msb_halved
+       rebuilding, re-extracting and rerunning spec:dnl. Run with --only faults, it also reran the
+       clean copy's whole spec check and took 254 s. The tail fault is not built yet.
 
 2. Cases from the second review
 -------------------------------
@@ -129,8 +132,9 @@ reading. The table below gives the part that covers each, and D1 to D3 stand in 
        comparison within 0.4957 to 0.5005 VDD. The offset study at the old ends measured
        3.6 LSB sigma of offset change at ss, and over the new range on the same 20 samples
        0.024 LSB sigma, worst 0.061 LSB, one step of the bench (doc/comp_offset.rst section 5).
-       The extracted cell over the new range and the linearity loop with each sample's offset
-       stand on signoff/pending.
+       The linearity loop leaves the offset out, because an offset that is the same at every
+       comparison changes neither DNL nor INL and the change is below 0.05 LSB (doc/cdac.rst
+       section 8). The extracted cell over the new range stands on signoff/pending.
    * - D3
      - The output word is latched on the DONE edge, so the hub may capture the old word, and a
        late conversion leaves DONE high for 2 ns only.
@@ -205,7 +209,8 @@ runs behind every figure below.
      - serious
      - Faults other than the tail fault budgeted at 8 CPU-minutes, the tail fault priced with
        the loop benches.
-     - Not covered yet. The CPU of the faults check comes with the MSB and tail faults.
+     - Partly. With msb_halved the faults check took 66 s on 6 cores in a whole signoff run
+       (R10 above). The tail fault is not built yet.
 
 4. Review of the constant common-mode change
 --------------------------------------------
@@ -235,7 +240,7 @@ changed plan. The findings are listed below with their cover.
        ideal-switch array and a Monte Carlo (tests/test_common_mode.py). The computed common modes stay within half
        an LSB plus the halves' mismatch (doc/trellis.rst section 6). The offset study over that
        range moved the offset by 0.024 LSB sigma on 20 samples at ss (doc/comp_offset.rst
-       section 5). The linearity loop with offsets is on signoff/pending.
+       section 5), so the linearity loop leaves it out (doc/cdac.rst section 8).
    * - R12
      - Carry transitions bisected on real conversions cost 17 CPU-minutes for three corners,
        and nine output latches add about 160 transistors.
@@ -250,8 +255,9 @@ changed plan. The findings are listed below with their cover.
        halves, so the fault stops in layout and spec:dnl never catches it.
      - moderate
      - The patch makes each MSB half floor(W1/4) units.
-     - Not covered yet. The chosen MSB is 64 units, so each half of the patched copy is
-       16 units. The fault comes with sar8_cdac and the linearity bench.
+     - The fault msb_halved (tests/faults/msb_halved.patch) makes each half of the 64-unit MSB
+       16 units in the weight table and shrinks the grid to match, so the copy draws and passes
+       lvs. signoff run reports it caught by spec:dnl alone (doc/cdac.rst section 8).
    * - R14
      - The literal binary table 64, 32, 16, 8, 4, 2, 1 has seven weights and can be refused as
        bad input before any redundancy is computed.

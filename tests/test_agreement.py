@@ -387,3 +387,59 @@ def test_module_runs():
         capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0, result.stderr
     assert "OPEN" in result.stdout
+
+
+# ----------------------------------------------------------------------
+# Samples of the linearity bench
+# ----------------------------------------------------------------------
+
+WEIGHTS = [2, 1]
+
+
+def linearity_record(folder, corner, sample, unit, dnl, inl):
+    """A bench record of the (2, 1) design: halves of one unit each, the last weight of one."""
+    run = folder / "spec" / "linearity" / f"{corner}_sample_{sample}"
+    run.mkdir(parents=True)
+    caps = {"P1_2_VDD": unit, "P1_2_VSS": unit * 1.1, "P2_1": unit * 0.9, "CTOPP": 4.2 * unit,
+            "N1_2_VDD": unit, "N1_2_VSS": unit, "N2_1": unit, "CTOPN": 4.2 * unit}
+    (run / "linearity.json").write_text(json.dumps({"capacitances_f": caps, "dnl_lsb": dnl, "inl_lsb": inl}))
+
+
+def test_spreads_and_capacitances_by_hand(tmp_path):
+    linearity_record(tmp_path, "tt", 1, 9e-15, [0.1, -0.2, 0.0, 0.3, 0.0, 0.0], [0, 0.1, -0.1, 0.1, 0.2, 0.0, 0])
+    linearity_record(tmp_path, "tt", 2, 11e-15, [0.3, -0.2, 0.4, 0.3, 0.0, 0.0], [0, 0.1, 0.3, 0.1, 0.2, 0.0, 0])
+    found = agreement.load_spreads(tmp_path, WEIGHTS)
+
+    # two samples: the deviation is |a - b| / sqrt(2); code 3 and the third INL edge move by 0.4
+    assert found["dnl_sigma"]["tt"] == pytest.approx(0.4 / 2 ** 0.5, rel=1e-12)
+    assert found["inl_sigma"]["tt"] == pytest.approx(0.4 / 2 ** 0.5, rel=1e-12)
+
+    # one-unit groups of side P: 1, 1.1 and 0.9 units, mean 1; array = 3 units switched and one extra
+    assert found["unit_cap"]["tt"] == pytest.approx(10.0, rel=1e-12)
+    assert found["array_cap"]["tt"] == pytest.approx((3 * 10 + 10) * 1e-3, rel=1e-12)
+
+
+def test_spreads_need_two_samples(tmp_path):
+    linearity_record(tmp_path, "ss", 1, 9e-15, [0.1] * 6, [0.0] * 7)
+    with pytest.raises(AgreementError, match="at least two"):
+        agreement.load_spreads(tmp_path, WEIGHTS)
+
+
+def test_spreads_of_a_sample_without_record(tmp_path):
+    linearity_record(tmp_path, "tt", 1, 9e-15, [0.1] * 6, [0.0] * 7)
+    (tmp_path / "spec" / "linearity" / "tt_sample_2").mkdir()
+    with pytest.raises(AgreementError, match="tt_sample_2"):
+        agreement.load_spreads(tmp_path, WEIGHTS)
+
+
+def test_no_linearity_bench_reads_nothing(tmp_path):
+    assert agreement.load_spreads(tmp_path, WEIGHTS) == {}
+
+
+@pytest.mark.parametrize("text", [None, "{", '{"weights": {}}'])
+def test_weights_unreadable(tmp_path, text):
+    path = tmp_path / "sizes.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(AgreementError):
+        agreement.load_weights(path)

@@ -60,7 +60,7 @@ def test_hub_budget_by_hand(found):
     tt = found["corners"]["tt"]
     # 128 + 4 units of 9.024 fF, sqrt(2 k 300.15 K / 1.19117 pF)
     assert tt["unit_ff"] == pytest.approx(9.024, abs=1e-3)
-    assert tt["top_plate_pf"] == pytest.approx(132 * 9.024e-3, rel=1e-4)
+    assert tt["top_plate_pf"] == pytest.approx(132 * 9.024e-3, rel=1e-4, abs=0)
     assert tt["ktc_uv"] == pytest.approx(83.41, abs=0.05)
     assert tt["lsb_mv"] == pytest.approx(9.0909, abs=1e-4)
     # 0.2887 and 0.2 LSB in rms against 85.38 LSB rms of a -0.5 dBFS sine
@@ -214,11 +214,12 @@ def test_predictions_file_reads_back(tmp_path, found):
     factor, predictions = agreement.load_predictions(path)
     assert factor == 1.5
     named = {p.name: p for p in predictions}
-    assert set(named) == {"comp_noise", "unit_cap", "array_cap", "ktc_noise", "dnl_sigma"}
+    assert set(named) == {"comp_noise", "unit_cap", "array_cap", "ktc_noise", "dnl_sigma", "inl_sigma"}
+    assert named["dnl_sigma"].row == "dnl_sigma" and named["inl_sigma"].row == "inl_sigma"
     assert named["comp_noise"].row == "comp_noise"
     assert named["comp_noise"].values["ss"] == pytest.approx(
-        sizes["sar8_comp"]["predictions"]["ss"]["sigma_lsb"], rel=1e-4)
-    assert named["unit_cap"].values["tt"] == pytest.approx(found["corners"]["tt"]["unit_ff"], rel=1e-4)
+        sizes["sar8_comp"]["predictions"]["ss"]["sigma_lsb"], rel=1e-4, abs=0)
+    assert named["unit_cap"].values["tt"] == pytest.approx(found["corners"]["tt"]["unit_ff"], rel=1e-4, abs=0)
     # the committed view is this text
     assert (ROOT / "designs" / "hub8" / "predictions.toml").read_text() == text
 
@@ -229,10 +230,10 @@ def test_chosen_weights_set_the_dac_time_constant(found):
     assert found["weights_source"] == budget.CHOSEN_SOURCE
     tt = found["corners"]["tt"]
     assert tt["dac_ns"] == pytest.approx(38.333, abs=1e-3)
-    assert tt["dac_tau_ns"] == pytest.approx(38.333 / 2.7216, rel=1e-3)
+    assert tt["dac_tau_ns"] == pytest.approx(38.333 / 2.7216, rel=1e-3, abs=0)
     # MSB half of 32 units of 9.024 fF
     assert tt["driver_kohm"] == pytest.approx(tt["dac_tau_ns"] * 1e-9 / (32 * 9.024e-15) / 1e3,
-                                              rel=1e-3)
+                                              rel=1e-3, abs=0)
     assert found["settling"]["redundancy_lsb"] == [4, 2, 2, 2, 2, 0, 0, 0]
 
 

@@ -10,9 +10,9 @@ from suggestsar.core import budget as eq
 
 
 def test_ktc_of_one_picofarad_at_300_kelvin():
-    assert eq.ktc_v(1e-12, 300 - eq.ZERO_CELSIUS) == pytest.approx(64.4e-6, rel=1e-3)
+    assert eq.ktc_v(1e-12, 300 - eq.ZERO_CELSIUS) == pytest.approx(64.4e-6, rel=1e-3, abs=0)
     assert eq.ktc_differential_v(1e-12, 300 - eq.ZERO_CELSIUS) == pytest.approx(
-        math.sqrt(2) * 64.4e-6, rel=1e-3)
+        math.sqrt(2) * 64.4e-6, rel=1e-3, abs=0)
 
 
 def test_ktc_refuses_nonsense():
@@ -59,11 +59,11 @@ def test_sndr_prediction_against_a_64_point_fft(noise):
     predicted = eq.sndr_db(signal, eq.rss(eq.quantisation_lsb(), noise))
     mean, spread = sndr_by_fft(noise, 2000, 20261224)
     assert mean == pytest.approx(predicted, abs=0.4)
-    assert spread == pytest.approx(eq.fft_sndr_sigma_db(64), rel=0.25)
+    assert spread == pytest.approx(eq.fft_sndr_sigma_db(64), rel=0.25, abs=0)
 
 
 def test_fft_spread_of_64_points():
-    assert eq.fft_sndr_sigma_db(64) == pytest.approx(4.343 * math.sqrt(2 / 61), rel=1e-3)
+    assert eq.fft_sndr_sigma_db(64) == pytest.approx(4.343 * math.sqrt(2 / 61), rel=1e-3, abs=0)
     with pytest.raises(ValueError):
         eq.fft_sndr_sigma_db(3)
 

@@ -59,29 +59,29 @@ def fails(call, *words):
 # ----------------------------------------------------------------------
 
 def test_values_from_the_kit(model):
-    assert model.area_f_per_um2["typ"] == pytest.approx(1.5e-15, rel=1e-12)
-    assert model.area_f_per_um2["wcs"] == pytest.approx(1.1 * 1.5e-15, rel=1e-12)
-    assert model.area_f_per_um2["bcs"] == pytest.approx(0.9 * 1.5e-15, rel=1e-12)
+    assert model.area_f_per_um2["typ"] == pytest.approx(1.5e-15, rel=1e-12, abs=0)
+    assert model.area_f_per_um2["wcs"] == pytest.approx(1.1 * 1.5e-15, rel=1e-12, abs=0)
+    assert model.area_f_per_um2["bcs"] == pytest.approx(0.9 * 1.5e-15, rel=1e-12, abs=0)
     assert set(model.area_f_per_um2) == {"typ", "wcs", "bcs"}
-    assert model.perimeter_f_per_um == pytest.approx(40e-18, rel=1e-12)
-    assert model.tc1 == pytest.approx(3.6e-6, rel=1e-12)
-    assert model.tc2 == pytest.approx(2e-9, rel=1e-12)
+    assert model.perimeter_f_per_um == pytest.approx(40e-18, rel=1e-12, abs=0)
+    assert model.tc1 == pytest.approx(3.6e-6, rel=1e-12, abs=0)
+    assert model.tc2 == pytest.approx(2e-9, rel=1e-12, abs=0)
     assert model.tnom == 27.0
-    assert model.mismatch_um == pytest.approx(0.01, rel=1e-12)
+    assert model.mismatch_um == pytest.approx(0.01, rel=1e-12, abs=0)
 
 
 def test_unit_by_hand(model):
-    assert model.unit_f(2.4, 2.4) == pytest.approx(1.5e-15 * 5.76 + 2 * 40e-18 * 4.8, rel=1e-12)
-    assert model.unit_f(2.4, 2.4) == pytest.approx(9.024e-15, rel=1e-12)
-    assert model.unit_f(2.4, 2.4, "wcs") == pytest.approx(9.888e-15, rel=1e-12)
-    assert model.unit_f(2.4, 2.4, "bcs") == pytest.approx(8.16e-15, rel=1e-12)
+    assert model.unit_f(2.4, 2.4) == pytest.approx(1.5e-15 * 5.76 + 2 * 40e-18 * 4.8, rel=1e-12, abs=0)
+    assert model.unit_f(2.4, 2.4) == pytest.approx(9.024e-15, rel=1e-12, abs=0)
+    assert model.unit_f(2.4, 2.4, "wcs") == pytest.approx(9.888e-15, rel=1e-12, abs=0)
+    assert model.unit_f(2.4, 2.4, "bcs") == pytest.approx(8.16e-15, rel=1e-12, abs=0)
     rise = 125 - 27
     assert (model.unit_f(2.4, 2.4, temp=125) / model.unit_f(2.4, 2.4)
-            == pytest.approx(1 + 3.6e-6 * rise + 2e-9 * rise ** 2, rel=1e-12))
+            == pytest.approx(1 + 3.6e-6 * rise + 2e-9 * rise ** 2, rel=1e-12, abs=0))
 
 
 def test_sigma_by_hand(model):
-    assert model.sigma_rel(2.4, 6.0) == pytest.approx(0.01 / math.sqrt(14.4), rel=1e-12)
+    assert model.sigma_rel(2.4, 6.0) == pytest.approx(0.01 / math.sqrt(14.4), rel=1e-12, abs=0)
     assert model.sigma_rel(6.0, 2.4) == model.sigma_rel(2.4, 6.0)
 
 
@@ -90,9 +90,9 @@ def test_unit_against_ngspice(model, tmp_path):
     output = ngspice.run(deck, tmp_path, "unit")
     measured = ngspice.measures(output, ["capacitance"])["capacitance"]
     expected = model.unit_f(2.4, 3.6, "wcs", 125)
-    assert measured == pytest.approx(expected, rel=5e-3)
+    assert measured == pytest.approx(expected, rel=5e-3, abs=0)
     # tighter than 0.5 %, so that a wrong sign of TC1 or TC2 shows too
-    assert measured == pytest.approx(expected, rel=1e-4)
+    assert measured == pytest.approx(expected, rel=1e-4, abs=0)
 
 
 # ----------------------------------------------------------------------
@@ -111,9 +111,9 @@ def monte_carlo(workdir, seed):
 def test_mismatch_against_monte_carlo(model, tmp_path):
     draws = monte_carlo(tmp_path / "first", SEED)
     assert np.ptp(draws) > 0
-    assert draws.mean() == pytest.approx(model.unit_f(2.4, 6.0), rel=2e-3)
+    assert draws.mean() == pytest.approx(model.unit_f(2.4, 6.0), rel=2e-3, abs=0)
     spread = draws.std(ddof=1) / draws.mean()
-    assert spread == pytest.approx(model.sigma_rel(2.4, 6.0), rel=0.15)
+    assert spread == pytest.approx(model.sigma_rel(2.4, 6.0), rel=0.15, abs=0)
 
     # fixed seed
     assert np.array_equal(monte_carlo(tmp_path / "again", SEED), draws)
@@ -207,7 +207,7 @@ def test_size_must_be_positive(model, w, l):
 
 
 def test_smallest_size_is_taken(model):
-    assert model.sigma_rel(1e-9, 1e-9) == pytest.approx(0.01 / 1e-9, rel=1e-12)
+    assert model.sigma_rel(1e-9, 1e-9) == pytest.approx(0.01 / 1e-9, rel=1e-12, abs=0)
     assert model.unit_f(1e-9, 1e-9) > 0
 
 
@@ -228,12 +228,12 @@ def test_agauss_nominal_just_past_one(kit_copy):
 
 def test_agauss_nominal_written_as_float(kit_copy):
     damage(kit_copy / MISMATCH, "agauss(1, 0.01,", "agauss(1.0, 0.01,")
-    assert capmodel.load(kit_copy).mismatch_um == pytest.approx(0.01, rel=1e-12)
+    assert capmodel.load(kit_copy).mismatch_um == pytest.approx(0.01, rel=1e-12, abs=0)
 
 
 def test_spice_suffix_and_case(kit_copy):
     damage(kit_copy / CORNER, ".param cap_carea = 1.5E-15", ".PARAM  cap_carea=1.5f")
     damage(kit_copy / CORE, "CJSW=40E-18", "cjsw = 40a")
     model = capmodel.load(kit_copy)
-    assert model.area_f_per_um2["typ"] == pytest.approx(1.5e-15, rel=1e-12)
-    assert model.perimeter_f_per_um == pytest.approx(40e-18, rel=1e-12)
+    assert model.area_f_per_um2["typ"] == pytest.approx(1.5e-15, rel=1e-12, abs=0)
+    assert model.perimeter_f_per_um == pytest.approx(40e-18, rel=1e-12, abs=0)

@@ -133,9 +133,9 @@ def test_entry_names_what_sets_the_unit(entry):
     assert entry["unit"]["side_um"] == 2.40
     assert entry["unit"]["dominates"] == "legal minimum"
     assert entry["unit"]["sides_um"]["matching"] < 2.40 and entry["unit"]["sides_um"]["kT/C"] < 2.40
-    assert entry["corners"]["tt"]["unit_ff"] == pytest.approx(9.024, rel=1e-9)
-    assert entry["corners"]["tt"]["array_pf"] == pytest.approx(128 * 9.024e-3, rel=1e-9)
-    assert entry["corners"]["tt"]["top_plate_parasitic_ff"] == pytest.approx(4 * 9.024, rel=1e-9)
+    assert entry["corners"]["tt"]["unit_ff"] == pytest.approx(9.024, rel=1e-9, abs=0)
+    assert entry["corners"]["tt"]["array_pf"] == pytest.approx(128 * 9.024e-3, rel=1e-9, abs=0)
+    assert entry["corners"]["tt"]["top_plate_parasitic_ff"] == pytest.approx(4 * 9.024, rel=1e-9, abs=0)
 
 
 def test_unit_below_the_floor_refused():
@@ -165,8 +165,8 @@ def test_unit_by_hand_against_ngspice(entry, tmp_path, name, corner, temp, facto
     hand = (factor * 1.5e-15 * 2.4 * 2.4 + 40e-18 * 4 * 2.4) * (1 + 3.6e-6 * rise + 2e-9 * rise ** 2)
     output = ngspice.run(deck(corner, temp), tmp_path, "unit")
     measured = ngspice.measures(output, ["capacitance"])["capacitance"]
-    assert measured == pytest.approx(hand, rel=1e-4)
-    assert entry["corners"][name]["unit_ff"] * 1e-15 == pytest.approx(measured, rel=1e-4)
+    assert measured == pytest.approx(hand, rel=1e-4, abs=0)
+    assert entry["corners"][name]["unit_ff"] * 1e-15 == pytest.approx(measured, rel=1e-4, abs=0)
 
 # ----------------------------------------------------------------------
 # Netlist
@@ -231,7 +231,7 @@ def test_msb_spread_over_the_radii(entry):
     every = mean_square(nets)
     for prefix in ("P1_", "P2_", "P3_", "P4_", "P5_"):
         sites = [site for site, net in nets.items() if net.startswith(prefix)]
-        assert mean_square(sites) == pytest.approx(every, rel=0.04)
+        assert mean_square(sites) == pytest.approx(every, rel=0.04, abs=0)
 
 
 def test_halves_that_cannot_pair_refused(entry):

@@ -37,21 +37,21 @@ OP = eq.Operating(1.0, 27, linear, linear, linear)
 
 
 def test_lsb_by_hand():
-    assert eq.lsb(1.2, 128, 4) == pytest.approx(9.0909e-3, rel=1e-4)
-    assert eq.lsb(1.08, 128, 4) == pytest.approx(8.1818e-3, rel=1e-4)
+    assert eq.lsb(1.2, 128, 4) == pytest.approx(9.0909e-3, rel=1e-4, abs=0)
+    assert eq.lsb(1.08, 128, 4) == pytest.approx(8.1818e-3, rel=1e-4, abs=0)
 
 
 def test_decision_by_hand():
     # tail 10 uA at vgs 1 V, so the pair settles at vgs 0.25 V with 5 uA a side
     found = eq.decision(devices(), OP, 0.6, 1e-3, 0.0)
     assert found.tail_v == pytest.approx(0.35, abs=1e-6)
-    assert found.half_current_a == pytest.approx(5e-6, rel=1e-6)
-    assert found.node_drain_f == pytest.approx(5e-15)
-    assert found.node_latch_f == pytest.approx(9e-15)
+    assert found.half_current_a == pytest.approx(5e-6, rel=1e-6, abs=0)
+    assert found.node_drain_f == pytest.approx(5e-15, rel=1e-6, abs=0)
+    assert found.node_latch_f == pytest.approx(9e-15, rel=1e-6, abs=0)
     # (5 fF 0.4 V + 14 fF 0.4 V) / 5 uA
-    assert found.integration_s == pytest.approx(1.52e-9, rel=1e-6)
+    assert found.integration_s == pytest.approx(1.52e-9, rel=1e-6, abs=0)
     # sqrt(2 * 4e-24 / ((2e-4)^2 1.52 ns))
-    assert found.sigma_v == pytest.approx(3.627e-4, rel=1e-3)
+    assert found.sigma_v == pytest.approx(3.627e-4, rel=1e-3, abs=0)
 
 
 def test_noise_falls_with_a_longer_integration():
@@ -143,14 +143,14 @@ def standin_measure(tmp_path, netlist=STANDIN, corner="tt"):
 def test_energy_by_hand(tmp_path, corner, vdd):
     found = standin_measure(tmp_path, corner=corner)
     # 1 uA over the 10 ns flip window, 0.5 uA over the hold window
-    assert found.flip_j == pytest.approx(vdd * 1e-6 * 10e-9, rel=1e-3)
-    assert found.hold_j == pytest.approx(vdd * 0.5e-6 * 10e-9, rel=1e-3)
+    assert found.flip_j == pytest.approx(vdd * 1e-6 * 10e-9, rel=1e-3, abs=0)
+    assert found.hold_j == pytest.approx(vdd * 0.5e-6 * 10e-9, rel=1e-3, abs=0)
 
 
 def test_delay_by_hand(tmp_path):
     # RDY crosses half VDD ln 2 time constants of 100 kohm and 5 fF after CLK
     found = standin_measure(tmp_path)
-    assert found.delay_s == pytest.approx(100e3 * 5e-15 * math.log(2), rel=1e-3)
+    assert found.delay_s == pytest.approx(100e3 * 5e-15 * math.log(2), rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("line, where", [
@@ -171,7 +171,7 @@ def test_decision_past_the_window_is_slow_not_wrong(tmp_path):
     netlist = netlist.replace("BOUTP   OUTP VSS V = V(INP) > V(INN) ? V(VDD) : 0",
                               "BOUTP   OUTP VSS V = 0")
     found = standin_measure(tmp_path, netlist)
-    assert found.delay_s == pytest.approx(1.2e6 * 5e-15 * math.log(2), rel=1e-3)
+    assert found.delay_s == pytest.approx(1.2e6 * 5e-15 * math.log(2), rel=1e-3, abs=0)
 
 
 def test_decision_just_inside_the_window_is_still_judged(tmp_path):
@@ -289,10 +289,10 @@ def test_conditions_by_hand():
     # tt: LSB 1.2 V / 132 = 9.0909 mV, input half of it, ends at 0.495 and 0.501 VDD
     low, high = sizing.conditions(HUB, HUB.corner_named("tt"), (0.495, 0.501))
     assert (low.label, high.label) == ("low", "high")
-    assert low.step == high.step == pytest.approx(9.0909e-3, rel=1e-4)
+    assert low.step == high.step == pytest.approx(9.0909e-3, rel=1e-4, abs=0)
     assert (low.common_mode, high.common_mode) == pytest.approx((0.594, 0.6012))
-    assert low.input_v == pytest.approx(4.5454e-3, rel=1e-4)
-    assert low.load_f == pytest.approx(5e-15)
+    assert low.input_v == pytest.approx(4.5454e-3, rel=1e-4, abs=0)
+    assert low.load_f == pytest.approx(5e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("ends", [(0.51, 0.5), (0.0, 0.5), (0.5, 1.0)])

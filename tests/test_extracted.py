@@ -91,11 +91,11 @@ def test_hand_fixture_parsed():
     assert len(netlist.resistors) == 15
 
     devices = {device.name: device for device in netlist.devices}
-    assert (devices["X11"].w_um, devices["X11"].l_um) == pytest.approx((2.4, 2.4), rel=1e-12)
-    assert (devices["X12"].w_um, devices["X12"].l_um) == pytest.approx((2.4, 2.5), rel=1e-12)
+    assert (devices["X11"].w_um, devices["X11"].l_um) == pytest.approx((2.4, 2.4), rel=1e-12, abs=0)
+    assert (devices["X12"].w_um, devices["X12"].l_um) == pytest.approx((2.4, 2.5), rel=1e-12, abs=0)
     capacitors = {element.name: element.value for element in netlist.capacitors}
-    assert capacitors["Cw1"] == pytest.approx(0.5e-15, rel=1e-12)
-    assert capacitors["Cw9"] == pytest.approx(0.9e-15, rel=1e-12)
+    assert capacitors["Cw1"] == pytest.approx(0.5e-15, rel=1e-12, abs=0)
+    assert capacitors["Cw9"] == pytest.approx(0.9e-15, rel=1e-12, abs=0)
     assert {element.name: element.value for element in netlist.resistors}["Rw14"] == 100
 
 
@@ -112,7 +112,7 @@ def test_hand_fixture_parsed():
     ("2.4um", "length", 2.4e-6),
 ])
 def test_spice_values(text, kind, expected):
-    assert extracted.value(text, kind, "here") == pytest.approx(expected, rel=1e-12)
+    assert extracted.value(text, kind, "here") == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text, kind", [
@@ -133,17 +133,17 @@ def test_spice_values_refused(text, kind):
 
 def test_ports_at_tt(model, corners):
     result = measure(HAND, "tt", model, corners)
-    assert result.unit_f == pytest.approx(UNIT * FF, rel=1e-12)
+    assert result.unit_f == pytest.approx(UNIT * FF, rel=1e-12, abs=0)
     ports = by_port(result)
     assert list(ports) == list(UNITS)
     for name, port in ports.items():
         total = DEVICES[name] + WIRING[name]
         assert port.units == UNITS[name], name
-        assert port.device_f == pytest.approx(DEVICES[name] * FF, rel=1e-12), name
-        assert port.wiring_f == pytest.approx(WIRING[name] * FF, rel=1e-12), name
-        assert port.total_f == pytest.approx(total * FF, rel=1e-12), name
-        assert port.total_units == pytest.approx(total / UNIT, rel=1e-12), name
-        assert port.excess_pct == pytest.approx(100 * WIRING[name] / DEVICES[name], rel=1e-12), name
+        assert port.device_f == pytest.approx(DEVICES[name] * FF, rel=1e-12, abs=0), name
+        assert port.wiring_f == pytest.approx(WIRING[name] * FF, rel=1e-12, abs=0), name
+        assert port.total_f == pytest.approx(total * FF, rel=1e-12, abs=0), name
+        assert port.total_units == pytest.approx(total / UNIT, rel=1e-12, abs=0), name
+        assert port.excess_pct == pytest.approx(100 * WIRING[name] / DEVICES[name], rel=1e-12, abs=0), name
 
 
 def test_sides_at_tt(model, corners):
@@ -152,16 +152,16 @@ def test_sides_at_tt(model, corners):
     for name, side in by_side(result).items():
         parasitic = TO_VSS[name] + UNLABELLED[name]
         assert side.extra_units == 1
-        assert side.extra_f == pytest.approx(UNIT * FF, rel=1e-12)
-        assert side.ground_f == pytest.approx(TO_VSS[name] * FF, rel=1e-12)
+        assert side.extra_f == pytest.approx(UNIT * FF, rel=1e-12, abs=0)
+        assert side.ground_f == pytest.approx(TO_VSS[name] * FF, rel=1e-12, abs=0)
         assert side.unlabelled_f == pytest.approx(UNLABELLED[name] * FF, abs=1e-30)
-        assert side.parasitic_f == pytest.approx(parasitic * FF, rel=1e-12)
-        assert side.coupling_f == pytest.approx(COUPLING * FF, rel=1e-12)
+        assert side.parasitic_f == pytest.approx(parasitic * FF, rel=1e-12, abs=0)
+        assert side.coupling_f == pytest.approx(COUPLING * FF, rel=1e-12, abs=0)
         assert side.other_side_f == pytest.approx(OTHER_SIDE[name] * FF, abs=1e-30)
         ports = [port for port in UNITS if port.startswith(name)]
         top = (sum(DEVICES[port] + WIRING[port] for port in ports) + UNIT + parasitic + COUPLING
                + OTHER_SIDE[name])
-        assert side.top_plate_f == pytest.approx(top * FF, rel=1e-12)
+        assert side.top_plate_f == pytest.approx(top * FF, rel=1e-12, abs=0)
     assert by_side(result)["P"].worst.port == "P1_4_VDD"
     assert by_side(result)["N"].worst.port == "N1_4_VDD"
 
@@ -173,10 +173,10 @@ def test_devices_at_own_size_and_corner(model, corners, corner):
     unit = model.unit_f(2.4, 2.4, cap, temp)
     assert result.unit_f == unit
     ports = by_port(result)
-    assert ports["P1_4_VDD"].device_f == pytest.approx(2 * unit, rel=1e-12)
-    assert ports["N2_1"].device_f == pytest.approx(model.unit_f(2.4, 2.5, cap, temp), rel=1e-12)
-    assert ports["N2_1"].wiring_f == pytest.approx(WIRING["N2_1"] * FF, rel=1e-12)
-    assert ports["N2_1"].total_units == pytest.approx(ports["N2_1"].total_f / unit, rel=1e-12)
+    assert ports["P1_4_VDD"].device_f == pytest.approx(2 * unit, rel=1e-12, abs=0)
+    assert ports["N2_1"].device_f == pytest.approx(model.unit_f(2.4, 2.5, cap, temp), rel=1e-12, abs=0)
+    assert ports["N2_1"].wiring_f == pytest.approx(WIRING["N2_1"] * FF, rel=1e-12, abs=0)
+    assert ports["N2_1"].total_units == pytest.approx(ports["N2_1"].total_f / unit, rel=1e-12, abs=0)
 
 
 def test_corners_from_the_spec(corners):
@@ -375,8 +375,8 @@ def test_module_prints_a_table_and_writes_json(tmp_path, model, corners):
     side = figures["corners"]["ss"]["sides"]["P"]
     expected = by_side(measure(HAND, "ss", model, corners))["P"]
     assert side["ports"][0]["port"] == "P1_4_VDD"
-    assert side["ports"][0]["total_ff"] == pytest.approx(expected.ports[0].total_f / FF, rel=1e-12)
-    assert side["parasitic_ff"] == pytest.approx(expected.parasitic_f / FF, rel=1e-12)
+    assert side["ports"][0]["total_ff"] == pytest.approx(expected.ports[0].total_f / FF, rel=1e-12, abs=0)
+    assert side["parasitic_ff"] == pytest.approx(expected.parasitic_f / FF, rel=1e-12, abs=0)
     assert side["worst_port"] == "P1_4_VDD"
 
 
@@ -423,4 +423,4 @@ def test_against_ngspice(tmp_path, model, corners, corner):
 
     measured = ac_farads(HAND, probes, *corners[corner], tmp_path)
     for probe, value, figure in zip(probes, measured, expected):
-        assert value == pytest.approx(figure, rel=5e-3), probe
+        assert value == pytest.approx(figure, rel=5e-3, abs=0), probe

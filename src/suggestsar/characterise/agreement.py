@@ -12,6 +12,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import linearity
+
 HEADER = ["row", "where", "value", "unit", "netlist"]
 EXTRACTED = "layout"
 PENDING_PREFIX = "suggestsar:predict:"
@@ -178,6 +180,24 @@ def load_measured(signoff_dir) -> dict[str, dict[str, float]]:
             raise _fail(where, f"{row} at {corner} given twice from {EXTRACTED}")
         corners[corner] = number
     return measured
+
+
+def load_spreads(signoff_dir, weights) -> dict[str, dict[str, float]]:
+    """Spread of DNL and INL and the capacitances over the linearity bench's samples, when it ran."""
+    folder = Path(signoff_dir) / "spec" / "linearity"
+    if not folder.is_dir():
+        return {}
+    try:
+        return {**linearity.spreads(folder), **linearity.capacitance_figures(folder, weights)}
+    except (linearity.LinearityError, ValueError) as error:
+        raise AgreementError(str(error)) from None
+
+
+def load_weights(path) -> list[int]:
+    try:
+        return list(json.loads(_text(Path(path)))["weights"]["switched"])
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise _fail(path, f"no switched weights ({error!r})") from None
 
 
 # ----------------------------------------------------------------------
@@ -369,11 +389,14 @@ def main(argv=None) -> int:
     parser.add_argument("predictions", help="predictions.toml written by suggestsar")
     parser.add_argument("signoff_dir", help="sign-off output holding report.json and spec/values.csv")
     parser.add_argument("--pending", help="pending file listing suggestsar:predict:NAME rows")
+    parser.add_argument("--sizes", help="sizes.json of the design, to read the linearity bench's samples")
     arguments = parser.parse_args(argv)
 
     try:
         factor, predictions = load_predictions(arguments.predictions)
         measured = load_measured(arguments.signoff_dir)
+        if arguments.sizes:
+            measured.update(load_spreads(arguments.signoff_dir, load_weights(arguments.sizes)))
         pending = load_pending(arguments.pending) if arguments.pending else {}
         outcomes = compare(factor, predictions, measured)
     except AgreementError as error:

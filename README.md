@@ -38,9 +38,10 @@ signoff/pending until it is built.
 | `suggestsar trellis --check build/hub8/sizes.json` | the design's weights against its settling budget at every corner; exits 1 naming a step whose settling error exceeds its redundancy or whose weight is odd |
 | `suggestsar size specs/hub_8b.toml --out build/hub8` | sizes.json with the weights, their redundancy, carry codes, settling budget and the common mode of every comparison, the comparator's predictions per corner and crossing from equations and from its schematic transient, the cap_cmim unit with what set it and the arrays' groups and grid, predictions.toml, sar8_comp.spice, sar8_cdac.spice and sar8_correct.v (doc/comp_sizing.rst, doc/trellis.rst, doc/cdac.rst) |
 | `suggestsar layout build/hub8` | GDS, LEF and PNG of sar8_comp and sar8_cdac |
+| `python -m suggestsar.netlist.render build/hub8` | sar8_cdac.spice again from the weight table in sizes.json |
 | `python -m suggestsar.layout.rules FILE.gds [--only RULE]` | the project's own checks: LU.b (latchup), wide-line spacing (wide), the CDAC dummy ring (ring) and each weight's centroid (centroid) |
 | `python -m suggestsar.characterise.extracted build/signoff/sar8/netlists/sar8_cdac.spice --sizes build/hub8/sizes.json` | every bottom-plate group of the extracted arrays (units, model capacitance, wiring to the top plate, excess) and the top-plate parasitic per side and corner (doc/cdac.rst) |
-| `python -m suggestsar.characterise.agreement build/hub8/predictions.toml build/signoff/sar8 --pending signoff/pending` | each prediction against the extracted figure of the last sign-off run, within a factor of 1.5 and with the same worst and best corner |
+| `python -m suggestsar.characterise.agreement build/hub8/predictions.toml build/signoff/sar8 --sizes build/hub8/sizes.json --pending signoff/pending` | each prediction against the extracted figure of the last sign-off run, within a factor of 1.5 and with the same worst and best corner, including the spread of DNL and INL and the capacitances over the linearity bench's samples |
 | `make loop-draft` | the draft conversion loop at tt and ss: solver settings against a 0.02 ns, trtol=1 reference, the compressed span against whole 500 ns periods, and P, the CPU cost of one conversion (benches/loop_draft, outside CI, doc/loop_cost.rst) |
 
 The comparator is sized by equations on device tables that ngspice writes for each corner, then
@@ -49,6 +50,8 @@ ff hot (1.08 V), until the simulated delays meet the allotment. The same runs me
 of a flipping and of a holding decision, and a figure whose equations miss the transient by more
 than a factor of 1.5 is printed and stays on signoff/pending. benches/comp_offset measures the
 offset at both common-mode ends on the kit's mismatch samples, outside CI (doc/comp_offset.rst).
+
+benches/linearity measures the dnl and inl rows in `signoff run`. On each of 40 mismatch samples a corner it reads every group's capacitance from the extracted arrays in one ngspice deck, then converts a ramp through the behavioural loop with the design's weights (doc/cdac.rst).
 
 `budget` reads the cap_cmim model, its mismatch coefficient and the smallest legal unit side from
 the kit at run time (doc/budget.rst). `make check` runs the agreement step after the sign-off, and
@@ -63,7 +66,7 @@ missing tool.
 |---|---|
 | src/suggestsar | the tool: spec, core equations, sim, sizing, netlist, layout, characterise |
 | specs | hub_8b.toml, the hub's specification |
-| benches | ngspice benches run by signoff's spec check, and studies run outside CI (comp_offset, decision_step, loop_draft) |
+| benches | ngspice benches run by signoff's spec check (comp_noise, linearity), and studies run outside CI (comp_offset, decision_step, loop_draft) |
 | signoff | sar8.toml, the locked sar8.limits.toml, pending |
 | designs/hub8 | committed small views, held equal to build/hub8 by signoff's rebuilt check |
 | tests | pytest; tests/cases holds own inputs, tests/faults deliberate test bugs |
