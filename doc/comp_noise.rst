@@ -19,26 +19,32 @@ Row                    Figure                        Limit
 ``noise_sizing``       ``comp_noise.trnoise_ratio``  0.9 to 1.1
 =====================  ============================  ===================
 
-Every common mode of the conversion entry in ``build/$design/sizes.json`` is simulated,
-and ``sigma_lsb`` is the worse of them. The LSB is VDD / (``levels`` + ``c_p_units``) at the
-corner's supply. The bench fails when that entry is missing. The following figures are
-printed for each common mode, tagged with it in tenths of a percent of VDD (``cm496``,
-``cm501``). Two common modes that share a tag stop the bench. Sections 3 to 7 were run at the
-earlier ends of 0.5 and 0.98 VDD, tagged ``cm50`` and ``cm98``.
+The bench runs at one common mode a corner, the end of the design's common-mode range
+(``conversion.common_modes_rel`` in ``build/$design/sizes.json``) at which the sizing's
+equations put the larger noise (``sar8_comp.predictions.CORNER.noise_common_mode``). The LSB is
+VDD / (``levels`` + ``c_p_units``) at the corner's supply. The bench fails when either entry is
+missing. It prints the following figures. Sections 3 to 8 were run with the earlier bench, which
+ran each decision as its own transient at two common modes and printed the figures tagged by
+common mode (``sigma_lsb_cm496``, for example).
 
 ==============================  ====================================================
 Figure                          Meaning
 ==============================  ====================================================
-``sigma_lsb_cmNN``              fitted noise, LSB rms
-``sigma_stderr_lsb_cmNN``       standard error of that fit, LSB
-``predicted_lsb_cmNN``          sqrt(S_in / (2 T_int)), LSB
-``offset_cmNN_mv``              mean of the two fitted offsets, mV
-``hysteresis_cmNN_mv``          offset after a 0 less offset after a 1, mV
-``density_cmNN_nv``             S_in as a root density, nV/sqrt(Hz)
-``t_int_cmNN_ps``               integration time T_int
-``t_decision_cmNN_ps``          settling time at 0.1 LSB above threshold
-``interval_cmNN_ps``            trnoise step NT
-``undecided_cmNN``              decisions not settled at the end of their transient
+``sigma_lsb``                   fitted noise, LSB rms
+``sigma_stderr_lsb``            standard error of that fit, LSB
+``sigma_stderr_pct``            the standard error in percent of ``sigma_lsb``
+``decisions``                   decisions in the fit, pilot included
+``common_mode_rel``             the common mode, of VDD
+``predicted_lsb``               sqrt(S_in / (2 T_int)), LSB
+``offset_mv``                   mean of the two fitted offsets, mV
+``hysteresis_mv``               offset after a 0 less offset after a 1, mV
+``density_nv``                  S_in as a root density, nV/sqrt(Hz)
+``t_int_ps``                    integration time T_int
+``t_decision_ps``               settling time at 0.1 LSB above threshold
+``interval_ps``                 noise interval NT
+``undecided``                   decisions not settled by the end of the clock's high phase
+``trnoise_ratio``               the trnoise check of section 2.5
+``noise_seed``                  seed of the noise samples
 ``cpu_s``                       CPU time of the bench and its ngspice runs
 ==============================  ====================================================
 
@@ -70,13 +76,22 @@ Figure                          Meaning
     coinciding breakpoints stopped ngspice with "Timestep too small".
 
 2.4 Clocked decisions
-    Each decision is one transient at a known DC input, stopped once RDY and
-    \|OUTP - OUTN\| exceed 0.9 VDD. OUTP is read at that point, before any reset. A pilot
-    of 10 decisions per previous state, on halving steps out to +-5 predicted sigma about
-    the threshold, sets the centre and scale of the main sweep of 36 decisions per state
-    over +-3 scales. The scale comes from the pilot because the boxcar prediction
-    overestimated the fitted noise by up to 2.8 times in the runs of section 3. A state
-    whose decisions still separate perfectly gets 18 more across the gap. A
+    The decisions run as trains, one transient a train and one decision a clock period. CLK
+    is high for 2 decision instants (``t_decision``) and low for one, during which the
+    comparator resets and the input steps to its next value. OUTP is read one NT before CLK
+    falls. The SR latch carries every decision into the next period, so the previous state
+    of a decision is the outcome before it. The input noise is the trnoise construction
+    (Gaussian samples of rms NA on the NT grid, joined linearly) drawn by numpy from a fixed
+    seed in a window from two samples before each rising edge to 3 T_int after it, and zero
+    between windows. Outside the window the comparator is reset or latched. Without noise
+    breakpoints there the transient takes about a third of the steps of a trnoise source
+    that runs throughout, and the bench repeats exactly from run to run.
+
+    A pilot train of 40 decisions on halving steps out to +-5 predicted sigma about both
+    thresholds sets the centre and scale. Trains of 80 decisions then follow, each spread
+    evenly over 0.8 to 2.4 fitted sigmas on both sides of the pooled fit so far, because the
+    middle of a probit transition carries little information on its width. They stop once
+    the standard error of sigma is at most 10 % or 640 decisions are reached. A
     maximum-likelihood probit fit over all decisions, with one offset per previous state
     and a common sigma, gives ``sigma_lsb``. The bench fails when a fit cannot be formed
     or more than 5% of the decisions are unsettled.
@@ -89,8 +104,9 @@ Figure                          Meaning
     2400 / bandwidth seconds. The extracted runs of sections 3 and 4 gave 0.955 to
     1.019.
 
-Each ngspice run uses one thread. Nothing in the bench is drawn at random, and trnoise
-does not repeat between runs, so every run of the bench gives new figures.
+Each ngspice run uses one thread. The decisions' noise comes from fixed seeds, so the bench
+gives the same ``sigma_lsb`` on every run of one netlist. The trnoise check of section 2.5 uses
+trnoise itself, which ngspice 45 cannot seed, so ``trnoise_ratio`` changes from run to run.
 
 3. Results
 ----------
@@ -258,3 +274,51 @@ The two ends lie 0.5 % of VDD apart. The ss figure moved from 0.051 to 0.097 LSB
 runs, 1.8 combined standard errors, so the runs do not show a difference between the ends. The
 standard error is 22 to 59 % of the figure, well above the 10 % that a repeatable bench needs,
 and it stands on signoff/pending with the prediction that it blocks.
+
+9. Decision trains
+------------------
+
+The bench of section 2.4 replaced the single-decision transients, whose standard error of 22
+to 59 % could not hold the prediction to a factor of 1.5. `signoff run signoff/sar8.toml` on the
+extracted cell gave the figures below.
+
+=======  ==================  ==========  =========  =============  ======
+Corner   sigma_lsb           Std. error  decisions  trnoise_ratio  cpu_s
+=======  ==================  ==========  =========  =============  ======
+tt       0.0509 +- 0.0046    9.1 %       360        0.992          79.1
+ss       0.0706 +- 0.0066    9.3 %       280        0.989          80.9
+ff       0.0504 +- 0.0044    8.6 %       360        0.960          73.6
+=======  ==================  ==========  =========  =============  ======
+
+The three corners took 234 CPU-s (3.9 CPU-minutes) with six benches sharing the machine. Run
+alone on one core each, the same three took 61.0, 67.9 and 60.5 CPU-s. No decision was
+unsettled, and the hysteresis was 0.06 to 0.27 mV.
+
+Five further runs at ss, each with another noise seed (``run.py build/hub8 --noise-seed N``
+with N = 20262225 + 1000 k), gave the figures below.
+
+=====  ===========  ================  =========  ======
+Run    sigma_lsb    standard error    decisions  cpu_s
+=====  ===========  ================  =========  ======
+1      0.0545       0.0050            360        82.5
+2      0.0679       0.0062            280        66.2
+3      0.0683       0.0059            360        84.0
+4      0.0712       0.0065            280        62.6
+5      0.0663       0.0057            360        83.6
+=====  ===========  ================  =========  ======
+
+Their mean is 0.0656 LSB and their standard deviation 0.0065 LSB, as large as the printed
+standard errors, against 0.027 LSB for the five runs of section 4.
+
+Two choices were checked once. A noise window of 10 T_int in place of 3 T_int gave 0.0646 +-
+0.0062 LSB at ss against 0.0706 +- 0.0066 on the same netlist, inside their standard errors, and
+took 88 CPU-s against 68. `python benches/comp_noise/solver_check.py` at ss then ran 40
+noiseless decisions between 0.002 and 0.2 LSB from the threshold with the bench's settings and
+with a reference at reltol 1e-4, trtol 1 and a largest step of NT / 10. All 40 decisions agreed,
+and none was unsettled in either.
+
+The equations predict 0.087 (tt), 0.111 (ss) and 0.078 LSB (ff), 1.55 to 1.71 times the fitted
+figures, so the comp_noise prediction still misses the factor of 1.5 and stays on
+signoff/pending. The agreement step takes the standard errors from the bench's logs and treats
+corners closer than 3 sqrt(2) standard errors as tied (design review R21). The three corners tie
+in this run, so the ranking agrees.

@@ -267,3 +267,31 @@ changed plan. The findings are listed below with their cover.
        faults check of signoff run applies it to a copy and requires suggestsar trellis
        --check to exit 1 and print "step 1 (64)", and tests/test_trellis.py runs the same
        table against the committed design.
+
+5. Review of the noise bench and the budget
+-------------------------------------------
+
+Findings R20 to R24 of the design review concern the budget, the comparator noise bench and the
+sampling switch. The one that the noise bench covers is listed below. R20 and R22 to R24 wait for
+the budget and sampling-switch work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - A 6 % standard error on comp_noise needs about 800 decisions a corner, 8 to 19 CPU-minutes
+       for three corners at 0.2 to 0.3 CPU-s a decision, and two corners 0 to 19 % apart cannot
+       be ranked at any affordable count.
+     - serious
+     - Standard error at most 10 % a corner (about 300 decisions), 4 CPU-minutes, printed
+       beside the figure. Corners closer than 3 sqrt(2) standard errors tie in the ranking test.
+     - benches/comp_noise clocks its decisions in trains with seeded noise windows and stops at
+       10 %: 8.6 to 9.3 % with 280 to 360 decisions and 3.9 CPU-minutes for three corners in
+       signoff run (doc/comp_noise.rst section 9). The agreement step ties corners within their
+       standard errors (tests/test_agreement.py, test_ranking_with_standard_errors).

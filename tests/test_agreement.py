@@ -2,6 +2,7 @@
 # test_agreement.py  predictions against extracted sign-off figures
 # ----------------------------------------------------------------------
 import json
+import math
 import shutil
 import subprocess
 import sys
@@ -443,3 +444,130 @@ def test_weights_unreadable(tmp_path, text):
         path.write_text(text)
     with pytest.raises(AgreementError):
         agreement.load_weights(path)
+
+
+# ----------------------------------------------------------------------
+# One extreme traded
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("predicted, measured, greatest, least", [
+    ({"tt": 1.2, "ss": 2.0, "ff": 1.0}, {"tt": 1.0, "ss": 2.0, "ff": 1.2},
+     ({"ss"}, {"ss"}), ({"ff"}, {"tt"})),
+    ({"tt": 1.5, "ss": 2.0, "ff": 1.0}, {"tt": 2.0, "ss": 1.5, "ff": 1.0},
+     ({"ss"}, {"tt"}), ({"ff"}, {"ff"})),
+], ids=["least", "greatest"])
+def test_one_extreme_traded_alone_misses(predicted, measured, greatest, least):
+    outcome = agreement.compare(1.5, [predict(predicted)], {"delay": measured})[0]
+    assert outcome.outside == ()
+    assert outcome.greatest == greatest
+    assert outcome.least == least
+    assert outcome.extremes_agree is False
+    assert outcome.status == agreement.MISSES
+
+
+# ----------------------------------------------------------------------
+# Bounds of the factor
+# ----------------------------------------------------------------------
+
+LOW_BOUND = (1 - agreement.ROUNDING) / 1.5
+HIGH_BOUND = 1.5 * (1 + agreement.ROUNDING)
+
+
+# The first two are the fixture's ff figures, a ratio of 1.5 to four digits. Against a
+# measured 1.0 the ratio is the predicted value itself, so the last four sit exactly on
+# the widened bounds and one ulp past them.
+@pytest.mark.parametrize("predicted, measured, inside", [
+    (0.1029,                                0.0686, True),
+    (0.0686,                                0.1029, True),
+    (HIGH_BOUND,                            1.0,    True),
+    (LOW_BOUND,                             1.0,    True),
+    (math.nextafter(HIGH_BOUND, math.inf),  1.0,    False),
+    (math.nextafter(LOW_BOUND, 0.0),        1.0,    False),
+])
+def test_ratio_on_the_bounds(predicted, measured, inside):
+    assert agreement.ratio_ok(predicted, measured, 1.5) is inside
+
+    outcome = agreement.compare(1.5, [predict({"tt": predicted})], {"delay": {"tt": measured}})[0]
+    assert outcome.status == (agreement.AGREES if inside else agreement.MISSES)
+
+
+# ----------------------------------------------------------------------
+# Empty fields of values.csv
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("line", [",tt,100,ps,layout", "delay,,100,ps,layout", "delay,tt,100,ps,"],
+                         ids=["row", "where", "netlist"])
+def test_empty_field_is_refused(tmp_path, line, capsys):
+    directory = signoff_copy(tmp_path)
+    _values(directory, HEADER + line + "\n")
+    text = "values.csv:2: row, where and netlist must not be empty"
+
+    with pytest.raises(AgreementError) as error:
+        agreement.load_measured(directory)
+    message = str(error.value)
+    assert message.startswith(str(directory))
+    assert message.endswith(text)
+
+    code, out, err = run(capsys, CASES / "agrees.toml", directory)
+    assert code == 2
+    assert out == ""
+    assert err.count("\n") == 1 and text in err
+
+
+# ----------------------------------------------------------------------
+# Corners within their standard errors
+# ----------------------------------------------------------------------
+
+def test_corners_within_the_standard_error_tie():
+    values = {"tt": 0.050, "ss": 0.056, "ff": 0.040}
+    assert agreement.extremes(values) == ({"ss"}, {"ff"})
+    # 3 * hypot(0.002, 0.002) = 0.00849, more than the 0.006 between ss and tt
+    assert agreement.extremes(values, {c: 0.002 for c in values}) == ({"ss", "tt"}, {"ff"})
+    assert agreement.extremes(values, {c: 0.001 for c in values}) == ({"ss"}, {"ff"})
+
+
+@pytest.mark.parametrize("gap, tied", [(0.0060, True), (0.0061, False)])
+def test_tie_just_met_and_just_missed(gap, tied):
+    error = 0.006 / (3 * 2 ** 0.5)
+    values = {"tt": 0.050, "ss": 0.050 + gap, "ff": 0.040}
+    greatest, _ = agreement.extremes(values, {c: error * (1 + 1e-12) for c in values})
+    assert ("tt" in greatest) is tied
+
+
+def stderr_logs(folder, errors):
+    for corner, text in errors.items():
+        run = folder / "spec" / "comp_noise" / corner
+        run.mkdir(parents=True)
+        (run / "command.log").write_text(f"sigma_lsb = 0.05\n{text}\ncpu_s = 1.0\n")
+
+
+@pytest.mark.parametrize("measured_ss, agrees", [(0.053, True), (0.062, False)])
+def test_ranking_with_standard_errors(tmp_path, measured_ss, agrees):
+    # predicted greatest tt; measured ss above tt, inside or outside 3 sqrt(2) standard errors
+    stderr_logs(tmp_path, {c: "sigma_stderr_lsb = 0.002" for c in ("tt", "ss", "ff")})
+    errors = agreement.load_stderrs(tmp_path)
+    assert errors == {"comp_noise": {"tt": 0.002, "ss": 0.002, "ff": 0.002}}
+    prediction = predict({"tt": 0.06, "ss": 0.055, "ff": 0.045}, row="comp_noise", name="comp_noise")
+    measured = {"comp_noise": {"tt": 0.050, "ss": measured_ss, "ff": 0.040}}
+    outcome = agreement.compare(1.5, [prediction], measured, errors)[0]
+    assert outcome.extremes_agree is agrees
+    # without the standard errors the same ranking never agrees
+    assert agreement.compare(1.5, [prediction], measured)[0].extremes_agree is False
+
+
+@pytest.mark.parametrize("text, message", [
+    ("cpu_s = 2", "printed 0 times"),
+    ("sigma_stderr_lsb = 0.1\nsigma_stderr_lsb = 0.2", "printed 2 times"),
+    ("sigma_stderr_lsb = abc", "not a number"),
+    ("sigma_stderr_lsb = -0.1", "not a finite number"),
+    ("sigma_stderr_lsb = nan", "not a finite number"),
+])
+def test_stderr_log_damaged(tmp_path, text, message):
+    stderr_logs(tmp_path, {"tt": text})
+    with pytest.raises(AgreementError, match=message):
+        agreement.load_stderrs(tmp_path)
+
+
+def test_negative_stderr_refused_by_extremes():
+    with pytest.raises(AgreementError, match="standard error"):
+        agreement.extremes({"tt": 1.0, "ss": 2.0}, {"tt": -0.1})

@@ -85,6 +85,21 @@ def test_period_split_just_past_the_cycle():
         eq.period_split(0.0, 110.0, 9, 2.0, 3.0)
 
 
+# A zero period also leaves a negative DAC time, which the later check refuses under its own
+# message, so the message is matched.
+def test_period_split_refuses_zero_period_and_cycles():
+    with pytest.raises(ValueError, match="must be positive"):
+        eq.period_split(0.0, 0.0, 9, 2.0, 3.0)
+    with pytest.raises(ValueError, match="must be positive"):
+        eq.period_split(500.0, 110.0, 0, 2.0, 3.0)
+
+
+def test_period_split_refuses_zero_dac_time():
+    # (100 - 10) / 9 = 10 ns a cycle, all of it comparator and logic
+    with pytest.raises(ValueError, match="do not fit"):
+        eq.period_split(100.0, 10.0, 9, 4.0, 6.0)
+
+
 def test_settling_tau_by_hand():
     # 56 LSB to a quarter LSB is ln(224) time constants
     assert eq.settling_tau(38.0e-9, 56, 0.25) == pytest.approx(38.0e-9 / math.log(224))

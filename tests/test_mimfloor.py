@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from suggestsar.layout import mimfloor
+from suggestsar.layout import mimfloor, tech
 from suggestsar.layout.mimfloor import MimFloorError, MimRules
 
 CASES = Path(__file__).resolve().parent / "cases" / "mimfloor"
@@ -127,10 +127,12 @@ def test_bad_rules_file(name, message):
         mimfloor.rules(CASES / name, CASES / "layers.lyp")
 
 
-def test_rule_not_a_number(tmp_path):
+@pytest.mark.parametrize("value", ["true", '"1.64"', "NaN", "-1.64", "0"],
+                         ids=["true", "string", "nan", "negative", "zero"])
+def test_rule_not_a_positive_number(tmp_path, value):
     path = tmp_path / "rules.json"
-    path.write_text('{"drc_rules": {"grid": 0.005, "TM1_a": "1.64", "Mim_a": 1.14}}')
-    with pytest.raises(MimFloorError, match="TM1_a"):
+    path.write_text(f'{{"drc_rules": {{"grid": 0.005, "TM1_a": {value}, "Mim_a": 1.14}}}}')
+    with pytest.raises(MimFloorError, match="TM1_a is not a positive number"):
         mimfloor.rules(path, CASES / "layers.lyp")
 
 
@@ -201,3 +203,15 @@ def test_side_below_mim_a():
 def test_side_off_grid(side):
     with pytest.raises(MimFloorError, match="side"):
         mimfloor.side_legal(side)
+
+
+# The empty library stays registered for the rest of the session, and a second registration
+# under the same name replaces it.
+def test_library_without_cmim(monkeypatch):
+    kdb.Library().register("suggestsar_without_cmim")
+    empty = kdb.Library.library_by_name("suggestsar_without_cmim")
+    assert empty is not None and empty.layout().cells() == 0
+    monkeypatch.setattr(tech, "LIBRARY", "suggestsar_without_cmim")
+    found = mimfloor.rules(CASES / "rules.json", CASES / "layers.lyp")
+    with pytest.raises(MimFloorError, match="suggestsar_without_cmim: no cmim PCell"):
+        mimfloor.topmetal(2.40, found)

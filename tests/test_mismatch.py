@@ -44,6 +44,40 @@ def test_worst_dnl_sigma_close_to_all_units_switched():
     assert sigma == pytest.approx(math.sqrt(127) * 0.01, rel=0.05)
 
 
+# Weights (2, 1) by hand. Each side holds four one-unit groups, high h, low l, the one-unit
+# weight u and the dummy d, so every group error (named after its group) has sigma s. With
+# r = 1 / (4 + c_p) and E the error sum of a side, each transition moves to first order by
+#   T1 = -l_p - h_n - u_n + r E_p + 2r E_n      T5 = h_p + l_n - u_n - r E_p
+#   T2 = -l_p - h_n + r E_p + r E_n             T6 = h_p + l_n - r E_p - r E_n
+#   T3 = -l_p - h_n + u_p + r E_n               T7 = h_p + l_n + u_p - 2r E_p - r E_n
+# and T4 = 0, the first comparison against zero. The span T7 - T1 takes every switched group
+# with 1 - 3r and every dummy with -3r. The code widths are
+#   u_n - r E_n, u_p - r E_p, l_p + h_n - u_p - r E_n, h_p + l_n - u_n - r E_p,
+#   u_n - r E_n, u_p - r E_p
+# and DNL is each width less a sixth of the span. INL at code c is T_c - T1 less (c - 1)/6 of
+# the span. Summing the squared coefficients gives, in units of s^2:
+#   DNL variance   5/6 - r + 2r^2 at codes 1, 2, 5, 6 and 17/6 - r + 2r^2 at codes 3, 4
+#   INL variance   0, 5/6 - r + 2r^2, 4/3, 3/2 - r + 2r^2, 4/3, 5/6 - r + 2r^2, 0
+@pytest.mark.parametrize("parasitic", [0.0, 4.0])
+def test_linear_sigmas_of_a_two_weight_array_by_hand(parasitic):
+    sigma_unit = 0.01
+    r = 1 / (4 + parasitic)
+    edge = 5 / 6 - r + 2 * r * r
+    middle = 17 / 6 - r + 2 * r * r
+    centre = 3 / 2 - r + 2 * r * r
+    found = mismatch.linearity((2, 1), sigma_unit, parasitic)
+
+    dnl = sigma_unit * np.sqrt([edge, edge, middle, middle, edge, edge])
+    assert found.dnl_sigma.shape == (6,)
+    assert found.dnl_sigma == pytest.approx(dnl, rel=1e-9, abs=0)
+
+    # the end points are zero up to rounding of the span
+    inl = sigma_unit * np.sqrt([edge, 4 / 3, centre, 4 / 3, edge])
+    assert found.inl_sigma.shape == (7,)
+    assert found.inl_sigma[1:-1] == pytest.approx(inl, rel=1e-9, abs=0)
+    assert found.inl_sigma[[0, -1]] == pytest.approx([0.0, 0.0], rel=0, abs=1e-15 * sigma_unit)
+
+
 def test_worst_picks_the_greatest_in_both_orders():
     low_high = mismatch.Linearity(np.array([0.1, 0.3]), np.array([0.0, 0.2, 0.0]), np.zeros(3))
     high_low = mismatch.Linearity(np.array([0.3, 0.1]), np.array([0.0, 0.1, 0.0]), np.zeros(3))

@@ -68,6 +68,24 @@ def test_hand_worked_two_levels():
     assert fit.offsets[0] == pytest.approx(0.0, abs=1e-9)
 
 
+def test_hand_worked_standard_error():
+    # Same two levels, z = +-z0 with Phi(-z0) = 0.15. Each decision adds
+    # w g g^T to the information in (offset, sigma), with w = phi(z)^2 / (Phi (1 - Phi))
+    # and g = -(1, z) / s. The z terms cancel between the levels, so the matrix is
+    # diagonal and the sigma term is 40 w z0^2 / s^2, giving
+    # stderr = s / (z0 sqrt(40 w)) = 0.225419 mV.
+    inputs = [-1e-3] * 20 + [1e-3] * 20
+    ones = [1] * 3 + [0] * 17 + [1] * 17 + [0] * 3
+    fit = noisefit.probit_fit(inputs, ones)
+
+    z0 = -stats.norm.ppf(0.15)
+    s = 1e-3 / z0
+    w = stats.norm.pdf(z0) ** 2 / (0.15 * 0.85)
+    expected = s / (z0 * math.sqrt(40 * w))
+    assert expected == pytest.approx(0.225419e-3, rel=1e-6, abs=0)
+    assert fit.sigma_stderr == pytest.approx(expected, rel=1e-9, abs=0)
+
+
 def test_karber_centre_of_a_step():
     inputs = np.linspace(-1, 1, 21)
     assert noisefit.karber_centre(inputs, (inputs > 0.25).astype(int)) == pytest.approx(0.25,
@@ -213,6 +231,18 @@ def test_band_density_edges():
     for band in [(0.0, 10 * BIN), (-BIN, 10 * BIN), (2 * BIN, nyquist), (10 * BIN, 2 * BIN)]:
         with pytest.raises(FitError, match="outside the record"):
             noisefit.band_density(SEQUENCE, STEP, band, 512)
+
+
+@pytest.mark.parametrize("frequency, density", [
+    ([1e6],           [2e-16]),
+    ([1e6, 1e9],      [2e-16, 2e-16, 2e-16]),
+    ([1e6, 1e9, 1e8], [2e-16, 2e-16, 2e-16]),
+])
+def test_spectrum_in_band_refuses_a_bad_table(frequency, density):
+    # the band lies inside the table's first and last frequency, so only the table check can refuse it
+    band = (frequency[0], frequency[-1])
+    with pytest.raises(FitError, match="frequencies must rise"):
+        noisefit.spectrum_in_band(frequency, density, band)
 
 
 def test_trnoise_shape_matches_its_integral():

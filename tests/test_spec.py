@@ -86,6 +86,11 @@ def bits(resolution, comparisons):
 
 NOISE_SIZING = "min    = 0.9\nmax    = 1.1"
 SS_COLD = 'name    = "ss_cold"\nprocess = "ss"\nvdd     = 1.08'
+SNDR_POINTS = "sndr_points       = 64"
+TT_TEMP = "temp    = 27\n"
+SNDR_MARGIN = "sndr_margin_db         = 2.0"
+ALLOT = "# Allotments that sizing works to"
+SECOND_DNL = '[[row]]\nname   = "dnl"\nfigure = "linearity.dnl_lsb"\nmax    = 0.4\n\n'
 
 
 @pytest.mark.parametrize("edits", [
@@ -100,6 +105,10 @@ SS_COLD = 'name    = "ss_cold"\nprocess = "ss"\nvdd     = 1.08'
     [("common_mode_high       = 0.98", "common_mode_high       = 1.0")],
     [("common_mode_low        = 0.5", "common_mode_low        = 0.97")],
     [("seed   = 1", "seed   = 0")],
+    [(SNDR_POINTS, "sndr_points       = 8")],
+    [(TT_TEMP, "temp    = -55\n")],
+    [(TT_TEMP, "temp    = 175\n")],
+    [(SNDR_MARGIN, "sndr_margin_db         = 0.0")],
 ])
 def test_spec_at_its_limits_reads(tmp_path, edits):
     assert isinstance(spec.load(variant(tmp_path, edits)), spec.Spec)
@@ -128,6 +137,17 @@ def test_spec_at_its_limits_reads(tmp_path, edits):
     ([("seed   = 1", "seed   = -1")], "search.seed: Input should be greater than or equal to 0"),
     ([('name    = "ff_hot"', 'name    = "ss_cold"')], "crossing: name repeated"),
     ([('name    = "ff_hot"', 'name    = "tt"')], "crossing: name repeated"),
+    ([("full_scale_lsb    = 256", "full_scale_lsb    = 128")],
+     "converter.full_scale_lsb: must be 2**resolution_bits"),
+    ([(ALLOT, SECOND_DNL + ALLOT)], "row: name repeated"),
+    ([(SNDR_POINTS, "sndr_points       = 7")],
+     "converter.sndr_points: Input should be greater than or equal to 8"),
+    ([(TT_TEMP, "temp    = -55.1\n")],
+     "corner.0.temp: Input should be greater than or equal to -55"),
+    ([(TT_TEMP, "temp    = 175.1\n")],
+     "corner.0.temp: Input should be less than or equal to 175"),
+    ([(SNDR_MARGIN, "sndr_margin_db         = -0.1")],
+     "allot.sndr_margin_db: Input should be greater than or equal to 0"),
 ])
 def test_spec_past_its_limits_fails_with_one_line(tmp_path, edits, line):
     path = variant(tmp_path, edits)

@@ -46,13 +46,20 @@ TRANSRESISTANCE = 1e3        # ohm
 STEPS_PER_TINT  = 4          # NT = T_int / STEPS_PER_TINT
 INTERVAL_MIN    = 1e-12      # s
 INTERVAL_MAX    = 40e-12     # s
-DECISION_TIMES  = 6          # transient stop, in decision instants
-PILOT_LEVELS    = 5          # halvings either side, per previous state
+TRAIN_HIGH      = 2.0        # clock high, in decision instants
+TRAIN_LOW       = 1.0        # clock low for reset and the input step, in decision instants
+RESET_MIN       = 0.5e-9     # s, shortest clock low
+PILOT_LEVELS    = 5          # halvings either side of each threshold
 PILOT_SPAN      = 5.0        # predicted sigmas either side
-MAIN_COUNT      = 36         # decisions per previous state
-MAIN_SPAN       = 3.0        # pilot sigmas either side
-REFINE_COUNT    = 18         # decisions per separated state
-REFINE_SPAN     = 2.0        # gaps either side
+PILOT_REPEATS   = 2          # passes over the pilot inputs
+CHUNK_COUNT     = 80         # decisions a train after the pilot
+RING_SPAN       = (0.8, 2.4) # fitted sigmas either side of the centre, inner and outer
+COUNT_MAX       = 640        # decisions at most, pilot included
+STDERR_TARGET   = 0.10       # standard error over sigma
+ORDER_SEED      = 20261224   # input order of every train
+NOISE_SEED      = 20261225   # noise samples of every train
+NOISE_BEFORE    = 2          # noise samples before each clock edge
+NOISE_AFTER     = 3.0        # noise window after each clock edge, in integration times
 UNDECIDED_MAX   = 0.05       # share of decisions
 
 RATIO_TOP       = 0.1        # band top, in 1/NT
@@ -110,24 +117,26 @@ def corner_from_environment() -> Corner:
         raise BenchError(f"signoff environment: {error}") from None
 
 
-def conversion(design: Path) -> tuple[float, list[float]]:
-    """The LSB's denominator (levels + c_p units) and the common modes, relative to VDD."""
+def conversion(design: Path, corner: str) -> tuple[float, float]:
+    """The LSB's denominator (levels + c_p units) and the common mode of the corner, relative to VDD.
+
+    The common mode is the end of the design's range at which the sizing's equations put
+    the larger noise at this corner.
+    """
     path = design / "sizes.json"
     try:
-        entry = json.loads(path.read_text())["conversion"]
+        sizes = json.loads(path.read_text())
+        entry = sizes["conversion"]
         units = float(entry["levels"]) + float(entry["c_p_units"])
-        common_modes = [float(value) for value in entry["common_modes_rel"]]
+        low, high = (float(value) for value in entry["common_modes_rel"])
+        worse = sizes[CELL]["predictions"][corner]["noise_common_mode"]
     except FileNotFoundError:
         raise BenchError(f"{path}: missing") from None
     except (KeyError, TypeError, ValueError) as error:
-        raise BenchError(f"{path}: conversion entry unreadable ({error!r})") from None
-    if units <= 0 or not common_modes or not all(0 < value <= 1 for value in common_modes):
+        raise BenchError(f"{path}: conversion or {CELL} entry unreadable ({error!r})") from None
+    if units <= 0 or not 0 < low <= high <= 1 or worse not in ("low", "high"):
         raise BenchError(f"{path}: conversion entry out of range")
-
-    # figures are tagged by the common mode in tenths of a percent of VDD
-    if len({tag(value) for value in common_modes}) != len(common_modes):
-        raise BenchError(f"{path}: common modes {common_modes} share a tag")
-    return units, common_modes
+    return units, low if worse == "low" else high
 
 
 def tag(relative: float) -> str:
@@ -254,28 +263,69 @@ def clock_grid(interval: float) -> tuple[float, float]:
     return 3.5 * interval, max(1, round(CLOCK_RISE / interval)) * interval
 
 
-def decide(corner: Corner, vcm: float, plan: dict[int, np.ndarray], amplitude: float,
-           interval: float, stop: float, workdir: Path, name: str):
+def noise_windows(rng: np.random.Generator, amplitude: float, interval: float, edges: np.ndarray,
+                  t_int: float) -> str:
+    """PWL points of the input noise, trnoise's construction within a window at every clock edge.
+
+    Inside a window the noise is Gaussian samples of rms amplitude on the interval grid,
+    joined linearly as trnoise(amplitude interval 0 0) joins them, and outside it is zero.
+    The comparator only integrates its input after the edge, and a transient without
+    breakpoints between the windows takes a third of the steps.
+    """
+    points = []
+    for edge in edges:
+        first = math.floor(edge / interval) - NOISE_BEFORE
+        last = math.ceil((edge + NOISE_AFTER * t_int) / interval)
+        if points and first * interval <= float(points[-1].split()[0]):
+            raise BenchError("noise windows overlap; the clock period is too short")
+        values = rng.normal(0.0, amplitude, last - first - 1)
+        points.append(f"{first * interval:.6g} 0")
+        points += [f"{(first + 1 + k) * interval:.6g} {value:.6g}" for k, value in enumerate(values)]
+        points.append(f"{last * interval:.6g} 0")
+    return " ".join(points)
+
+
+def train(corner: Corner, vcm: float, inputs: np.ndarray, state: int, amplitude: float,
+          interval: float, instant: Instant, workdir: Path, name: str, seed: int,
+          options: str = "", max_step: float | None = None):
+    """One transient of clocked decisions, one a clock period, the input stepped while CLK is low.
+
+    The SR latch carries each decision into the next period, so a decision's previous state
+    is the outcome before it, and the first one follows the preset state.
+    """
     delay, rise = clock_grid(interval)
-    groups, inputs, states = [], [], []
-    for state, values in plan.items():
-        decisions = []
-        for value in values:
-            decisions.append(dict(index=len(inputs), input=f"{value:.9e}",
-                                  inp=f"{vcm + value / 2:.9g}", inn=f"{vcm - value / 2:.9g}"))
-            inputs.append(float(f"{value:.9e}"))
-            states.append(state)
-        groups.append(dict(state=state, decisions=decisions))
-    output = simulate("decide.sp.j2", workdir, name, header=corner.header,
-                      netlist=corner.netlist, vcm=f"{vcm:.9g}", delay=f"{delay:.6g}",
-                      rise=f"{rise:.6g}", amplitude=f"{amplitude:.6g}",
-                      interval=f"{interval:.6g}", stop=f"{stop:.6g}",
-                      settled=SETTLED * corner.vdd, groups=groups)
+    high = max(TRAIN_HIGH * instant.t_decision, 4 * rise)
+    low = max(TRAIN_LOW * instant.t_decision, RESET_MIN)
+    high, low = (round(value / interval) * interval for value in (high, low))
+    period = high + low + 2 * rise
+    decisions, inp, inn = [], [], []
+    for index, value in enumerate(inputs):
+        start = delay + index * period
+        step = start - low / 2 - rise
+        for points, level in ((inp, vcm + value / 2), (inn, vcm - value / 2)):
+            if index:
+                points.append(f"{step:.6g} {points[-1].split()[1]}")
+                points.append(f"{step + rise:.6g} {level:.9g}")
+            else:
+                points.append(f"0 {level:.9g}")
+        decisions.append(dict(index=index, input=f"{value:.9e}", sample=f"{start + rise + high - interval:.6g}"))
+    stop = delay + len(inputs) * period
+    edges = delay + period * np.arange(len(inputs))
+    noise = noise_windows(np.random.default_rng(seed), amplitude, interval, edges, instant.t_int)
+    output = simulate("train.sp.j2", workdir, name, header=corner.header, netlist=corner.netlist,
+                      delay=f"{delay:.6g}", rise=f"{rise:.6g}", high=f"{high:.6g}",
+                      period=f"{period:.6g}", noise=noise,
+                      interval=f"{interval:.6g}", inp=" ".join(inp), inn=" ".join(inn),
+                      outp=f"{state * corner.vdd:.6g}", outn=f"{(1 - state) * corner.vdd:.6g}",
+                      stop=f"{stop:.6g}", decisions=decisions, options=options,
+                      tmax="" if max_step is None else f" 0 {max_step:.6g}")
     echoed, outp, settled = noisefit.parse_decisions(output, len(inputs))
-    if not np.allclose(echoed, inputs, rtol=1e-6, atol=1e-12):
+    if not np.allclose(echoed, [float(d["input"]) for d in decisions], rtol=1e-6, atol=1e-12):
         raise BenchError(f"{name}: echoed inputs differ from the plan")
+    outcomes = (outp > corner.vdd / 2).astype(int)
+    states = np.concatenate([[state], outcomes[:-1]]).astype(int)
     decided = settled >= SETTLED * corner.vdd
-    return np.array(inputs), (outp > corner.vdd / 2).astype(int), np.array(states), decided
+    return np.array([float(d["input"]) for d in decisions]), outcomes, states, decided
 
 
 def noise_ratio(corner: Corner, vcm: float, instant: Instant, static: Static,
@@ -299,44 +349,39 @@ def noise_ratio(corner: Corner, vcm: float, instant: Instant, static: Static,
     return measured / expected
 
 
-def pilot_centres(pilot, predicted: float) -> tuple[dict[int, float], float]:
-    """Centre of each previous state's transition and the noise scale of the main sweep.
+def pilot_scale(inputs, outcomes, predicted: float) -> tuple[float, float]:
+    """Centre and noise scale of the pilot, pooled over the previous states.
 
     The boxcar prediction can be several times the fitted noise when the input pair keeps
     integrating through a slow regeneration, so the scale comes from the pilot: its fit
     where the decisions overlap, else the gap where they separate.
     """
-    inputs, outcomes, states, _ = pilot
-    centres, sigmas, gaps = {}, [], []
-    for state in np.unique(states).tolist():
-        member = states == state
-        try:
-            gap = noisefit.separation(inputs[member], outcomes[member])
-        except noisefit.FitError:
-            raise BenchError(f"pilot after {state}: the transition lies outside "
-                             f"+-{PILOT_SPAN:g} predicted sigma") from None
-        if gap is None:
-            fit = noisefit.probit_fit(inputs[member], outcomes[member])
-            centres[state] = fit.offsets[0]
-            sigmas.append(fit.sigma)
-        else:
-            centres[state] = (gap[0] + gap[1]) / 2
-            gaps.append(gap[1] - gap[0])
-    scale = float(np.mean(sigmas)) if sigmas else min(gaps)
-    return centres, min(scale, PILOT_SPAN * predicted / MAIN_SPAN)
+    try:
+        gap = noisefit.separation(inputs, outcomes)
+    except noisefit.FitError:
+        raise BenchError(f"pilot: the transition lies outside +-{PILOT_SPAN:g} predicted sigma") from None
+    if gap is None:
+        fit = noisefit.probit_fit(inputs, outcomes)
+        centre, scale = fit.offsets[0], fit.sigma
+    else:
+        centre, scale = (gap[0] + gap[1]) / 2, gap[1] - gap[0]
+    return centre, min(scale, PILOT_SPAN * predicted / RING_SPAN[1])
 
 
-def separated(inputs, outcomes, states) -> dict[int, tuple[float, float]]:
-    gaps = {}
-    for state in np.unique(states).tolist():
-        member = states == state
-        try:
-            gap = noisefit.separation(inputs[member], outcomes[member])
-        except noisefit.FitError:
-            raise BenchError(f"sweep after {state}: decisions of one kind only") from None
-        if gap is not None:
-            gaps[state] = gap
-    return gaps
+def ring(count: int) -> np.ndarray:
+    """Inputs in sigmas, evenly over RING_SPAN on both sides of the centre.
+
+    The middle carries little information on the width of a probit transition, so the
+    inputs leave it out. The fit's standard error then needs about 0.73 of the decisions
+    that an even sweep over +-2 sigma needs.
+    """
+    half = np.linspace(RING_SPAN[0], RING_SPAN[1], count // 2)
+    return np.concatenate([-half[::-1], half])
+
+
+def ordered(values: np.ndarray, seed: int) -> np.ndarray:
+    """The inputs of a train in a fixed shuffled order, so that both previous states occur."""
+    return np.random.default_rng(seed).permutation(values)
 
 
 # ----------------------------------------------------------------------
@@ -353,34 +398,38 @@ def common_mode(corner: Corner, relative: float, lsb: float, devices: list[str])
     interval = min(max(instant.t_int / STEPS_PER_TINT, INTERVAL_MIN), INTERVAL_MAX)
     amplitude = noisefit.trnoise_amplitude(static.density, interval)
     predicted = noisefit.predicted_sigma(static.density, instant.t_int)
-    delay, rise = clock_grid(interval)
-    stop = delay + rise + DECISION_TIMES * max(instant.t_decision, 100e-12)
 
-    # pilot on halving steps about each threshold, then the main sweep about its centre
+    # pilot on halving steps about both thresholds, then trains about its centre
     steps = PILOT_SPAN * predicted * 0.5 ** np.arange(PILOT_LEVELS)
-    pilot = {state: threshold + np.concatenate([-steps, steps[::-1]])
-             for state, threshold in instant.thresholds.items()}
-    first = decide(corner, vcm, pilot, amplitude, interval, stop, workdir, "pilot")
-    centres, scale = pilot_centres(first, predicted)
-    main = {state: centre + MAIN_SPAN * scale * np.linspace(-1, 1, MAIN_COUNT)
-            for state, centre in centres.items()}
-    second = decide(corner, vcm, main, amplitude, interval, stop, workdir, "main")
+    pilot = np.concatenate([threshold + np.concatenate([-steps, steps[::-1]])
+                            for threshold in instant.thresholds.values()] * PILOT_REPEATS)
+    runs = [train(corner, vcm, ordered(pilot, ORDER_SEED), 1, amplitude, interval, instant,
+                  workdir, "pilot", NOISE_SEED)]
+    centre, span = pilot_scale(runs[0][0], runs[0][1], predicted)
 
-    runs = [first, second]
+    # each train spreads its inputs over the pooled fit so far, until the fit is tight enough
+    while True:
+        inputs = ordered(centre + span * ring(CHUNK_COUNT), ORDER_SEED + len(runs))
+        runs.append(train(corner, vcm, inputs, int(runs[-1][1][-1]), amplitude, interval, instant,
+                          workdir, f"train{len(runs)}", NOISE_SEED + len(runs)))
+        inputs, outcomes, states, decided = (np.concatenate(part) for part in zip(*runs))
+        last = inputs.size + CHUNK_COUNT > COUNT_MAX
+        try:
+            fit = noisefit.probit_fit(inputs, outcomes, states)
+        except noisefit.FitError:
+            # a previous state whose decisions still separate needs more decisions
+            if last:
+                raise
+            pooled = noisefit.probit_fit(inputs, outcomes)
+            centre, span = pooled.offsets[0], pooled.sigma
+            continue
+        if fit.sigma_stderr <= STDERR_TARGET * fit.sigma or last:
+            break
+        centre, span = float(np.mean(list(fit.offsets.values()))), fit.sigma
 
-    # a state whose decisions still separate gets a finer sweep across the gap
-    pooled = [np.concatenate(part) for part in zip(first, second)]
-    gaps = separated(*pooled[:3])
-    if gaps:
-        refine = {state: (low + high) / 2 + REFINE_SPAN * (high - low) *
-                  np.linspace(-1, 1, REFINE_COUNT) for state, (low, high) in gaps.items()}
-        runs.append(decide(corner, vcm, refine, amplitude, interval, stop, workdir, "refine"))
-
-    inputs, outcomes, states, decided = (np.concatenate(part) for part in zip(*runs))
     if np.mean(~decided) > UNDECIDED_MAX:
         raise BenchError(f"{label}: {np.sum(~decided)} of {decided.size} decisions unsettled "
-                         f"by {stop * 1e9:.2f} ns")
-    fit = noisefit.probit_fit(inputs, outcomes, states)
+                         f"by the end of the clock's high phase")
     return dict(tag=label, vcm=vcm, instant=instant, static=static, interval=interval,
                 amplitude=amplitude, predicted=predicted, fit=fit,
                 undecided=int(np.sum(~decided)), workdir=workdir)
@@ -391,39 +440,42 @@ def common_mode(corner: Corner, relative: float, lsb: float, devices: list[str])
 # ----------------------------------------------------------------------
 
 def main(argv: list[str]) -> int:
-    if len(argv) != 2:
-        print("usage: run.py DESIGN_FOLDER", file=sys.stderr)
+    global NOISE_SEED
+    if len(argv) == 4 and argv[2] == "--noise-seed" and argv[3].isdigit():
+        NOISE_SEED = int(argv[3])
+    elif len(argv) != 2:
+        print("usage: run.py DESIGN_FOLDER [--noise-seed N]", file=sys.stderr)
         return 2
     try:
         corner = corner_from_environment()
-        units, common_modes = conversion(Path(argv[1]))
+        units, relative = conversion(Path(argv[1]), corner.name)
         lsb = corner.vdd / units
         devices = input_devices(corner.netlist.read_text())
 
-        results = [common_mode(corner, relative, lsb, devices) for relative in common_modes]
-        sigmas = {result["tag"]: result["fit"].sigma / lsb for result in results}
-        worst_tag, sigma_lsb = noisefit.worst(sigmas)
-        worst = next(result for result in results if result["tag"] == worst_tag)
-        ratio = noise_ratio(corner, worst["vcm"], worst["instant"], worst["static"], devices,
-                            worst["amplitude"], worst["interval"], worst["workdir"])
+        result = common_mode(corner, relative, lsb, devices)
+        sigma_lsb = result["fit"].sigma / lsb
+        ratio = noise_ratio(corner, result["vcm"], result["instant"], result["static"], devices,
+                            result["amplitude"], result["interval"], result["workdir"])
     except (BenchError, noisefit.FitError, OSError) as error:
         print(f"comp_noise {os.environ.get('SIGNOFF_CORNER', '?')}: {error}", file=sys.stderr)
         return 1
 
-    for result in results:
-        tag, fit, instant = result["tag"], result["fit"], result["instant"]
-        print(f"sigma_lsb_{tag} = {sigmas[tag]:.4f}")
-        print(f"sigma_stderr_lsb_{tag} = {fit.sigma_stderr / lsb:.4f}")
-        print(f"predicted_lsb_{tag} = {result['predicted'] / lsb:.4f}")
-        print(f"offset_{tag}_mv = {1e3 * (fit.offsets[0] + fit.offsets[1]) / 2:.3f}")
-        print(f"hysteresis_{tag}_mv = {1e3 * (fit.offsets[0] - fit.offsets[1]):.3f}")
-        print(f"density_{tag}_nv = {1e9 * math.sqrt(result['static'].density):.3f}")
-        print(f"t_int_{tag}_ps = {1e12 * instant.t_int:.2f}")
-        print(f"t_decision_{tag}_ps = {1e12 * instant.t_decision:.1f}")
-        print(f"interval_{tag}_ps = {1e12 * result['interval']:.3f}")
-        print(f"undecided_{tag} = {result['undecided']}")
+    tag, fit, instant = result["tag"], result["fit"], result["instant"]
     print(f"sigma_lsb = {sigma_lsb:.4f}")
+    print(f"sigma_stderr_lsb = {fit.sigma_stderr / lsb:.4f}")
+    print(f"sigma_stderr_pct = {100 * fit.sigma_stderr / fit.sigma:.1f}")
+    print(f"decisions = {fit.count}")
+    print(f"common_mode_rel = {relative:.6f}")
+    print(f"predicted_lsb = {result['predicted'] / lsb:.4f}")
+    print(f"offset_mv = {1e3 * (fit.offsets[0] + fit.offsets[1]) / 2:.3f}")
+    print(f"hysteresis_mv = {1e3 * (fit.offsets[0] - fit.offsets[1]):.3f}")
+    print(f"density_nv = {1e9 * math.sqrt(result['static'].density):.3f}")
+    print(f"t_int_ps = {1e12 * instant.t_int:.2f}")
+    print(f"t_decision_ps = {1e12 * instant.t_decision:.1f}")
+    print(f"interval_ps = {1e12 * result['interval']:.3f}")
+    print(f"undecided = {result['undecided']}")
     print(f"trnoise_ratio = {ratio:.4f}")
+    print(f"noise_seed = {NOISE_SEED}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(item.ru_utime + item.ru_stime for item in usage):.1f}")
     return 0

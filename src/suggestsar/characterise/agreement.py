@@ -7,6 +7,7 @@ import argparse
 import csv
 import json
 import math
+import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -200,6 +201,32 @@ def load_weights(path) -> list[int]:
         raise _fail(path, f"no switched weights ({error!r})") from None
 
 
+# Standard errors that benches print beside a row's figure, in each corner's command log
+STDERRS = {"comp_noise": ("comp_noise", "sigma_stderr_lsb")}
+TIE_SPREAD = 3.0
+
+
+def load_stderrs(signoff_dir) -> dict[str, dict[str, float]]:
+    """Standard error of each row's figure per corner, where its bench prints one."""
+    found = {}
+    for row, (bench, name) in STDERRS.items():
+        folder = Path(signoff_dir) / "spec" / bench
+        if not folder.is_dir():
+            continue
+        for log in sorted(folder.glob("*/command.log")):
+            matches = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", _text(log), re.MULTILINE)
+            if len(matches) != 1:
+                raise _fail(log, f"{name} printed {len(matches)} times, not once")
+            try:
+                value = float(matches[0])
+            except ValueError:
+                raise _fail(log, f"{name} {matches[0]!r} is not a number") from None
+            if not math.isfinite(value) or value < 0:
+                raise _fail(log, f"{name} {value} is not a finite number >= 0")
+            found.setdefault(row, {})[log.parent.name] = value
+    return found
+
+
 # ----------------------------------------------------------------------
 # Comparison
 # ----------------------------------------------------------------------
@@ -218,13 +245,29 @@ def ratio_ok(predicted: float, measured: float, factor: float) -> bool:
     return (1 - ROUNDING) / factor <= ratio <= factor * (1 + ROUNDING)
 
 
-def extremes(values: dict[str, float]) -> tuple[set[str], set[str]]:
+def extremes(values: dict[str, float], stderrs: dict[str, float] | None = None
+             ) -> tuple[set[str], set[str]]:
+    """Corners holding the greatest and the least value.
+
+    With standard errors, a corner within TIE_SPREAD standard errors of their difference
+    from the greatest (or least) ties with it, because such corners cannot be ranked.
+    """
     if not values:
         raise AgreementError("extremes: no values")
-    greatest = max(values.values())
-    least = min(values.values())
-    return ({corner for corner, value in values.items() if value == greatest},
-            {corner for corner, value in values.items() if value == least})
+    stderrs = stderrs or {}
+    for corner in values:
+        error = stderrs.get(corner, 0.0)
+        if not _number(error) or not math.isfinite(error) or error < 0:
+            raise AgreementError(f"extremes: standard error {error!r} at {corner} is not a finite number >= 0")
+    top = max(values, key=values.get)
+    bottom = min(values, key=values.get)
+
+    def tied(corner, other):
+        spread = TIE_SPREAD * math.hypot(stderrs.get(corner, 0.0), stderrs.get(other, 0.0))
+        return abs(values[corner] - values[other]) <= spread
+
+    return ({corner for corner in values if values[corner] == values[top] or tied(corner, top)},
+            {corner for corner in values if values[corner] == values[bottom] or tied(corner, bottom)})
 
 
 @dataclass(frozen=True)
@@ -243,7 +286,7 @@ class Outcome:
         return self.extremes_agree is not None
 
 
-def _compare_one(factor, prediction: Prediction, measured) -> Outcome:
+def _compare_one(factor, prediction: Prediction, measured, stderrs=None) -> Outcome:
     row = measured.get(prediction.row) if prediction.row else None
     if row is None:
         return Outcome(prediction, None, {}, (), None, NOT_MEASURED)
@@ -256,7 +299,9 @@ def _compare_one(factor, prediction: Prediction, measured) -> Outcome:
     agree = greatest = least = None
     if len(shared) >= 2:
         predicted_high, predicted_low = extremes({c: prediction.values[c] for c in shared})
-        measured_high, measured_low = extremes({c: row[c] for c in shared})
+        errors = (stderrs or {}).get(prediction.row, {})
+        measured_high, measured_low = extremes({c: row[c] for c in shared},
+                                               {c: errors[c] for c in shared if c in errors})
         agree = bool(predicted_high & measured_high) and bool(predicted_low & measured_low)
         greatest = (predicted_high, measured_high)
         least = (predicted_low, measured_low)
@@ -271,8 +316,8 @@ def _compare_one(factor, prediction: Prediction, measured) -> Outcome:
                    outside, agree, status, greatest, least)
 
 
-def compare(factor, predictions, measured) -> list[Outcome]:
-    return [_compare_one(factor, prediction, measured) for prediction in predictions]
+def compare(factor, predictions, measured, stderrs=None) -> list[Outcome]:
+    return [_compare_one(factor, prediction, measured, stderrs) for prediction in predictions]
 
 
 # ----------------------------------------------------------------------
@@ -398,7 +443,7 @@ def main(argv=None) -> int:
         if arguments.sizes:
             measured.update(load_spreads(arguments.signoff_dir, load_weights(arguments.sizes)))
         pending = load_pending(arguments.pending) if arguments.pending else {}
-        outcomes = compare(factor, predictions, measured)
+        outcomes = compare(factor, predictions, measured, load_stderrs(arguments.signoff_dir))
     except AgreementError as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 2

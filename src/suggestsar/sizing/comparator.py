@@ -259,6 +259,7 @@ def summarise(found) -> dict:
         entry["lsb_mv"] = round(step * 1e3, 4)
     for entry in predictions.values():
         entry["sigma_lsb"] = max(entry["sigma_lsb_low_cm"], entry["sigma_lsb_high_cm"])
+        entry["noise_common_mode"] = "high" if entry["sigma_lsb_high_cm"] > entry["sigma_lsb_low_cm"] else "low"
         entry["delay_ns"] = max(entry["delay_ns_low_cm"], entry["delay_ns_high_cm"])
         entry["energy_fj"] = max(entry["energy_fj_low_cm"], entry["energy_fj_high_cm"])
     return predictions
