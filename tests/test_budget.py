@@ -241,3 +241,18 @@ def test_given_weights_get_their_own_time_constant(hub, kit_model):
     given = budget.budget(hub, HUB, [56, 32, 16, 10, 6, 4, 2, 1], cap_model=kit_model,
                           legal_side_um=2.4, grid_um=0.005)
     assert given["corners"]["tt"]["dac_tau_ns"] == pytest.approx(11.81, abs=0.01)
+
+
+def test_weights_checked_once(hub, monkeypatch):
+    from suggestsar.core import loop
+    check = loop.check_weights
+    full = []
+
+    def counting(weights):
+        if not isinstance(weights, loop.Weights):
+            full.append(tuple(weights))
+        return check(weights)
+
+    monkeypatch.setattr(loop, "check_weights", counting)
+    budget.budget(hub, HUB)
+    assert full == [(64, 30, 16, 8, 4, 2, 2, 1)]

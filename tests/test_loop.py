@@ -86,3 +86,11 @@ def test_a_missing_code_reads_minus_one():
     codes = codes[codes != 3]
     dnl, _ = loop.linearity(codes, 4, 8)
     assert dnl[2] == pytest.approx(-1.0)
+
+
+def test_checked_weights_pass_straight_through():
+    checked = loop.check_weights([56, 32, 16, 10, 6, 4, 2, 1])
+    assert isinstance(checked, loop.Weights) and checked == DRAFT
+    assert loop.check_weights(checked) is checked
+    with pytest.raises(ValueError, match="even"):
+        loop.check_weights((55, 33, 16, 10, 6, 4, 2, 1))

@@ -44,7 +44,7 @@ def test_worst_dnl_sigma_close_to_all_units_switched():
     assert sigma == pytest.approx(math.sqrt(127) * 0.01, rel=0.05)
 
 
-# Weights (2, 1) by hand. Each side holds four one-unit groups, high h, low l, the one-unit
+# Weights (2, 1) in closed form. Each side holds four one-unit groups, high h, low l, the one-unit
 # weight u and the dummy d, so every group error (named after its group) has sigma s. With
 # r = 1 / (4 + c_p) and E the error sum of a side, each transition moves to first order by
 #   T1 = -l_p - h_n - u_n + r E_p + 2r E_n      T5 = h_p + l_n - u_n - r E_p

@@ -102,8 +102,6 @@ SECOND_DNL = '[[row]]\nname   = "dnl"\nfigure = "linearity.dnl_lsb"\nmax    = 0.
     [("vdd     = 1.2\n", "vdd     = 1.5\n")],
     [(SS_COLD, SS_COLD.replace("1.08", "1.5"))],
     [(NOISE_SIZING, "min    = 1.0\nmax    = 1.0")],
-    [("common_mode_high       = 0.98", "common_mode_high       = 1.0")],
-    [("common_mode_low        = 0.5", "common_mode_low        = 0.97")],
     [("seed   = 1", "seed   = 0")],
     [(SNDR_POINTS, "sndr_points       = 8")],
     [(TT_TEMP, "temp    = -55\n")],
@@ -130,10 +128,6 @@ def test_spec_at_its_limits_reads(tmp_path, edits):
      "crossing.0.vdd: Input should be less than or equal to 1.5"),
     ([(NOISE_SIZING, "min    = 1.1\nmax    = 1.0")], "row.7.min: above max"),
     ([(NOISE_SIZING, "min    = 1.1000001\nmax    = 1.1")], "row.7.min: above max"),
-    ([("common_mode_high       = 0.98", "common_mode_high       = 1.01")],
-     "allot.common_mode_high: Input should be less than or equal to 1"),
-    ([("common_mode_low        = 0.5", "common_mode_low        = 0.98")],
-     "allot.common_mode_low: not below common_mode_high"),
     ([("seed   = 1", "seed   = -1")], "search.seed: Input should be greater than or equal to 0"),
     ([('name    = "ff_hot"', 'name    = "ss_cold"')], "crossing: name repeated"),
     ([('name    = "ff_hot"', 'name    = "tt"')], "crossing: name repeated"),
@@ -154,3 +148,11 @@ def test_spec_past_its_limits_fails_with_one_line(tmp_path, edits, line):
     with pytest.raises(spec.SpecError) as error:
         spec.load(path)
     assert str(error.value) == f"{path}: {line}"
+
+
+@pytest.mark.parametrize("key", ["common_mode_low", "common_mode_high"])
+def test_monotonic_common_mode_keys_refused(tmp_path, key):
+    # the common mode of every comparison now comes from the trellis step, not from [allot]
+    path = variant(tmp_path, [("[allot]\n", f"[allot]\n{key} = 0.5\n")])
+    with pytest.raises(spec.SpecError, match=f"allot.{key}"):
+        spec.load(path)

@@ -86,8 +86,6 @@ class Allot(Strict):
     comparator_decision_ns: float = Field(gt=0)
     decision_input_lsb: float = Field(gt=0)
     output_load_ff: float = Field(ge=0)
-    common_mode_low: float = Field(gt=0, lt=1)
-    common_mode_high: float = Field(gt=0, le=1)
     top_plate_units: float = Field(ge=0)
     noise_total_lsb: float = Field(gt=0)
     sndr_margin_db: float = Field(ge=0)
@@ -132,8 +130,6 @@ class Spec(Strict):
             for c in r.corners or []:
                 if c not in names:
                     raise ValueError(f"row.corners: {c} is no corner")
-        if self.allot.common_mode_low >= self.allot.common_mode_high:
-            raise ValueError("allot.common_mode_low: not below common_mode_high")
         return self
 
     def corner_named(self, name: str) -> Corner:

@@ -180,13 +180,8 @@ def _record(path: Path) -> tuple[np.ndarray, np.ndarray]:
     return dnl, inl
 
 
-def spreads(folder) -> dict[str, dict[str, float]]:
-    """Largest standard deviation over the codes, across the samples of every corner.
-
-    folder holds one CORNER_sample_N run folder a sample, each with the bench's record.
-    A corner with fewer than two samples, or a sample folder without its record, is an error.
-    """
-    folder = Path(folder)
+def _runs(folder: Path) -> dict[str, list[Path]]:
+    """Record paths of every sample folder, by corner."""
     runs: dict[str, list[Path]] = {}
     for path in sorted(folder.iterdir()) if folder.is_dir() else []:
         found = SAMPLE.match(path.name)
@@ -194,9 +189,18 @@ def spreads(folder) -> dict[str, dict[str, float]]:
             runs.setdefault(found["corner"], []).append(path / RECORD)
     if not runs:
         raise LinearityError(f"{folder}: no sample folders of the linearity bench")
+    return runs
 
+
+def spreads(folder) -> dict[str, dict[str, float]]:
+    """Largest standard deviation over the codes, across the samples of every corner.
+
+    folder holds one CORNER_sample_N run folder a sample, each with the bench's record.
+    A corner with fewer than two samples, or a sample folder without its record, is an error.
+    """
+    folder = Path(folder)
     measured = {"dnl_sigma": {}, "inl_sigma": {}}
-    for corner, paths in runs.items():
+    for corner, paths in _runs(folder).items():
         if len(paths) < 2:
             raise LinearityError(f"{folder}: {len(paths)} sample at {corner}, at least two are needed")
         records = [_record(path) for path in paths]
@@ -232,16 +236,9 @@ def capacitance_figures(folder, weights) -> dict[str, dict[str, float]]:
                for level in ("VDD", "VSS")] + [f"P{len(weights)}_1"]
     switched = [f"P{k}_{w}_{level}" for k, w in enumerate(weights[:-1], 1)
                 for level in ("VDD", "VSS")] + [f"P{len(weights)}_1"]
-    folder = Path(folder)
     found = {"unit_cap": {}, "array_cap": {}}
-    by_corner: dict[str, list[dict]] = {}
-    for path in sorted(folder.iterdir()) if folder.is_dir() else []:
-        match = SAMPLE.match(path.name)
-        if match and path.is_dir():
-            by_corner.setdefault(match["corner"], []).append(_capacitances(path / RECORD))
-    if not by_corner:
-        raise LinearityError(f"{folder}: no sample folders of the linearity bench")
-    for corner, records in by_corner.items():
+    for corner, paths in _runs(Path(folder)).items():
+        records = [_capacitances(path) for path in paths]
         try:
             units = [np.mean([caps[port] for port in singles]) for caps in records]
             arrays = [sum(caps[port] for port in switched) + unit for caps, unit in zip(records, units)]

@@ -29,8 +29,18 @@ class Array:
                 + self.dummy[side] + self.parasitic)
 
 
-def check_weights(weights) -> tuple[int, ...]:
-    """Even weights first, then one unit; every weight a positive integer."""
+class Weights(tuple):
+    """Switched weights that check_weights has passed."""
+
+
+def check_weights(weights) -> Weights:
+    """Even weights first, then one unit; every weight a positive integer.
+
+    Weights already checked pass straight through, so a value checked where it
+    enters can be handed down without being checked again.
+    """
+    if isinstance(weights, Weights):
+        return weights
     weights = tuple(int(w) for w in weights)
     if len(weights) < 2:
         raise ValueError("weights: at least two are needed")
@@ -39,7 +49,7 @@ def check_weights(weights) -> tuple[int, ...]:
     for w in weights[:-1]:
         if w <= 0 or w % 2:
             raise ValueError(f"weights: {w} is not a positive even number")
-    return weights
+    return Weights(weights)
 
 
 def nominal(weights, parasitic: float = 0.0) -> Array:
