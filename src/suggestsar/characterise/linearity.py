@@ -12,9 +12,10 @@ from pathlib import Path
 import numpy as np
 
 from ..core import loop
+from ..sizing import cdac
 
 SIDES  = {"P": "p", "N": "n"}
-TOPS   = {"P": "CTOPP", "N": "CTOPN"}
+TOPS   = cdac.TOPS
 
 PER_LSB = 256                   # ramp points a nominal LSB
 
@@ -58,11 +59,7 @@ def design(sizes: dict) -> tuple[tuple[int, ...], list[str]]:
         ports = [g["port"] for g in groups if not g.get("extra")]
     except (KeyError, TypeError, ValueError) as error:
         raise LinearityError(f"sizes.json: no usable weights or sar8_cdac groups ({error})") from None
-    wanted = []
-    for side in SIDES:
-        for step, weight in enumerate(weights[:-1], start=1):
-            wanted += [f"{side}{step}_{weight}_VDD", f"{side}{step}_{weight}_VSS"]
-        wanted.append(f"{side}{len(weights)}_1")
+    wanted = [g["port"] for g in cdac.groups(weights) if not g.get("extra")]
     if sorted(ports) != sorted(wanted):
         missing = sorted(set(wanted) - set(ports))
         extra = sorted(set(ports) - set(wanted))
@@ -115,9 +112,9 @@ def array(weights, caps: dict[str, float]) -> loop.Array:
     high, low, last, fixed = {}, {}, {}, {}
     for side, key in SIDES.items():
         try:
-            high[key] = np.array([caps[f"{side}{k}_{w}_VDD"] for k, w in enumerate(weights[:-1], 1)])
-            low[key] = np.array([caps[f"{side}{k}_{w}_VSS"] for k, w in enumerate(weights[:-1], 1)])
-            last[key] = caps[f"{side}{len(weights)}_1"]
+            high[key] = np.array([caps[cdac.port(side, k, w, "VDD")] for k, w in enumerate(weights[:-1], 1)])
+            low[key] = np.array([caps[cdac.port(side, k, w, "VSS")] for k, w in enumerate(weights[:-1], 1)])
+            last[key] = caps[cdac.port(side, len(weights), 1)]
             total = caps[TOPS[side]]
         except KeyError as error:
             raise LinearityError(f"no capacitance measured for {error.args[0]}") from None
@@ -231,11 +228,9 @@ def capacitance_figures(folder, weights) -> dict[str, dict[str, float]]:
     groups plus one such unit for the extra unit, whose capacitance the bench
     cannot part from the top plate's parasitic.
     """
-    weights = loop.check_weights(weights)
-    singles = [f"P{k}_{w}_{level}" for k, w in enumerate(weights[:-1], 1) if w == 2
-               for level in ("VDD", "VSS")] + [f"P{len(weights)}_1"]
-    switched = [f"P{k}_{w}_{level}" for k, w in enumerate(weights[:-1], 1)
-                for level in ("VDD", "VSS")] + [f"P{len(weights)}_1"]
+    groups = [g for g in cdac.groups(weights) if g["side"] == "P" and not g.get("extra")]
+    singles = [g["port"] for g in groups if g["units"] == 1]
+    switched = [g["port"] for g in groups]
     found = {"unit_cap": {}, "array_cap": {}}
     for corner, paths in _runs(Path(folder)).items():
         records = [_capacitances(path) for path in paths]

@@ -136,13 +136,14 @@ def place(groups: list[dict], columns: int, rows: int) -> dict[tuple[int, int], 
     nets: dict[tuple[int, int], str] = {}
     for count, step in order:
         size = len(remaining)
-        picks = sorted({min(size - 1, int((k + 0.5) * size / count)) for k in range(count)})
         if step == order[-1][1]:
-            picks = list(range(size))
+            picks = set(range(size))
+        else:
+            picks = {min(size - 1, int((k + 0.5) * size / count)) for k in range(count)}
         if len(picks) != count:
             raise CdacLayoutError(f"step {step}: {len(picks)} pairs picked for {count}")
-        chosen = [remaining[k] for k in picks]
-        remaining = [pair for k, pair in enumerate(remaining) if k not in set(picks)]
+        chosen = [pair for k, pair in enumerate(remaining) if k in picks]
+        remaining = [pair for k, pair in enumerate(remaining) if k not in picks]
         first, second = (singles[0], singles[1]) if step is None else halves[step]
         for index, (site, mirror) in enumerate(chosen):
             a, b = (site, mirror) if index % 2 == 0 else (mirror, site)

@@ -24,8 +24,7 @@ def comparator(devices: dict, source: str) -> str:
 def cdac(entry: dict, source: str) -> str:
     from ..sizing import cdac as arrays
     arrays.check_groups(entry["groups"])
-    groups = [SimpleNamespace(extra=False, **g) if "extra" not in g else SimpleNamespace(**g)
-              for g in entry["groups"]]
+    groups = [SimpleNamespace(**{"extra": False, **g}) for g in entry["groups"]]
     return environment().get_template("sar8_cdac.spice.j2").render(
         source=source, side=f"{entry['unit']['side_um']:.3f}", ports=arrays.ports(entry),
         sides=arrays.SIDES, tops=arrays.TOPS, groups=groups, ring=entry["grid"]["ring"])
