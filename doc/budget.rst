@@ -8,41 +8,179 @@ Budget of hub8
 1. Allotments
 -------------
 
-`suggestsar budget specs/hub_8b.toml` splits the specification into the allotments that the later
-steps size to. The converter is judged at the LSB of its own array, VDD/(128 + c_p), with a full
-scale of 256 LSB, and c_p is the allotted 4 units until sar8_cdac is drawn. The allotments below
-are held in the [allot] table of the specification. The weights are chosen by core/weights.py
-for the slowest DAC that every step's redundancy allows, 64, 30, 16, 8, 4, 2, 2, 1
-(doc/trellis.rst). Before that choice the budget used the draft set 56, 32, 16, 10, 6, 4, 2, 1 of
-design review case R5, and the Monte Carlo of section 4 still uses it.
+`suggestsar budget specs/hub_8b.toml` derives every allotment from the rows of the specification
+and a few design margins, in one fixed order. The specification states only its converter,
+supply, corners, rows and search settings, so every figure in this section comes from the
+budget itself (run of `suggestsar budget specs/hub_8b.toml` on the commit that adds this
+section). The converter is judged at the LSB of its own array, VDD/(128 + c_p), with a full scale
+of 256 LSB, and c_p is the default of 4 units until sar8_cdac's parasitic is predicted.
+
+The noise is split in this order:
+
+1. The total non-quantisation noise is what a -0.5 dBFS sine (85.45 LSB rms) leaves at the sndr
+   row plus its margin, 47 dB, after quantisation: 0.2497 LSB rms. The margin must cover two
+   standard deviations of one 64-point FFT's SNDR, 1.57 dB, so one FFT of a design that meets
+   its allotments falls under the row only rarely.
+2. The comparator takes its cap of 0.2 LSB rms.
+3. kT/C follows from the unit and the array at every corner. It is largest at ss, 0.0112 LSB rms.
+4. The remainder at that corner, 0.1491 LSB rms, is split equally in power between the sampling
+   error and the DAC settling error, 0.1054 LSB rms each. The sampled values of a full-scale sine
+   (90.51 LSB rms) must therefore reach 58.68 dB.
+
+A share below 0.05 LSB rms is refused, and the unit side by kT/C is the side that keeps both
+shares at that floor at least. A sndr row of 45.6 dB with the same margin would leave 0.041 LSB a
+share, so that specification is refused (tests/cases/specs/share_floor.toml).
+
+The DAC settling share is the error that each comparison may see beyond its step's redundancy. A
+threshold moved by e adds e squared to the error power of a uniform input, because the inputs
+within e of it get the next code, so an uncorrected shortfall of at most 0.1054 LSB at every
+comparison adds at most 0.1054 LSB rms. The same share bounds the tracking error, which the input
+must reach from a full-scale step of 256 LSB.
+
+The allotments, their origin and their basis are listed below. An entry in an [allot] table of the
+specification overrides one of them and is printed as set. A set value is refused, with exit 2
+and one line naming [allot].KEY, when it cannot meet the rows, when a remainder that it feeds falls
+to zero or below, or when it names a common-mode window, because size computes the common mode of
+every comparison. A comparator allotment of 0.25 LSB is refused for the second reason
+(tests/cases/specs/comparator_quarter.toml).
 
 .. list-table::
    :header-rows: 1
 
-   * - Allotment
+   * - [allot] key
      - Value
-     - Reason
-   * - comparator noise
-     - 0.2 LSB rms at every corner
-     - design review R8, so that one 64-point FFT cannot fall under 45 dB by chance
-   * - all non-quantisation noise
-     - 0.22 LSB rms
-     - leaves kT/C 0.092 LSB after the comparator and keeps the SNDR 2.4 dB over 45 dB
-   * - SNDR margin
-     - 2 dB over the sndr row
-     - spread of one 64-point FFT is 0.79 dB
-   * - comparator decision
-     - 2.0 ns
-     - sizing of sar8_comp
-   * - logic, each cycle
-     - 3.0 ns
-     - register, driver and the start of the delay chain
-   * - settling error
-     - 0.25 LSB
-     - DAC steps and sampling, without credit for redundancy
-   * - dies failing DNL or INL
+     - Origin
+     - Basis
+   * - sndr_margin_db
+     - 2 dB
+     - default
+     - covers 1.57 dB, two standard deviations of one 64-point FFT
+   * - noise_total_lsb
+     - 0.2497 LSB rms
+     - derived
+     - sndr row plus margin at the -0.5 dB tone
+   * - comparator_noise_lsb
+     - 0.2 LSB rms
+     - default
+     - cap of the comparator's share, below the comp_noise row of 0.3 LSB
+   * - linearity_fail_share
      - 0.1 %
+     - default
      - a tenth of the 1 % that the yield row at 1.0 V allows
+   * - top_plate_units
+     - 4 units
+     - default
+     - arrays, switch and comparator input, until c_p is predicted
+   * - sampling_error_lsb
+     - 0.1054 LSB rms
+     - derived
+     - half the power of the remainder at ss
+   * - dac_error_lsb
+     - 0.1054 LSB rms
+     - derived
+     - half the power of the remainder at ss
+   * - comparator_decision_ns
+     - 2.0 ns
+     - default
+     - decision of a 0.5 LSB input at every corner
+   * - logic_delay_ns
+     - 0.772 ns
+     - derived
+     - four stdcell stages from the kit's slow Liberty (section 1.1)
+   * - switch_tau_share
+     - 0.5
+     - default
+     - switch's part of the sampling time constant
+   * - decision_input_lsb
+     - 0.5 LSB
+     - default
+     - smallest input the comparator resolves within its delay
+   * - output_load_ff
+     - 5 fF
+     - default
+     - register input and wiring on OUTP and OUTN
+
+The other keys of the converter table that a specification may leave out take the defaults
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Default
+   * - comparisons
+     - resolution_bits + 1, one redundant cycle
+   * - full_scale_lsb
+     - 2 to the power resolution_bits
+   * - input
+     - differential
+   * - sample_high_tol_ns
+     - 0 ns
+   * - sndr_points
+     - 64
+   * - sndr_backoff_db
+     - 0.5 dB
+   * - [search] batch, trials, seed
+     - 8, 48, 1
+
+The weights are chosen by core/weights.py for the slowest DAC that every step's redundancy allows
+with the DAC settling share, 64, 30, 16, 8, 4, 2, 2, 1 (doc/trellis.rst). core/weights.py gives
+the same set at shares of 0.05, 0.105, 0.149, 0.183 and 0.25 LSB. Before that choice the budget used the draft set 56, 32,
+16, 10, 6, 4, 2, 1 of design review case R5, and the Monte Carlo of section 4 still uses it.
+
+1.1 Logic delay
+~~~~~~~~~~~~~~~
+
+t_logic is the stdcell delay of one cycle outside the comparator and the delay chain's wait. Two
+branches are summed. The comparator's RDY clocks the decision register (sg13g2_dfrbp_1, CLK to Q),
+whose output reaches a bottom-plate driver through sg13g2_buf_2. The end of the delay chain
+re-arms the comparator through sg13g2_nand2_1 and sg13g2_buf_4. Each branch is driven with a
+0.2 ns transition and takes the slower of its edge sequences from the NLDM tables of
+sg13g2_stdcell_slow_1p08V_125C.lib, the only Liberty file at a corner of the specification. The
+driver input is taken as 10 fF and the comparator's clock input as 20 fF until sar8_capdrv and the
+comparator's layout give their own figures.
+
+The same four cells were simulated once by benches/logic_delay/run.py at ss (mos_ss, 1.08 V,
+125 C) from the kit's stdcell netlist, with a 1 ps step that a 0.5 ps step changed by less than
+0.01 %. The Liberty figures and the transient are listed below (tests/cases/logic_delay/ss.toml,
+held by tests/test_logic_path.py within 12 % a stage and 6 % in total).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Output edge
+     - Load (fF)
+     - Liberty (ns)
+     - ngspice (ns)
+   * - sg13g2_dfrbp_1 CLK to Q
+     - rise
+     - 2.45 (buf_2 input)
+     - 0.387
+     - 0.368
+   * - sg13g2_buf_2 A to X
+     - rise
+     - 10
+     - 0.118
+     - 0.113
+   * - sg13g2_nand2_1 A to Y
+     - fall
+     - 3.46 (buf_4 input)
+     - 0.119
+     - 0.122
+   * - sg13g2_buf_4 A to X
+     - fall
+     - 20
+     - 0.149
+     - 0.138
+   * - total
+     -
+     -
+     - 0.772
+     - 0.742
+
+The path is the budget's assumption of what the loop's logic does each cycle. The SAR logic is not
+built yet, and its own timing will replace this figure once it is placed and routed.
 
 2. Unit capacitor
 -----------------
@@ -82,9 +220,9 @@ The three sides for hub8 are listed below (run of `suggestsar budget specs/hub_8
    * - Set by
      - Side
    * - matching
-     - 0.790 um
+     - 0.785 um
    * - kT/C
-     - 0.255 um
+     - 0.170 um
    * - smallest legal (TM1.a)
      - 2.400 um, dominates
 
@@ -97,7 +235,9 @@ and 8.16 fF at ff, and its relative sigma is 0.417 %.
 
 The main figures of the same run are listed below. kT/C is sqrt(2kT/C) of the two top plates,
 each 132 units, at the corner's temperature and cap corner. The SNDR is that of a sine 0.5 dB
-below full scale with quantisation, comparator and kT/C noise added in power.
+below full scale with quantisation, comparator, kT/C, sampling and DAC settling errors added in
+power. It is 47.00 dB at every corner, because the shares are set at ss and kT/C is small beside
+them elsewhere.
 
 .. list-table::
    :header-rows: 1
@@ -118,30 +258,35 @@ below full scale with quantisation, comparator and kT/C noise added in power.
      - 0.0092
      - 0.0112
      - 0.0095
+   * - remainder (LSB rms)
+     - 0.1492
+     - 0.1491
+     - 0.1492
    * - non-quantisation noise (LSB rms)
-     - 0.2002
-     - 0.2003
-     - 0.2002
-   * - SNDR predicted (dB)
-     - 47.72
-     - 47.72
-     - 47.72
+     - 0.2496
+     - 0.2497
+     - 0.2496
    * - MSB half driver, largest (kohm)
-     - 48.8
-     - 44.5
-     - 54.0
+     - 46.2
+     - 42.1
+     - 51.1
    * - sampling switch, largest (kohm)
-     - 10.9
-     - 9.9
-     - 12.1
+     - 4.85
+     - 4.42
+     - 5.36
 
 The period is split as T = t_sample + 9 (t_comp + t_logic + t_DAC) at every corner. Sampling is
-booked at its longest, 110 ns, which leaves 43.3 ns a cycle and 38.3 ns for the DAC. With the draft
-set, a 56 LSB step settled to 0.25 LSB in that time allowed a time constant of 7.08 ns. The chosen
-weights let every step keep 6.58 % of its move, within its redundancy, so the time constant may now
-reach 14.09 ns. The input must settle from a
-full-scale step to 0.25 LSB in the shortest tracking time, 90 ns, so the sampling time constant may
-reach 12.98 ns.
+booked at its longest, 110 ns, which leaves 43.3 ns a cycle. With 2.0 ns for the comparator and
+0.77 ns for the logic, 40.6 ns remain for the DAC. The chosen weights let every step keep 4.77 %
+of its move beyond its redundancy plus the DAC share, 3.04 time constants, so the DAC time
+constant may reach 13.33 ns.
+
+The input must settle from a full-scale step to the sampling share, 0.1054 LSB, in the shortest
+tracking time, 90 ns, so the sampling time constant may reach 11.55 ns. The sampled charge flows
+through the switch and through the bottom-plate drivers in their reset state, so the two time
+constants add. The default switch_tau_share gives each 5.77 ns. The switch may then have 4.42 kohm
+at ss against the 1.306 pF top plate, and the drivers in reset may reach 5.77 ns, which binds them
+more tightly than the 13.33 ns of conversion.
 
 4. Mismatch
 -----------

@@ -81,8 +81,9 @@ covers it today, or says "not covered yet" with the part that will cover it.
      - The comparator gets at most 0.2 LSB at ss, trnoise is sized and checked by density,
        and noisy benches take enough decisions.
      - Sizing works to 0.2 LSB at every corner. The noise_sizing row compares densities, and
-       the five-run spread of comp_noise is in doc/comp_noise.rst. suggestsar budget allots
-       0.2 LSB to the comparator and 0.22 LSB to all non-quantisation noise and predicts 47.7 dB.
+       the five-run spread of comp_noise is in doc/comp_noise.rst. suggestsar budget gives the
+       comparator 0.2 LSB and derives 0.2497 LSB for all non-quantisation noise from the sndr row
+       plus its margin (R20).
        A 64-point FFT simulation (tests/test_budget_core.py) gave 47.9 dB mean at 0.2 LSB, not
        the 48.9 dB stated in the finding (doc/budget.rst).
    * - R9
@@ -272,8 +273,9 @@ changed plan. The findings are listed below with their cover.
 -------------------------------------------
 
 Findings R20 to R24 of the design review concern the budget, the comparator noise bench and the
-sampling switch. The one that the noise bench covers is listed below. R20 and R22 to R24 wait for
-the budget and sampling-switch work.
+sampling switch. The ones covered so far are listed below. R22 waits for the sampling bench, and
+R23 is covered in the budget only, because the bench that holds the switch and the drivers
+together is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -284,6 +286,20 @@ the budget and sampling-switch work.
      - Severity
      - Fix
      - Covered by
+   * - R20
+     - The split was circular, with the comparator the remainder after sampling and sampling the
+       remainder after the comparator. At ss the stated 60 dB for the sampled values came only
+       from the old set total of 0.22 LSB.
+     - serious
+     - One order: the total from the sndr row plus its margin, the margin covering two standard
+       deviations of one 64-point FFT, the comparator at its cap of 0.2 LSB, kT/C from the unit
+       and the array, and the remainder split equally in power between sampling and DAC
+       settling. A share below 0.05 LSB rms is refused.
+     - budget derives 0.2497 LSB in all, a remainder of 0.1491 LSB at ss and 0.1054 LSB a share,
+       so the sampled values of a full-scale sine must reach 58.68 dB (doc/budget.rst section 1).
+       tests/test_budget.py holds each derived allotment of hub8 against its closed form
+       (test_hub_derived_allotments_by_hand) and refuses the share_floor case, whose sndr row of
+       45.6 dB leaves less than 0.05 LSB a share.
    * - R21
      - A 6 % standard error on comp_noise needs about 800 decisions a corner, 8 to 19 CPU-minutes
        for three corners at 0.2 to 0.3 CPU-s a decision, and two corners 0 to 19 % apart cannot
@@ -295,3 +311,25 @@ the budget and sampling-switch work.
        10 %: 8.6 to 9.3 % with 280 to 360 decisions and 3.9 CPU-minutes for three corners in
        signoff run (doc/comp_noise.rst section 9). The agreement step ties corners within their
        standard errors (tests/test_agreement.py, test_ranking_with_standard_errors).
+   * - R23
+     - The sampled charge flows through the bottom-plate drivers too, so a bench of switch and
+       array alone passes a switch that leaves 2.8 LSB after 90 ns.
+     - serious
+     - The budget splits the sampling time constant between the switch and the drivers in reset.
+     - Budget only: the switch_tau_share default of 0.5 gives the switch 5.77 ns (4.42 kohm at ss)
+       and the drivers 5.77 ns of the 11.55 ns that a full-scale step to 0.1054 LSB allows in
+       90 ns (test_hub_derived_allotments_by_hand). The sampling bench with the drivers in place
+       is still to come.
+   * - R24
+     - A set [allot] value was checked only against the rows. A comparator allotment of 0.25 LSB
+       left a negative sampling share, and a common-mode window of 0.5 VDD excluded the last
+       comparison.
+     - moderate
+     - A set value is refused, exit 2 and one line naming [allot].KEY, when it cannot meet the
+       rows, when a remainder it feeds falls to zero or below, or when its window misses the
+       span the design needs.
+     - tests/test_budget.py refuses the comparator_quarter case ([allot].comparator_noise_lsb
+       leaves no remainder), a total that misses the sndr row, a margin short of the FFT spread,
+       shares set beyond the remainder or below the floor, and a logic delay that leaves no
+       DAC time. The only window keys, common_mode_low and common_mode_high, are refused by name
+       (the window case), because size computes the common mode of every comparison.

@@ -62,16 +62,16 @@ decision takes, plus one LSB for the final comparison.
 2. Choice
 ---------
 
-The delay chain gives every step the same settling time t_DAC, 38.33 ns at every corner of hub8
+The delay chain gives every step the same settling time t_DAC, 40.56 ns at every corner of hub8
 (doc/budget.rst). A single-pole DAC leaves x = exp(-t_DAC/tau) of each move at the next
 comparison, so the error at comparison k is the sum of w_j x^(k-j+1) over the steps before it,
 taken in one direction. core/weights.py enumerates every non-increasing set of seven even weights
 and a last weight of one that sums to 127 and covers every code (978 sets). For each it finds the
-largest x for which every step stays within its redundancy plus the settling error allotted,
-0.25 LSB, and it keeps the set with the largest x. The large early steps are the ones left
+largest x for which every step stays within its redundancy plus the DAC settling share that the
+budget derives, 0.1054 LSB, and it keeps the set with the largest x. The large early steps are the ones left
 furthest from settled, so the redundancy falls on them.
 
-The chosen set allows x = 6.58 % (2.72 time constants). The table below compares it with two other
+The chosen set allows x = 4.77 % (3.04 time constants). The table below compares it with two other
 sets, each computed by the same function.
 
 .. list-table::
@@ -82,22 +82,23 @@ sets, each computed by the same function.
      - Time constants
      - DAC time constant, largest
    * - 64, 30, 16, 8, 4, 2, 2, 1 (chosen)
-     - 6.58 %
-     - 2.72
-     - 14.09 ns
+     - 4.77 %
+     - 3.04
+     - 13.33 ns
    * - 56, 32, 16, 10, 6, 4, 2, 1 (draft of design review R5)
-     - 3.90 %
-     - 3.25
-     - 11.81 ns
+     - 1.71 %
+     - 4.07
+     - 9.96 ns
    * - 64, 32, 16, 8, 2, 2, 2, 1 (binary on the first four steps)
-     - 0.39 %
-     - 5.55
-     - 6.91 ns
+     - 0.16 %
+     - 6.41
+     - 6.33 ns
 
-`suggestsar budget` now takes its DAC time constant from this limit instead of settling the
-largest step to 0.25 LSB, so the MSB half driver may reach 48.8 kohm at tt (it was 28.0 kohm for
-the draft set). Step 1 and step 2 bind, so the chosen weights meet the budget with no margin, and
-the drivers of sar8_capdrv must be sized below the limit.
+`suggestsar budget` takes its DAC time constant from this limit, so the MSB half driver may reach
+46.2 kohm at tt. The comparison after the sixth step, the first step without redundancy, binds, so
+the chosen weights meet the budget with no margin, and the drivers of sar8_capdrv must be sized
+below the limit. With the 0.25 LSB that the specification used to allot, the same set allowed
+6.58 % and 14.09 ns.
 
 3. Trellis model
 ----------------

@@ -2,6 +2,7 @@
 # test_budget.py  the budget command and its allotments
 # ----------------------------------------------------------------------
 import json
+import math
 import os
 import subprocess
 import sys
@@ -46,14 +47,72 @@ def run_cli(*arguments, env=None):
 # hub8
 # ----------------------------------------------------------------------
 
+SIGNAL = 128 * 10 ** (-0.5 / 20) / 2 ** 0.5
+FULL_SCALE_SINE = 128 / 2 ** 0.5
+BOLTZMANN = 1.380649e-23
+
+
 def test_hub_budget_meets_its_allotments(found):
     assert found["unit"]["dominates"] == "legal minimum"
     assert found["unit"]["side_um"] == pytest.approx(2.40)
+    for corner in found["corners"].values():
+        assert corner["noise_lsb"] <= found["noise"]["total_lsb"] * (1 + 1e-12)
+        assert corner["sndr_db"] >= 45 + 2 - 1e-9
     ss = found["corners"]["ss"]
-    assert ss["comparator_lsb"] <= 0.2
-    assert ss["noise_lsb"] <= 0.22
-    assert ss["sndr_allot_db"] >= 45 + 2
     assert ss["sample_ns"] == 110 and ss["cycle_ns"] == pytest.approx(390 / 9)
+
+
+def test_hub_derived_allotments_by_hand(found):
+    # total noise at 47 dB against a -0.5 dBFS sine, less quantisation
+    total = ((SIGNAL / 10 ** (47 / 20)) ** 2 - 1 / 12) ** 0.5
+    assert total == pytest.approx(0.24969, abs=1e-5)
+    assert found["allotments"]["noise_total_lsb"]["value"] == pytest.approx(total, rel=1e-9, abs=0)
+
+    # kT/C of 132 units at ss, 125 C, in LSB of 1.08 V / 132
+    ss = found["corners"]["ss"]
+    top = 132 * ss["unit_ff"] * 1e-15
+    ktc = (2 * BOLTZMANN * 398.15 / top) ** 0.5 / (1.08 / 132)
+    assert ss["ktc_lsb"] == pytest.approx(ktc, rel=1e-6, abs=0)
+    assert found["noise"]["ktc_worst_corner"] == "ss"
+
+    # remainder split equally in power
+    remainder = (total ** 2 - 0.2 ** 2 - ktc ** 2) ** 0.5
+    assert remainder == pytest.approx(0.149, abs=1e-3)
+    share = remainder / 2 ** 0.5
+    assert share == pytest.approx(0.105, abs=1e-3)
+    for key in ("sampling_error_lsb", "dac_error_lsb"):
+        assert found["allotments"][key]["value"] == pytest.approx(share, rel=1e-9, abs=0)
+    assert found["sampling"]["full_scale_sine_db"] == pytest.approx(
+        20 * math.log10(FULL_SCALE_SINE / share), abs=1e-9)
+    assert found["sampling"]["full_scale_sine_db"] == pytest.approx(58.7, abs=0.05)
+
+    # tracking from a full-scale step in 90 ns, half of the time constant to the switch
+    tau = 90e-9 / math.log(256 / share)
+    assert ss["sample_tau_ns"] == pytest.approx(tau * 1e9, rel=1e-9, abs=0)
+    assert ss["switch_kohm"] == pytest.approx(0.5 * tau / top / 1e3, rel=1e-6, abs=0)
+    assert ss["drivers_track_tau_ns"] == pytest.approx(0.5 * tau * 1e9, rel=1e-9, abs=0)
+    assert ss["switch_tau_ns"] + ss["drivers_track_tau_ns"] == pytest.approx(ss["sample_tau_ns"])
+
+
+def test_hub_origins(found):
+    origins = {key: entry["origin"] for key, entry in found["allotments"].items()}
+    assert list(origins) == ["sndr_margin_db", "noise_total_lsb", "comparator_noise_lsb",
+                             "linearity_fail_share", "top_plate_units", "sampling_error_lsb",
+                             "dac_error_lsb", "comparator_decision_ns", "logic_delay_ns",
+                             "switch_tau_share", "decision_input_lsb", "output_load_ff"]
+    derived = {k for k, v in origins.items() if v == "derived"}
+    assert derived == {"noise_total_lsb", "sampling_error_lsb", "dac_error_lsb", "logic_delay_ns"}
+    assert "set" not in origins.values()
+
+
+def test_logic_delay_comes_from_the_liberty(found):
+    from suggestsar.logic import path
+    logic = path.logic_delay()
+    entry = found["allotments"]["logic_delay_ns"]
+    assert entry["value"] == logic.total_ns and logic.liberty in entry["basis"]
+    tt = found["corners"]["tt"]
+    assert tt["logic_ns"] == logic.total_ns
+    assert tt["dac_ns"] == pytest.approx(390 / 9 - 2.0 - logic.total_ns, rel=1e-9, abs=0)
 
 
 def test_hub_budget_by_hand(found):
@@ -63,15 +122,90 @@ def test_hub_budget_by_hand(found):
     assert tt["top_plate_pf"] == pytest.approx(132 * 9.024e-3, rel=1e-4, abs=0)
     assert tt["ktc_uv"] == pytest.approx(83.41, abs=0.05)
     assert tt["lsb_mv"] == pytest.approx(9.0909, abs=1e-4)
-    # 0.2887 and 0.2 LSB in rms against 85.38 LSB rms of a -0.5 dBFS sine
-    noise = (0.2887 ** 2 + 0.2 ** 2 + (83.41e-3 / 9.0909) ** 2) ** 0.5
-    assert tt["sndr_db"] == pytest.approx(20 * __import__("math").log10(85.375 / noise), abs=0.01)
+    # quantisation, comparator, kT/C and both shares in power against a -0.5 dBFS sine
+    share = found["allotments"]["sampling_error_lsb"]["value"]
+    noise = (0.2887 ** 2 + 0.2 ** 2 + (83.41e-3 / 9.0909) ** 2 + 2 * share ** 2) ** 0.5
+    assert tt["sndr_db"] == pytest.approx(20 * math.log10(SIGNAL / noise), abs=0.01)
 
 
 def test_corners_differ_where_the_caps_do(found):
     corners = found["corners"]
     assert corners["ss"]["unit_ff"] > corners["tt"]["unit_ff"] > corners["ff"]["unit_ff"]
     assert corners["ss"]["switch_kohm"] < corners["tt"]["switch_kohm"] < corners["ff"]["switch_kohm"]
+
+
+def test_converter_table_alone_budgets_as_hub8(found, kit_model):
+    bare = CASES / "converter_only.toml"
+    loaded = spec.load(bare)
+    assert loaded.allot.stated() == {} and loaded.converter.comparisons == 9
+    alone = budget.budget(loaded, bare, cap_model=kit_model)
+    assert alone["allotments"] == found["allotments"]
+    assert alone["corners"] == found["corners"]
+
+
+# ----------------------------------------------------------------------
+# overrides
+# ----------------------------------------------------------------------
+
+def test_an_override_is_taken_and_marked_set(hub, kit_model):
+    found = budget.budget(with_allot(hub, comparator_noise_lsb=0.15), HUB, cap_model=kit_model)
+    entry = found["allotments"]["comparator_noise_lsb"]
+    assert entry["value"] == 0.15 and entry["origin"] == "set"
+    total = found["noise"]["total_lsb"]
+    ktc = found["noise"]["ktc_worst_lsb"]
+    share = ((total ** 2 - 0.15 ** 2 - ktc ** 2) / 2) ** 0.5
+    assert found["allotments"]["dac_error_lsb"]["value"] == pytest.approx(share, rel=1e-9, abs=0)
+    assert found["allotments"]["dac_error_lsb"]["origin"] == "derived"
+
+
+@pytest.mark.parametrize("key, other", [("sampling_error_lsb", "dac_error_lsb"),
+                                        ("dac_error_lsb", "sampling_error_lsb")])
+def test_one_share_set_leaves_the_other_the_rest(hub, kit_model, found, key, other):
+    remainder = found["noise"]["remainder_lsb"]
+    changed = budget.budget(with_allot(hub, **{key: 0.12}), HUB, cap_model=kit_model)
+    assert changed["allotments"][key]["origin"] == "set"
+    assert changed["allotments"][other]["value"] == pytest.approx(
+        (remainder ** 2 - 0.12 ** 2) ** 0.5, rel=1e-9, abs=0)
+
+
+def test_both_shares_set_must_fit_beside_the_comparator(hub, kit_model, found):
+    total = found["noise"]["total_lsb"]
+    edge = ((total ** 2 - 0.2 ** 2) / 2) ** 0.5
+    # just inside, kT/C has almost no room, so the unit grows past the legal minimum
+    inside = budget.budget(with_allot(hub, sampling_error_lsb=edge * 0.999,
+                                      dac_error_lsb=edge * 0.999), HUB, cap_model=kit_model)
+    assert inside["unit"]["dominates"] == "kT/C"
+    assert inside["noise"]["remainder_lsb"] >= edge * 0.999 * 2 ** 0.5
+    with pytest.raises(budget.BudgetError, match=r"\[allot\]\.sampling_error_lsb: leaves"):
+        budget.budget(with_allot(hub, sampling_error_lsb=edge * 1.001, dac_error_lsb=edge * 1.001),
+                      HUB, cap_model=kit_model)
+
+
+def test_a_set_share_below_the_floor_is_refused(hub, kit_model):
+    budget.budget(with_allot(hub, dac_error_lsb=0.0501), HUB, cap_model=kit_model)
+    with pytest.raises(budget.BudgetError, match=r"\[allot\]\.dac_error_lsb: 0.0499 LSB is below"):
+        budget.budget(with_allot(hub, dac_error_lsb=0.0499), HUB, cap_model=kit_model)
+
+
+def test_a_set_share_that_takes_the_whole_remainder_is_refused(hub, kit_model, found):
+    total = found["noise"]["total_lsb"]
+    edge = (total ** 2 - 0.2 ** 2 - budget.SHARE_FLOOR_LSB ** 2) ** 0.5
+    budget.budget(with_allot(hub, sampling_error_lsb=edge * 0.999), HUB, cap_model=kit_model)
+    with pytest.raises(budget.BudgetError, match=r"\[allot\]\.sampling_error_lsb: leaves"):
+        budget.budget(with_allot(hub, sampling_error_lsb=edge * 1.001), HUB, cap_model=kit_model)
+
+
+def test_design_margin_reads_set_or_default(hub):
+    assert budget.design_margin(hub, "top_plate_units") == 4.0
+    assert budget.design_margin(with_allot(hub, top_plate_units=6.0), "top_plate_units") == 6.0
+    with pytest.raises(KeyError, match="derived"):
+        budget.design_margin(hub, "noise_total_lsb")
+
+
+def test_with_allotments_fills_every_key(hub, found):
+    filled = budget.with_allotments(hub, found).allot
+    assert None not in filled.model_dump().values()
+    assert filled.dac_error_lsb == found["settling"]["error_lsb"]
 
 
 # ----------------------------------------------------------------------
@@ -86,48 +220,77 @@ def test_the_largest_side_dominates_in_both_orders(hub, kit_model):
     assert large["unit"]["dominates"] == "legal minimum" and large["unit"]["side_um"] == 5.0
 
 
-def test_ktc_dominates_when_its_share_is_small(hub, kit_model):
-    tight = with_allot(hub, noise_total_lsb=0.2001)
+def test_ktc_dominates_when_its_room_is_small(hub, kit_model):
+    # 0.2122 LSB leaves about 0.005 LSB rms for kT/C once the shares hold their floor
+    tight = with_allot(hub, noise_total_lsb=0.2122)
     found = budget.budget(tight, HUB, cap_model=kit_model, legal_side_um=2.4, grid_um=0.005)
     assert found["unit"]["dominates"] == "kT/C"
     for corner in found["corners"].values():
-        assert corner["noise_lsb"] <= 0.2001 + 1e-12
+        assert corner["noise_lsb"] <= 0.2122 * (1 + 1e-12)
+        assert corner["sampling_lsb"] >= budget.SHARE_FLOOR_LSB
 
 
 def test_matching_side_holds_the_failure_share(hub, kit_model):
     found = budget.budget(hub, HUB, cap_model=kit_model, legal_side_um=0.5, grid_um=0.005)
-    assert found["unit"]["fail_share"] <= hub.allot.linearity_fail_share
+    assert found["unit"]["fail_share"] <= budget.design_margin(hub, "linearity_fail_share")
 
 
 # ----------------------------------------------------------------------
-# limits
+# refusals
 # ----------------------------------------------------------------------
 
-def test_comparator_allotment_just_under_the_total(hub, kit_model):
-    fine = with_allot(hub, comparator_noise_lsb=0.2199)
-    budget.budget(fine, HUB, cap_model=kit_model, legal_side_um=2.4, grid_um=0.005)
-    with pytest.raises(budget.BudgetError, match="allot.comparator_noise_lsb"):
-        budget.budget(with_allot(hub, comparator_noise_lsb=0.22), HUB, cap_model=kit_model,
-                      legal_side_um=2.4, grid_um=0.005)
+def test_comparator_allotment_just_past_the_floor(hub, kit_model, found):
+    total = found["noise"]["total_lsb"]
+    edge = (total ** 2 - 2 * budget.SHARE_FLOOR_LSB ** 2) ** 0.5
+    # just inside, the room for kT/C is small, so the unit grows past the legal minimum
+    inside = budget.budget(with_allot(hub, comparator_noise_lsb=edge * 0.9995), HUB,
+                           cap_model=kit_model)
+    assert inside["unit"]["dominates"] == "kT/C"
+    with pytest.raises(budget.BudgetError, match=r"\[allot\]\.comparator_noise_lsb"):
+        budget.budget(with_allot(hub, comparator_noise_lsb=edge * 1.0005), HUB, cap_model=kit_model)
 
 
-def test_sndr_margin_just_past_the_limit(hub, kit_model):
-    signal = eq.sine_rms_lsb(256, 0.5)
-    edge = ((signal / 10 ** (47.0 / 20)) ** 2 - 1 / 12) ** 0.5
-    budget.budget(with_allot(hub, noise_total_lsb=edge * 0.999), HUB, cap_model=kit_model,
-                  legal_side_um=2.4, grid_um=0.005)
-    with pytest.raises(budget.BudgetError, match="allot.noise_total_lsb"):
-        budget.budget(with_allot(hub, noise_total_lsb=edge * 1.001), HUB, cap_model=kit_model,
-                      legal_side_um=2.4, grid_um=0.005)
+def test_comparator_allotment_above_its_row_refused(hub, kit_model):
+    with pytest.raises(budget.BudgetError, match=r"\[allot\]\.comparator_noise_lsb: 0.31 LSB cannot"):
+        budget.budget(with_allot(hub, comparator_noise_lsb=0.31, noise_total_lsb=0.2),
+                      HUB, cap_model=kit_model)
+
+
+def test_set_total_just_past_the_sndr_row(hub, kit_model):
+    edge = ((SIGNAL / 10 ** (47.0 / 20)) ** 2 - 1 / 12) ** 0.5
+    budget.budget(with_allot(hub, noise_total_lsb=edge * 0.999), HUB, cap_model=kit_model)
+    with pytest.raises(budget.BudgetError, match=r"\[allot\]\.noise_total_lsb: .* under the 45 dB"):
+        budget.budget(with_allot(hub, noise_total_lsb=edge * 1.001), HUB, cap_model=kit_model)
+
+
+def test_sndr_margin_must_cover_the_fft_spread(hub, kit_model):
+    spread = 2 * eq.fft_sndr_sigma_db(64)
+    assert spread == pytest.approx(1.5728, abs=1e-4)
+    budget.budget(with_allot(hub, sndr_margin_db=spread * 1.001), HUB, cap_model=kit_model)
+    with pytest.raises(budget.BudgetError, match=r"\[allot\]\.sndr_margin_db"):
+        budget.budget(with_allot(hub, sndr_margin_db=spread * 0.999), HUB, cap_model=kit_model)
+
+
+def test_default_margin_refused_for_a_short_fft(hub, kit_model):
+    short = hub.model_copy(update={"converter": hub.converter.model_copy(update={"sndr_points": 16})})
+    with pytest.raises(budget.BudgetError, match="converter.sndr_points: 2 dB does not cover"):
+        budget.budget(short, HUB, cap_model=kit_model)
 
 
 def test_period_just_past_the_cycle(hub, kit_model):
     cycle = 390 / 9
     budget.budget(with_allot(hub, logic_delay_ns=cycle - 2.0 - 1e-3), HUB, cap_model=kit_model,
                   legal_side_um=2.4, grid_um=0.005)
-    with pytest.raises(budget.BudgetError, match="converter.sample_rate_msps"):
+    with pytest.raises(budget.BudgetError, match=r"\[allot\]\.logic_delay_ns"):
         budget.budget(with_allot(hub, logic_delay_ns=cycle - 2.0 + 1e-3), HUB,
                       cap_model=kit_model, legal_side_um=2.4, grid_um=0.005)
+
+
+def test_derived_period_short_names_the_rate(hub, kit_model):
+    fast = hub.model_copy(update={"converter": hub.converter.model_copy(
+        update={"sample_rate_msps": 8.0})})
+    with pytest.raises(budget.BudgetError, match="converter.sample_rate_msps"):
+        budget.budget(fast, HUB, cap_model=kit_model)
 
 
 @pytest.mark.parametrize("weights, message", [
@@ -167,8 +330,12 @@ def test_command_prints_a_table_per_corner_and_the_same_json(tmp_path, found):
 
 @pytest.mark.parametrize("case, key", [
     ("short_period.toml", "converter.sample_rate_msps"),
-    ("noise_overdrawn.toml", "allot.comparator_noise_lsb"),
-    ("sndr_unreachable.toml", "allot.noise_total_lsb"),
+    ("noise_overdrawn.toml", "[allot].noise_total_lsb"),
+    ("sndr_unreachable.toml", "[allot].noise_total_lsb"),
+    ("comparator_quarter.toml", "[allot].comparator_noise_lsb: comparator_noise_lsb 0.25 LSB "
+                                "leaves no remainder"),
+    ("share_floor.toml", "row.sndr.min: leaves"),
+    ("window.toml", "[allot].common_mode_low: not taken"),
     ("garbled.toml", "not TOML"),
     ("missing_row.toml", "row: sndr missing"),
     ("unknown_key.toml", "search.colour"),
@@ -225,12 +392,15 @@ def test_predictions_file_reads_back(tmp_path, found):
 
 
 def test_chosen_weights_set_the_dac_time_constant(found):
-    # 38.33 ns a step, 6.577 % of a step left at the binding step: 38.33 / ln(1 / 0.06577)
+    from suggestsar.core import trellis
     assert found["weights"] == [64, 30, 16, 8, 4, 2, 2, 1]
     assert found["weights_source"] == budget.CHOSEN_SOURCE
+    share = found["allotments"]["dac_error_lsb"]["value"]
+    left = trellis.allowed_left(trellis.sar((64, 30, 16, 8, 4, 2, 2, 1)), share)
+    assert found["settling"]["left"] == left and found["settling"]["error_lsb"] == share
+    assert left == pytest.approx(0.04767, abs=1e-5)
     tt = found["corners"]["tt"]
-    assert tt["dac_ns"] == pytest.approx(38.333, abs=1e-3)
-    assert tt["dac_tau_ns"] == pytest.approx(38.333 / 2.7216, rel=1e-3, abs=0)
+    assert tt["dac_tau_ns"] == pytest.approx(tt["dac_ns"] / math.log(1 / left), rel=1e-9, abs=0)
     # MSB half of 32 units of 9.024 fF
     assert tt["driver_kohm"] == pytest.approx(tt["dac_tau_ns"] * 1e-9 / (32 * 9.024e-15) / 1e3,
                                               rel=1e-3, abs=0)
@@ -240,7 +410,12 @@ def test_chosen_weights_set_the_dac_time_constant(found):
 def test_given_weights_get_their_own_time_constant(hub, kit_model):
     given = budget.budget(hub, HUB, [56, 32, 16, 10, 6, 4, 2, 1], cap_model=kit_model,
                           legal_side_um=2.4, grid_um=0.005)
-    assert given["corners"]["tt"]["dac_tau_ns"] == pytest.approx(11.81, abs=0.01)
+    from suggestsar.core import trellis
+    share = given["allotments"]["dac_error_lsb"]["value"]
+    left = trellis.allowed_left(trellis.sar((56, 32, 16, 10, 6, 4, 2, 1)), share)
+    tt = given["corners"]["tt"]
+    assert tt["dac_tau_ns"] == pytest.approx(tt["dac_ns"] / math.log(1 / left), rel=1e-9, abs=0)
+    assert given["settling"]["left"] < budget.budget(hub, HUB, cap_model=kit_model)["settling"]["left"]
 
 
 def test_weights_checked_once(hub, monkeypatch):
@@ -256,3 +431,20 @@ def test_weights_checked_once(hub, monkeypatch):
     monkeypatch.setattr(loop, "check_weights", counting)
     budget.budget(hub, HUB)
     assert full == [(64, 30, 16, 8, 4, 2, 2, 1)]
+
+
+def test_command_marks_each_allotment(tmp_path):
+    text = HUB.read_text().replace("# Search settings",
+                                   "[allot]\ncomparator_noise_lsb = 0.15\n\n# Search settings")
+    path = tmp_path / "override.toml"
+    path.write_text(text)
+    result = run_cli("budget", str(path))
+    assert result.returncode == 0, result.stderr
+    lines = {line.split()[0]: line.split() for line in result.stdout.splitlines()
+             if line.startswith("  ") and line.split()}
+    assert lines["comparator_noise_lsb"][1:4] == ["0.15", "LSB", "rms"]
+    assert lines["comparator_noise_lsb"][4] == "set"
+    assert lines["noise_total_lsb"][4] == "derived"
+    assert lines["logic_delay_ns"][3] == "derived"
+    assert lines["sndr_margin_db"][3] == "default"
+    assert "sampled values of a full-scale sine must reach" in result.stdout

@@ -32,7 +32,7 @@ MIM = (36, 0)
 def entry():
     loaded = spec.load(SPEC)
     found = budget.budget(loaded, SPEC)
-    return cdac.entry(found, loaded.allot.top_plate_units)
+    return cdac.entry(found, found["allotments"]["top_plate_units"]["value"])
 
 
 @pytest.fixture(scope="module")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from suggestsar import spec
+from suggestsar import budget, spec
 from suggestsar.cli import size_table
 from suggestsar.core import comparator as eq
 from suggestsar.netlist import render
@@ -67,7 +67,8 @@ def fake(sigma_v, delay_s):
     return eq.Decision(0, 1, 1, 0, 0, 1e-10, sigma_v, delay_s, 0)
 
 
-HUB = spec.load(ROOT / "specs" / "hub_8b.toml")
+LOADED = spec.load(ROOT / "specs" / "hub_8b.toml")
+HUB = budget.with_allotments(LOADED, budget.budget(LOADED, ROOT / "specs" / "hub_8b.toml"))
 
 
 @pytest.mark.parametrize("sigma_lsb, delay_ns, expected", [

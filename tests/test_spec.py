@@ -88,8 +88,7 @@ NOISE_SIZING = "min    = 0.9\nmax    = 1.1"
 SS_COLD = 'name    = "ss_cold"\nprocess = "ss"\nvdd     = 1.08'
 SNDR_POINTS = "sndr_points       = 64"
 TT_TEMP = "temp    = 27\n"
-SNDR_MARGIN = "sndr_margin_db         = 2.0"
-ALLOT = "# Allotments that sizing works to"
+SEARCH = "# Search settings"
 SECOND_DNL = '[[row]]\nname   = "dnl"\nfigure = "linearity.dnl_lsb"\nmax    = 0.4\n\n'
 
 
@@ -106,7 +105,7 @@ SECOND_DNL = '[[row]]\nname   = "dnl"\nfigure = "linearity.dnl_lsb"\nmax    = 0.
     [(SNDR_POINTS, "sndr_points       = 8")],
     [(TT_TEMP, "temp    = -55\n")],
     [(TT_TEMP, "temp    = 175\n")],
-    [(SNDR_MARGIN, "sndr_margin_db         = 0.0")],
+    [(SEARCH, "[allot]\nsndr_margin_db = 0.0\n\n" + SEARCH)],
 ])
 def test_spec_at_its_limits_reads(tmp_path, edits):
     assert isinstance(spec.load(variant(tmp_path, edits)), spec.Spec)
@@ -133,15 +132,19 @@ def test_spec_at_its_limits_reads(tmp_path, edits):
     ([('name    = "ff_hot"', 'name    = "tt"')], "crossing: name repeated"),
     ([("full_scale_lsb    = 256", "full_scale_lsb    = 128")],
      "converter.full_scale_lsb: must be 2**resolution_bits"),
-    ([(ALLOT, SECOND_DNL + ALLOT)], "row: name repeated"),
+    ([(SEARCH, SECOND_DNL + SEARCH)], "row: name repeated"),
     ([(SNDR_POINTS, "sndr_points       = 7")],
      "converter.sndr_points: Input should be greater than or equal to 8"),
     ([(TT_TEMP, "temp    = -55.1\n")],
      "corner.0.temp: Input should be greater than or equal to -55"),
     ([(TT_TEMP, "temp    = 175.1\n")],
      "corner.0.temp: Input should be less than or equal to 175"),
-    ([(SNDR_MARGIN, "sndr_margin_db         = -0.1")],
-     "allot.sndr_margin_db: Input should be greater than or equal to 0"),
+    ([(SEARCH, "[allot]\nsndr_margin_db = -0.1\n\n" + SEARCH)],
+     "[allot].sndr_margin_db: Input should be greater than or equal to 0"),
+    ([(SEARCH, "[allot]\nswitch_tau_share = 1.0\n\n" + SEARCH)],
+     "[allot].switch_tau_share: Input should be less than 1"),
+    ([(SEARCH, "[allot]\nsettle_error_lsb = 0.25\n\n" + SEARCH)],
+     "[allot].settle_error_lsb: Extra inputs are not permitted"),
 ])
 def test_spec_past_its_limits_fails_with_one_line(tmp_path, edits, line):
     path = variant(tmp_path, edits)
@@ -153,6 +156,20 @@ def test_spec_past_its_limits_fails_with_one_line(tmp_path, edits, line):
 @pytest.mark.parametrize("key", ["common_mode_low", "common_mode_high"])
 def test_monotonic_common_mode_keys_refused(tmp_path, key):
     # the common mode of every comparison now comes from the trellis step, not from [allot]
-    path = variant(tmp_path, [("[allot]\n", f"[allot]\n{key} = 0.5\n")])
-    with pytest.raises(spec.SpecError, match=f"allot.{key}"):
+    path = variant(tmp_path, [(SEARCH, f"[allot]\n{key} = 0.5\n\n" + SEARCH)])
+    with pytest.raises(spec.SpecError, match=rf"\[allot\]\.{key}: not taken"):
+        spec.load(path)
+
+
+def test_converter_table_alone_takes_the_defaults():
+    loaded = spec.load(CASES / "converter_only.toml")
+    hub = spec.load(HUB)
+    assert loaded.converter == hub.converter
+    assert loaded.converter.comparisons == 9 and loaded.converter.full_scale_lsb == 256
+    assert loaded.search == hub.search and loaded.allot.stated() == {}
+
+
+def test_stated_defaults_that_disagree_still_refused(tmp_path):
+    path = variant(tmp_path, [("full_scale_lsb    = 256", "full_scale_lsb    = 512")])
+    with pytest.raises(spec.SpecError, match="converter.full_scale_lsb: must be 2"):
         spec.load(path)

@@ -29,6 +29,7 @@ from types import SimpleNamespace
 import jinja2
 import numpy as np
 
+from suggestsar import budget as planner
 from suggestsar import spec as specification
 from suggestsar.characterise import agreement
 from suggestsar.characterise import conversions as conv
@@ -200,7 +201,7 @@ def deck(job: Job, logic: netlist.Subcircuit, waves: Path) -> str:
     setting = SETTINGS[job.setting]
     vdd = corner.vdd
     levels = 2 ** spec.converter.resolution_bits
-    lsb = vdd / (levels / 2 + spec.allot.top_plate_units)
+    lsb = vdd / (levels / 2 + planner.design_margin(spec, "top_plate_units"))
     amplitude = levels / 2 * lsb * 10 ** (-BACKOFF_DB / 20)
     period = 1e-6 / spec.converter.sample_rate_msps
     frequency = SIGNAL_BIN / RECORD / period

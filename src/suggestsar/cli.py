@@ -43,10 +43,13 @@ BUDGET_ROWS = [
     ("kT/C noise",             "ktc_uv",           "uV rms",  "{:.1f}"),
     ("kT/C noise",             "ktc_lsb",          "LSB rms", "{:.4f}"),
     ("comparator allotment",   "comparator_lsb",   "LSB rms", "{:.4f}"),
+    ("remainder",              "remainder_lsb",    "LSB rms", "{:.4f}"),
+    ("  sampling allotment",   "sampling_lsb",     "LSB rms", "{:.4f}"),
+    ("  DAC settling allotment", "dac_error_lsb",  "LSB rms", "{:.4f}"),
     ("non-quantisation noise", "noise_lsb",        "LSB rms", "{:.4f}"),
     ("  allotted",             "noise_allot_lsb",  "LSB rms", "{:.4f}"),
     ("SNDR predicted",         "sndr_db",          "dB",      "{:.2f}"),
-    ("SNDR at the allotment",  "sndr_allot_db",    "dB",      "{:.2f}"),
+    ("SNDR, row plus margin",  "sndr_allot_db",    "dB",      "{:.2f}"),
     ("SNDR spread, one FFT",   "sndr_sigma_db",    "dB",      "{:.2f}"),
     ("sigma of DNL, worst",    "dnl_sigma_lsb",    "LSB",     "{:.4f}"),
     ("sigma of INL, worst",    "inl_sigma_lsb",    "LSB",     "{:.4f}"),
@@ -60,6 +63,8 @@ BUDGET_ROWS = [
     ("MSB half driver, max",   "driver_kohm",      "kohm",    "{:.2f}"),
     ("tracking, shortest",     "track_ns",         "ns",      "{:.1f}"),
     ("sampling time constant", "sample_tau_ns",    "ns",      "{:.2f}"),
+    ("  switch, max",          "switch_tau_ns",    "ns",      "{:.2f}"),
+    ("  drivers in reset, max", "drivers_track_tau_ns", "ns", "{:.2f}"),
     ("sampling switch, max",   "switch_kohm",      "kohm",    "{:.2f}"),
 ]
 
@@ -76,6 +81,20 @@ def _write_atomic(path: Path, text: str):
         raise
 
 
+def _print_allotments(found: dict):
+    noise = found["noise"]
+    click.echo("allotments, in the order they are derived ([allot] key, value, origin, basis)")
+    for key, entry in found["allotments"].items():
+        value = f"{entry['value']:.4g} {entry['unit']}".strip()
+        click.echo(f"  {key:24}{value:>16}  {entry['origin']:8} {entry['basis']}")
+        if key == "comparator_noise_lsb":
+            value = f"{noise['ktc_worst_lsb']:.4g} LSB rms"
+            click.echo(f"  {'(kT/C)':24}{value:>16}  {'derived':8} unit and array, "
+                       f"largest at {noise['ktc_worst_corner']}")
+    sampling = found["sampling"]
+    click.echo(f"  sampled values of a full-scale sine must reach {sampling['full_scale_sine_db']:.2f} dB")
+
+
 def _print_budget(found: dict):
     unit = found["unit"]
     click.echo(f"specification  {found['spec']}")
@@ -84,6 +103,8 @@ def _print_budget(found: dict):
     click.echo(f"redundancy     {','.join(str(r) for r in settling['redundancy_lsb'])} LSB a step, "
                f"each step may stay {settling['left'] * 100:.2f} % short of settled "
                f"({settling['time_constants']:.2f} time constants)")
+    click.echo("")
+    _print_allotments(found)
     click.echo("")
     click.echo("cap_cmim unit side, square")
     for name, side in unit["sides_um"].items():
@@ -94,7 +115,7 @@ def _print_budget(found: dict):
     click.echo(f"  {'DNL sigma':16}{unit['dnl_sigma_lsb']:8.4f} LSB at code {unit['dnl_worst_code']}")
     click.echo(f"  {'INL sigma':16}{unit['inl_sigma_lsb']:8.4f} LSB at code {unit['inl_worst_code']}")
     click.echo(f"  {'failing dies':16}{unit['fail_share']:8.1e}    "
-               f"(allotted {found['allot']['linearity_fail_share']:g})")
+               f"(allotted {found['allotments']['linearity_fail_share']['value']:g})")
     for corner, values in found["corners"].items():
         click.echo("")
         click.echo(f"corner {corner}")

@@ -27,17 +27,22 @@ class Converter(Strict):
     name: str
     kit: Literal["ihp-sg13g2"]
     resolution_bits: int = Field(ge=4, le=14)
-    comparisons: int = Field(ge=4, le=16)
+    comparisons: int | None = Field(default=None, ge=4, le=16)
     sample_rate_msps: float = Field(gt=0)
-    input: Literal["differential"]
-    full_scale_lsb: int = Field(gt=0)
+    input: Literal["differential"] = "differential"
+    full_scale_lsb: int | None = Field(default=None, gt=0)
     sample_high_ns: float = Field(gt=0)
-    sample_high_tol_ns: float = Field(ge=0)
-    sndr_points: int = Field(ge=8)
-    sndr_backoff_db: float = Field(ge=0)
+    sample_high_tol_ns: float = Field(default=0.0, ge=0)
+    sndr_points: int = Field(default=64, ge=8)
+    sndr_backoff_db: float = Field(default=0.5, ge=0)
 
     @model_validator(mode="after")
     def _redundancy(self):
+        # one redundant cycle and a full scale of 2**bits unless stated
+        if self.comparisons is None:
+            object.__setattr__(self, "comparisons", self.resolution_bits + 1)
+        if self.full_scale_lsb is None:
+            object.__setattr__(self, "full_scale_lsb", 2 ** self.resolution_bits)
         if self.comparisons < self.resolution_bits:
             raise ValueError("comparisons: fewer than resolution_bits")
         if self.full_scale_lsb != 2 ** self.resolution_bits:
@@ -82,22 +87,38 @@ class Row(Strict):
 
 
 class Allot(Strict):
-    comparator_noise_lsb: float = Field(gt=0)
-    comparator_decision_ns: float = Field(gt=0)
-    decision_input_lsb: float = Field(gt=0)
-    output_load_ff: float = Field(ge=0)
-    top_plate_units: float = Field(ge=0)
-    noise_total_lsb: float = Field(gt=0)
-    sndr_margin_db: float = Field(ge=0)
-    logic_delay_ns: float = Field(ge=0)
-    settle_error_lsb: float = Field(gt=0, le=0.5)
-    linearity_fail_share: float = Field(gt=0, lt=1)
+    """Overrides of the budget's derived allotments; every key is optional."""
+    sndr_margin_db:         float | None = Field(default=None, ge=0)
+    noise_total_lsb:        float | None = Field(default=None, gt=0)
+    comparator_noise_lsb:   float | None = Field(default=None, gt=0)
+    sampling_error_lsb:     float | None = Field(default=None, gt=0)
+    dac_error_lsb:          float | None = Field(default=None, gt=0, le=0.5)
+    switch_tau_share:       float | None = Field(default=None, gt=0, lt=1)
+    comparator_decision_ns: float | None = Field(default=None, gt=0)
+    logic_delay_ns:         float | None = Field(default=None, gt=0)
+    decision_input_lsb:     float | None = Field(default=None, gt=0, le=1)
+    output_load_ff:         float | None = Field(default=None, ge=0)
+    top_plate_units:        float | None = Field(default=None, ge=0)
+    linearity_fail_share:   float | None = Field(default=None, gt=0, lt=1)
+
+    @model_validator(mode="before")
+    @classmethod
+    def _windows(cls, data):
+        # the monotonic plan's window keys: the trellis step now gives every comparison's common mode
+        for key in ("common_mode_low", "common_mode_high"):
+            if isinstance(data, dict) and key in data:
+                raise ValueError(f"{key}: not taken, because size computes the common mode of "
+                                 f"every comparison from the weights and no window can replace it")
+        return data
+
+    def stated(self) -> dict[str, float]:
+        return {k: v for k, v in self.model_dump().items() if v is not None}
 
 
 class Search(Strict):
-    batch: int = Field(ge=1)
-    trials: int = Field(ge=1)
-    seed: int = Field(ge=0)
+    batch:  int = Field(default=8, ge=1)
+    trials: int = Field(default=48, ge=1)
+    seed:   int = Field(default=1, ge=0)
 
 
 class Spec(Strict):
@@ -106,8 +127,8 @@ class Spec(Strict):
     corner: list[Corner]
     crossing: list[Corner] = []
     row: list[Row]
-    allot: Allot
-    search: Search
+    allot: Allot = Allot()
+    search: Search = Search()
 
     @model_validator(mode="after")
     def _complete(self):
@@ -151,6 +172,8 @@ def _key(error: dict) -> str:
             head, message = message.split(":", 1)
             parts.append(head.strip())
             message = message.strip()
+    if parts and parts[0] == "allot":
+        return ".".join(["[allot]"] + parts[1:]), message
     return ".".join(parts) or "(top)", message
 
 

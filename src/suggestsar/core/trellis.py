@@ -292,10 +292,14 @@ def settling_errors(weights, left: float) -> list[float]:
     The first step is the sampled input and is not counted. Earlier steps add their remaining
     tails, all taken in the same direction.
     """
-    weights = check(weights)
-    errors = []
-    for k in range(len(weights)):
-        errors.append(sum(weights[j] * left ** (k - j + 1) for j in range(1, k + 1)))
+    return _shortfalls(check(weights), left)
+
+
+def _shortfalls(weights, left: float) -> list[float]:
+    # e_k = sum of w_j left^(k-j+1) for j = 1..k, carried as e_k = left (e_(k-1) + w_k)
+    errors = [0.0]
+    for weight in weights[1:]:
+        errors.append(left * (errors[-1] + weight))
     return errors
 
 
@@ -308,7 +312,7 @@ def allowed_left(weights, error_lsb: float) -> float:
     low, high = 0.0, 1.0
     for _ in range(60):
         middle = 0.5 * (low + high)
-        errors = settling_errors(weights, middle)
+        errors = _shortfalls(weights, middle)
         if all(e <= limit for e, limit in zip(errors, limits)):
             low = middle
         else:

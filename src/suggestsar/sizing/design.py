@@ -75,6 +75,27 @@ def settling_entry(found: dict) -> dict:
     }
 
 
+def allotments_entry(found: dict) -> dict:
+    return {key: {"value": entry["value"], "origin": entry["origin"]}
+            for key, entry in found["allotments"].items()}
+
+
+def sampling_entry(found: dict) -> dict:
+    """Tracking bounds of the switch and of the drivers in reset, until both are sized."""
+    sampling = found["sampling"]
+    return {
+        "error_lsb": sampling["error_lsb"],
+        "full_scale_sine_db": round(sampling["full_scale_sine_db"], 4),
+        "step_lsb": sampling["step_lsb"],
+        "switch_share": sampling["switch_share"],
+        "corners": {c: {"track_ns": found["corners"][c]["track_ns"],
+                        "tau_ns": round(found["corners"][c]["sample_tau_ns"], 5),
+                        "switch_kohm": round(found["corners"][c]["switch_kohm"], 5),
+                        "drivers_tau_ns": round(found["corners"][c]["drivers_track_tau_ns"], 5)}
+                    for c in CORNERS},
+    }
+
+
 def common_mode_entry(found: dict, c_p: float) -> dict:
     """Common mode at every comparison of the nominal array, and the range with mismatch."""
     switched = found["weights"]
@@ -98,6 +119,7 @@ def size(spec, spec_path: Path, out: Path) -> dict:
     staging = Path(tempfile.mkdtemp(prefix=f".{out.name}.", dir=out.parent))
     try:
         found = planner.budget(spec, spec_path)
+        spec = planner.with_allotments(spec, found)
         c_p = spec.allot.top_plate_units
         common_modes = common_mode_entry(found, c_p)
         comp = comparator.size(spec, staging / "sim", tuple(common_modes["range_rel"]))
@@ -112,8 +134,10 @@ def size(spec, spec_path: Path, out: Path) -> dict:
                 "common_modes_rel": common_modes["range_rel"],
                 "common_modes": common_modes,
             },
+            "allotments": allotments_entry(found),
             "weights": weights_entry(found),
             "settling": settling_entry(found),
+            "sampling": sampling_entry(found),
             "sar8_comp": comp,
             "sar8_cdac": cdac.entry(found, c_p),
         }

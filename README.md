@@ -32,7 +32,7 @@ signoff/pending until it is built.
 
 | command | result |
 |---|---|
-| `suggestsar budget specs/hub_8b.toml [--json FILE]` | noise, mismatch and period allotments per corner, and the cap_cmim unit side with what sets it |
+| `suggestsar budget specs/hub_8b.toml [--json FILE]` | every allotment derived from the rows in one order (or taken from an [allot] override), each marked derived, default or set, the noise, mismatch and period split per corner, the sampling time constant split between switch and drivers, and the cap_cmim unit side with what sets it |
 | `suggestsar bridge --coarse 4 --fine 4 [--parasitic CP --at X\|Y]` | exact steps of a bridge-capacitor DAC, unit and terminated bridge, and the weight errors of a grounded parasitic at X or Y (doc/bridge.rst) |
 | `suggestsar trellis --weights 16,7,5,3,2,1,1 --vin 12.5 [--first-settle S \| --tau T --time T] [--sweep] [--plot FILE]` | the redundant search step by step: DAC levels and decisions, error, correction and tolerance of a wrong decision, redundancy of every step, code against the ideal code, and a sweep of the range (doc/trellis.rst) |
 | `suggestsar trellis --check build/hub8/sizes.json` | the design's weights against its settling budget at every corner; exits 1 naming a step whose settling error exceeds its redundancy or whose weight is odd |
@@ -53,8 +53,10 @@ offset at both common-mode ends on the kit's mismatch samples, outside CI (doc/c
 
 benches/linearity measures the dnl and inl rows in `signoff run`. On each of 40 mismatch samples a corner it reads every group's capacitance from the extracted arrays in one ngspice deck, then converts a ramp through the behavioural loop with the design's weights (doc/cdac.rst).
 
-`budget` reads the cap_cmim model, its mismatch coefficient and the smallest legal unit side from
-the kit at run time (doc/budget.rst). `make check` runs the agreement step after the sign-off, and
+`budget` reads the cap_cmim model, its mismatch coefficient, the smallest legal unit side and the
+slow stdcell Liberty from the kit at run time (doc/budget.rst). A specification needs only its
+converter, supply, corners and rows; an [allot] entry overrides one derived value, and a value
+that cannot meet the rows or leaves nothing for the shares it feeds is refused. `make check` runs the agreement step after the sign-off, and
 a prediction that misses stays on signoff/pending with its two numbers.
 
 Every command exits with 0 when done, 1 when one of its checks fails and 2 on bad input or a
