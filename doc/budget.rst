@@ -11,9 +11,10 @@ Budget of hub8
 `suggestsar budget specs/hub_8b.toml` derives every allotment from the rows of the specification
 and a few design margins, in one fixed order. The specification states only its converter,
 supply, corners, rows and search settings, so every figure in this section comes from the
-budget itself (run of `suggestsar budget specs/hub_8b.toml` on the commit that adds this
-section). The converter is judged at the LSB of its own array, VDD/(128 + c_p), with a full scale
-of 256 LSB, and c_p is the default of 4 units until sar8_cdac's parasitic is predicted.
+budget itself (run of `suggestsar budget specs/hub_8b.toml` on the commit that changes the unit
+to the kit's MIM floor). The converter is judged at the LSB of its own array, VDD/(128 + c_p),
+with a full scale of 256 LSB, and c_p is the predicted top-plate parasitic of section 2.1 in
+units.
 
 The noise is split in this order:
 
@@ -22,27 +23,32 @@ The noise is split in this order:
    standard deviations of one 64-point FFT's SNDR, 1.57 dB, so one FFT of a design that meets
    its allotments falls under the row only rarely.
 2. The comparator takes its cap of 0.2 LSB rms.
-3. kT/C follows from the unit and the array at every corner. It is largest at ss, 0.0112 LSB rms.
-4. The remainder at that corner, 0.1491 LSB rms, is split equally in power between the sampling
-   error and the DAC settling error, 0.1054 LSB rms each. The sampled values of a full-scale sine
-   (90.51 LSB rms) must therefore reach 58.68 dB.
+3. kT/C follows from the unit and the array at every corner. It is largest at ss, 0.0235 LSB rms.
+4. The remainder at that corner, 0.1476 LSB rms, is split equally in power between the sampling
+   error and the DAC settling error, 0.1044 LSB rms each. The sampled values of a full-scale sine
+   (90.51 LSB rms) must therefore reach 58.76 dB.
 
 A share below 0.05 LSB rms is refused, and the unit side by kT/C is the side that keeps both
-shares at that floor at least. A sndr row of 45.6 dB with the same margin would leave 0.041 LSB a
-share, so that specification is refused (tests/cases/specs/share_floor.toml).
+shares at that floor at least. A sndr row of 45.6 dB with the same margin leaves 0.0595 LSB rms
+after the comparator, less than the 0.0707 LSB rms that two shares at the floor need, so that
+specification is refused (tests/cases/specs/share_floor.toml).
 
 The DAC settling share is the error that each comparison may see beyond its step's redundancy. A
 threshold moved by e adds e squared to the error power of a uniform input, because the inputs
-within e of it get the next code, so an uncorrected shortfall of at most 0.1054 LSB at every
-comparison adds at most 0.1054 LSB rms. The same share bounds the tracking error, which the input
+within e of it get the next code, so an uncorrected shortfall of at most 0.1044 LSB at every
+comparison adds at most 0.1044 LSB rms. The same share bounds the tracking error, which the input
 must reach from a full-scale step of 256 LSB.
 
-The allotments, their origin and their basis are listed below. An entry in an [allot] table of the
-specification overrides one of them and is printed as set. A set value is refused, with exit 2
-and one line naming [allot].KEY, when it cannot meet the rows, when a remainder that it feeds falls
-to zero or below, or when it names a common-mode window, because size computes the common mode of
-every comparison. A comparator allotment of 0.25 LSB is refused for the second reason
-(tests/cases/specs/comparator_quarter.toml).
+The allotments, their origin and their basis are listed below in the order in which the budget
+takes and prints them. The kT/C row in parentheses is not a key and cannot be set.
+switch_tau_share is taken before the sampling and DAC shares, because every pass that predicts
+c_p sizes the switch's stand-in from it. An entry in an [allot] table of the specification
+overrides one of them and is printed as set. A set value is refused, with exit 2 and one line
+naming [allot].KEY, when it cannot meet the rows, when a remainder that it feeds falls to zero or
+below, or when it names a common-mode window, because size computes the common mode of every
+comparison. A comparator allotment of 0.25 LSB is refused for the second reason
+(tests/cases/specs/comparator_quarter.toml). The key top_plate_units, the earlier allotment of 4
+units of c_p, is refused in the same way, because c_p is now predicted.
 
 .. list-table::
    :header-rows: 1
@@ -63,22 +69,26 @@ every comparison. A comparator allotment of 0.25 LSB is refused for the second r
      - 0.2 LSB rms
      - default
      - cap of the comparator's share, below the comp_noise row of 0.3 LSB
+   * - (kT/C)
+     - 0.0235 LSB rms
+     - derived
+     - unit and array, largest at ss
    * - linearity_fail_share
      - 0.1 %
      - default
      - a tenth of the 1 % that the yield row at 1.0 V allows
-   * - top_plate_units
-     - 4 units
+   * - switch_tau_share
+     - 0.5
      - default
-     - arrays, switch and comparator input, until c_p is predicted
+     - switch's part of the sampling time constant
    * - sampling_error_lsb
-     - 0.1054 LSB rms
+     - 0.1044 LSB rms
      - derived
-     - half the power of the remainder at ss
+     - half the power of the 0.1476 LSB rms remainder at ss
    * - dac_error_lsb
-     - 0.1054 LSB rms
+     - 0.1044 LSB rms
      - derived
-     - half the power of the remainder at ss
+     - half the power of the 0.1476 LSB rms remainder at ss
    * - comparator_decision_ns
      - 2.0 ns
      - default
@@ -87,10 +97,6 @@ every comparison. A comparator allotment of 0.25 LSB is refused for the second r
      - 0.772 ns
      - derived
      - four stdcell stages from the kit's slow Liberty (section 1.1)
-   * - switch_tau_share
-     - 0.5
-     - default
-     - switch's part of the sampling time constant
    * - decision_input_lsb
      - 0.5 LSB
      - default
@@ -188,10 +194,12 @@ built yet, and its own timing will replace this figure once it is placed and rou
 The cap_cmim unit is the largest of three square sides. Matching needs the side at which the
 union bound over all codes of P(|DNL| > 0.5 LSB) and P(|INL| > 0.75 LSB) reaches the allotted
 failure share, with the kit's mismatch coefficient read from its model file. kT/C needs the side at
-which the differential top-plate noise stays inside its share at every corner. The kit's smallest
-legal side is found by drawing the cmim PCell on the kit grid from Mim.a upward and measuring its
-TopMetal1 against TM1.a, both read from the kit's rule file. The kit's figures used are listed
-below, each read from the kit's files at run time.
+which the differential top-plate noise stays inside its share at every corner. The kit's MIM floor
+is the smallest square side on the kit grid that meets MIM.a (width) and MIM.f (area). The bare
+PCell's TopMetal1 pad fails TM1.a below 2.40 um (design review R1), but in the array every active
+pad of a side lies under one TopMetal1 sheet, so TM1.a binds the drawn sheet and not the pad, and
+the layout step checks the sheet. The kit's figures used are listed below, each read from the
+kit's files at run time.
 
 .. list-table::
    :header-rows: 1
@@ -208,9 +216,18 @@ below, each read from the kit's files at run time.
    * - mismatch
      - sigma(dC/C) = 1 % um / sqrt(area)
      - capacitors_mod_mismatch.lib
-   * - TM1.a, Mim.a, grid
-     - 1.64 um, 1.14 um, 0.005 um
+   * - MIM.a, MIM.f, grid
+     - 1.14 um, 1.30 um2, 0.005 um
      - sg13g2_tech_default.json
+   * - TopMetal1 sidewall
+     - 162.172 aF/um over (gap + 0.343 um)
+     - ihp-sg13g2-extract.tech, nominal variant
+   * - TopMetal1 to substrate, over Metal5
+     - 5.649 and 42.708 aF/um2
+     - ihp-sg13g2-extract.tech, nominal variant
+   * - TopMetal2 to substrate, over TopMetal1, over Metal5
+     - 3.233, 12.965 and 6.425 aF/um2
+     - ihp-sg13g2-extract.tech, nominal variant
 
 The three sides for hub8 are listed below (run of `suggestsar budget specs/hub_8b.toml`).
 
@@ -223,21 +240,80 @@ The three sides for hub8 are listed below (run of `suggestsar budget specs/hub_8
      - 0.785 um
    * - kT/C
      - 0.170 um
-   * - smallest legal (TM1.a)
-     - 2.400 um, dominates
+   * - kit's MIM floor (MIM.f)
+     - 1.145 um, dominates
 
-Every side from 1.14 um to 2.395 um draws TopMetal1 as one 1.26 um square, which fails TM1.a, and
-2.40 um draws 2.52 um (tests/test_mimfloor.py). The 2.40 um unit is 9.024 fF at tt, 9.89 fF at ss
-and 8.16 fF at ff, and its relative sigma is 0.417 %.
+The square root of 1.30 um2 is 1.1402 um, so MIM.f sets the floor at 1.145 um on the 0.005 um
+grid, one grid step above MIM.a (tests/test_mimfloor.py). The 1.145 um unit is 2.150 fF at tt,
+2.347 fF at ss and 1.953 fF at ff, and its relative sigma is 0.873 %.
+
+2.1 Top-plate parasitic
+~~~~~~~~~~~~~~~~~~~~~~~
+
+c_p is the capacitance on one side's top plate outside its own 128 units, counted in units of
+each corner's unit capacitor. The budget predicts it from the three parts below, in fF as the
+same run printed them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss
+     - ff
+     - Basis
+   * - arrays
+     - 18.454
+     - 18.454
+     - 18.454
+     - drawn top plate of one array against VSS, nominal coefficients of the kit's Magic
+       extraction rules
+   * - comparator input
+     - 0.363
+     - 0.275
+     - 0.372
+     - gate of the smallest input device of the comparator's search (1.0 x 0.13 um), from the
+       device table
+   * - sampling switch
+     - 0.170
+     - 0.194
+     - 0.155
+     - off capacitance of a stand-in sg13_lv_nmos of L 0.13 um and W 0.5 um
+   * - c_p (units)
+     - 8.832
+     - 8.062
+     - 9.721
+     - the three parts over the corner's unit
+
+The arrays' part is the sidewall between the top-plate TopMetal1 sheet and the ring's VSS
+TopMetal1 (16.569 fF), TopMetal1 over the substrate (1.560 fF), TopMetal1 over VSS Metal5
+(0.179 fF) and the TopMetal2 exit (0.147 fF). The sidewall to the ring is 90 % of it. The array
+holds 32 x 4 sites a side at a pitch of 2.905 um, which TM1.b sets at the ring (Mn.e between the
+Metal5 plates needs 2.585 um, MIM.b 1.745 um and MIM.e at the ring 1.805 um), and the arrays as
+drawn for the prediction measure 198.64 x 25.80 um. The stand-in switch is the narrowest device
+of that length whose on-resistance meets the budget's switch resistance, with a floor of 0.5 um
+that binds at every corner. It is an estimate until sar8_bootsw is sized.
+
+c_p in units is the largest over the corners, 9.721 units at ff, where the unit is smallest. It
+sets the LSB, the comparator's goal and kT/C, and the switch's stand-in is sized against the top
+plate that it enlarges, so the budget repeats its choice of unit and weights until c_p settles.
+
+`suggestsar budget` alone takes the smallest input device of the comparator's search, because the
+comparator is not sized then. `suggestsar size` repeats the budget with the sized comparator's
+input device (1.0 x 0.3 um) until the comparator comes back the same. In the run of `make size`
+on the same commit, that device's gate was 1.803 fF at tt, 1.585 fF at ss and 1.872 fF at ff, so
+c_p in build/hub8/sizes.json (conversion.c_p) is 9.502, 8.620 and 10.489 units, and the design
+takes 10.489 units. The unit stays at the MIM floor, and the kT/C side of that run is 0.175 um.
 
 3. Noise and period by corner
 -----------------------------
 
-The main figures of the same run are listed below. kT/C is sqrt(2kT/C) of the two top plates,
-each 132 units, at the corner's temperature and cap corner. The SNDR is that of a sine 0.5 dB
-below full scale with quantisation, comparator, kT/C, sampling and DAC settling errors added in
-power. It is 47.00 dB at every corner, because the shares are set at ss and kT/C is small beside
-them elsewhere.
+The main figures of the budget run are listed below. kT/C is sqrt(2kT/C) of the two top plates,
+each 128 units plus c_p (137.72 units), at the corner's temperature and cap corner. The top-plate
+parasitic is c_p times the corner's unit, so it lies above the predicted parts at tt and ss. The
+SNDR is that of a sine 0.5 dB below full scale with quantisation, comparator, kT/C, sampling and
+DAC settling errors added in power. It is 47.00 dB at ss and ff and 47.01 dB at tt, because the
+shares are set at ss and kT/C is smaller elsewhere.
 
 .. list-table::
    :header-rows: 1
@@ -247,46 +323,50 @@ them elsewhere.
      - ss
      - ff
    * - LSB (mV)
-     - 9.091
-     - 8.182
-     - 8.182
+     - 8.713
+     - 7.842
+     - 7.842
+   * - top-plate parasitic, one side (fF)
+     - 20.90
+     - 22.82
+     - 18.98
    * - top plate, one side (pF)
-     - 1.191
-     - 1.306
-     - 1.077
+     - 0.2961
+     - 0.3233
+     - 0.2689
    * - kT/C noise (LSB rms)
-     - 0.0092
-     - 0.0112
-     - 0.0095
+     - 0.0192
+     - 0.0235
+     - 0.0197
    * - remainder (LSB rms)
-     - 0.1492
-     - 0.1491
-     - 0.1492
+     - 0.1482
+     - 0.1476
+     - 0.1482
    * - non-quantisation noise (LSB rms)
-     - 0.2496
+     - 0.2493
      - 0.2497
-     - 0.2496
+     - 0.2494
    * - MSB half driver, largest (kohm)
-     - 46.2
-     - 42.1
-     - 51.1
+     - 193.2
+     - 176.9
+     - 212.7
    * - sampling switch, largest (kohm)
-     - 4.85
-     - 4.42
-     - 5.36
+     - 19.47
+     - 17.84
+     - 21.44
 
 The period is split as T = t_sample + 9 (t_comp + t_logic + t_DAC) at every corner. Sampling is
-booked at its longest, 110 ns, which leaves 43.3 ns a cycle. With 2.0 ns for the comparator and
-0.77 ns for the logic, 40.6 ns remain for the DAC. The chosen weights let every step keep 4.77 %
-of its move beyond its redundancy plus the DAC share, 3.04 time constants, so the DAC time
-constant may reach 13.33 ns.
+booked at its longest, 110 ns, which leaves 43.33 ns a cycle. With 2.0 ns for the comparator and
+0.77 ns for the logic, 40.56 ns remain for the DAC. The chosen weights let every step keep 4.73 %
+of its move beyond its redundancy plus the DAC share, 3.05 time constants, so the DAC time
+constant may reach 13.29 ns.
 
-The input must settle from a full-scale step to the sampling share, 0.1054 LSB, in the shortest
-tracking time, 90 ns, so the sampling time constant may reach 11.55 ns. The sampled charge flows
+The input must settle from a full-scale step to the sampling share, 0.1044 LSB, in the shortest
+tracking time, 90 ns, so the sampling time constant may reach 11.53 ns. The sampled charge flows
 through the switch and through the bottom-plate drivers in their reset state, so the two time
-constants add. The default switch_tau_share gives each 5.77 ns. The switch may then have 4.42 kohm
-at ss against the 1.306 pF top plate, and the drivers in reset may reach 5.77 ns, which binds them
-more tightly than the 13.33 ns of conversion.
+constants add. The default switch_tau_share gives each 5.77 ns. The switch may then have 17.84 kohm
+at ss against the 0.3233 pF top plate, and the drivers in reset may reach 5.77 ns, which binds them
+more tightly than the 13.29 ns of conversion.
 
 4. Mismatch
 -----------
@@ -295,10 +375,12 @@ A step of weight w moves w/2 units of each array (the last weight one unit of th
 so its sigma is sqrt(w) unit sigmas. Each code transition is set by the first comparison whose
 nominal level equals it. The level there is linearised in the error of every half, the last unit
 and the dummy on both sides, including their share of the top-plate total, and the DNL and the
-end-point INL follow from the transitions. With a 2.40 um unit the worst sigma of DNL is 0.047 LSB
-at codes 127 and 128, where every weight flips, and the next (0.033 LSB) are 63/64 and 191/192,
-the carries of the second comparison (doc/trellis.rst section 5). The worst sigma of INL is 0.033 LSB at mid-scale, and the
-failure bound is below 1e-25.
+end-point INL follow from the transitions. With a 1.145 um unit the worst sigma of DNL is 0.098
+LSB at codes 127 and 128, where every weight flips, and the next (0.069 LSB) are 63/64 and
+191/192, the carries of the second comparison (doc/trellis.rst section 5). The worst sigma of INL
+is 0.070 LSB at mid-scale, and the failure bound is 7.5e-07 against the allotted 0.001. Beside it
+the budget prints the chance that all 120 samples of the linearity bench (40 a corner) meet dnl
+and inl, 0.99991.
 
 The linear model takes only the first comparison at a transition. Where the redundancy brings a
 later comparison back to the same level, the transition lies between the two, which lowers its
@@ -310,7 +392,8 @@ worst INL sigma of 0.172 LSB against 0.159 predicted.
 ------------------------
 
 Each kind of figure that the budget reports is compared once with a hand calculation or a second
-simulation, as listed below.
+simulation, as listed below. Every row but the MIM floor's comes from runs made while the unit
+was 2.40 um and stands as a record. The parts of section 3 still add up to the 500 ns period.
 
 .. list-table::
    :header-rows: 1
@@ -330,16 +413,17 @@ simulation, as listed below.
        0.22 LSB (47.44 dB predicted)
    * - unit capacitance
      - ngspice AC current of one 2.4 um by 3.6 um cap_cmim at wcs and 125 C
-     - 1.474148e-14 F against 1.4741482e-14 F
+     - 1.474148e-14 F against 1.4741482e-14 F, at the earlier 2.40 um unit width
    * - unit mismatch
      - ngspice Monte Carlo of 400 cap_cmim, 2.4 um by 6 um, kit mismatch library, .option seed
-     - 0.2618 % against 0.2635 %
+     - 0.2618 % against 0.2635 %, at the earlier 2.40 um unit width
    * - sigma of DNL and INL
      - behavioural Monte Carlo of section 4
      - within 11 %
-   * - smallest legal side
-     - drawn TopMetal1 width at 2.39 um and 2.40 um
-     - 1.26 um and 2.52 um, as design review R1 states
+   * - kit's MIM floor
+     - square sides of 1.140 um and 1.145 um checked against the grid, MIM.a and MIM.f
+       (tests/test_mimfloor.py)
+     - 1.140 um refused by MIM.f (1.2996 um2 below 1.30 um2), 1.145 um accepted
    * - period split
      - T rebuilt from its parts
      - 500 ns

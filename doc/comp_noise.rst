@@ -48,6 +48,12 @@ Figure                          Meaning
 ``cpu_s``                       CPU time of the bench and its ngspice runs
 ==============================  ====================================================
 
+``c_p_units`` is now the predicted top-plate parasitic (Budget of hub8, section 2.1), 10.489
+units in ``build/hub8/sizes.json``. The LSB is therefore 1.2 V / (128 + 10.489) = 8.665 mV at tt
+and 1.08 V / (128 + 10.489) = 7.798 mV at ss and ff, against 9.091 and 8.182 mV at the earlier
+allotment of 4 units. The measured figures of sections 3 to 9 were taken at the earlier LSB, so
+a noise in volts reads about 4.9 % more in LSB now.
+
 2. Method
 ---------
 

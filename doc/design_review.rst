@@ -25,19 +25,20 @@ covers it today, or says "not covered yet" with the part that will cover it.
      - A 2.38 um cap_cmim unit gets 1.26 um of TopMetal1 from the PCell and fails TM1.a.
      - serious
      - Smallest unit 2.40 um, derived from the drawn PCell, never typed in.
-     - suggestsar budget draws the PCell from Mim.a upward and measures TopMetal1 against
-       TM1.a (tests/test_mimfloor.py: 2.39 um illegal, 2.40 um legal, floor 2.40 um). size
-       takes the floor as the unit and the array generator refuses a 2.39 um unit
-       (tests/test_cdac.py, test_unit_below_the_floor_refused). The 360 units of 2.40 um in
-       sar8_cdac pass the kit's DRC deck in signoff run.
+     - Superseded by R25. The floor of 2.40 um was measured on the bare PCell, whose pad alone
+       fails TM1.a below it. In the array every pad lies under a TopMetal1 sheet that is drawn
+       at least TM1.a wide, so the floor now comes from MIM.a, MIM.f and the grid (1.145 um).
+       The bare pad's failure is still tested (tests/test_mimfloor.py, pad_legal false at
+       1.145 um), and a TopMetal1 shape under TM1.a is refused by the array generator
+       (tests/test_cdac_rules.py).
    * - R2
      - A redundant weight on 2^7 units plus c_p makes the DAC reach about 0.92 VDD, so a
        -0.5 dBFS tone referred to VDD clips (SNDR 37 to 43 dB).
      - serious
      - Eight weights summing to 127 units, LSB = VDD/(128 + c_p), full scale 256 LSB.
      - Partly. sar8_comp's sizing and the comp_noise bench use LSB = VDD/(128 + c_p) with
-       c_p = 4 units taken as an allotment until the array exists (tests/test_comparator.py,
-       test_lsb_by_hand). The weights sum to 127 units (tests/test_trellis.py,
+       c_p predicted from the drawn array, 10.489 units (R26, tests/test_comparator.py,
+       test_conditions_by_hand). The weights sum to 127 units (tests/test_trellis.py,
        test_sar8_weights). The full-scale sndr case is not covered yet (sndr bench).
    * - R3
      - CLKS high for 250 ns leaves too little time for nine cycles, and D is valid for only
@@ -295,8 +296,8 @@ together is not built yet.
        deviations of one 64-point FFT, the comparator at its cap of 0.2 LSB, kT/C from the unit
        and the array, and the remainder split equally in power between sampling and DAC
        settling. A share below 0.05 LSB rms is refused.
-     - budget derives 0.2497 LSB in all, a remainder of 0.1491 LSB at ss and 0.1054 LSB a share,
-       so the sampled values of a full-scale sine must reach 58.68 dB (doc/budget.rst section 1).
+     - budget derives 0.2497 LSB in all, a remainder of 0.1476 LSB at ss and 0.1044 LSB a share,
+       so the sampled values of a full-scale sine must reach 58.76 dB (doc/budget.rst section 1).
        tests/test_budget.py holds each derived allotment of hub8 against its closed form
        (test_hub_derived_allotments_by_hand) and refuses the share_floor case, whose sndr row of
        45.6 dB leaves less than 0.05 LSB a share.
@@ -316,8 +317,8 @@ together is not built yet.
        array alone passes a switch that leaves 2.8 LSB after 90 ns.
      - serious
      - The budget splits the sampling time constant between the switch and the drivers in reset.
-     - Budget only: the switch_tau_share default of 0.5 gives the switch 5.77 ns (4.42 kohm at ss)
-       and the drivers 5.77 ns of the 11.55 ns that a full-scale step to 0.1054 LSB allows in
+     - Budget only: the switch_tau_share default of 0.5 gives the switch 5.77 ns (17.84 kohm at ss)
+       and the drivers 5.77 ns of the 11.53 ns that a full-scale step to 0.1044 LSB allows in
        90 ns (test_hub_derived_allotments_by_hand). The sampling bench with the drivers in place
        is still to come.
    * - R24
@@ -333,3 +334,51 @@ together is not built yet.
        shares set beyond the remainder or below the floor, and a logic delay that leaves no
        DAC time. The only window keys, common_mode_low and common_mode_high, are refused by name
        (the window case), because size computes the common mode of every comparison.
+
+6. Review of the unit floor
+---------------------------
+
+Findings R25 to R27 of the design review concern the unit's floor, the top-plate parasitic and the
+array's pitch. All three are covered, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - The floor of R1 came from the bare PCell, so sar8_cdac held 1.155 pF a side where the kit
+       allows about 0.28 pF at tt.
+     - serious
+     - The floor follows from MIM.a, MIM.f and the grid, read from the kit's rule file, and
+       every TopMetal1 shape over a pad is drawn at least TM1.a wide.
+     - tests/test_mimfloor.py refuses 1.140 um by MIM.f, accepts 1.145 um and refuses a rule
+       file without Mim_f. tests/test_cdac_rules.py refuses a TopMetal1 strip one grid step
+       under TM1.a and the bare 1.145 um pad. The array at 1.145 um (0.2752 pF a side at tt)
+       passes drc, lvs and pex in signoff run, and dnl and inl are met on 120 samples with
+       0.273 and 0.244 LSB at worst (doc/cdac.rst sections 6 and 8).
+   * - R26
+     - At the floor c_p comes to 7 to 11 units, against the allotment of 4 that the LSB, the
+       comparator's goal and kT/C used.
+     - serious
+     - size predicts c_p from the drawn top plate, the comparator's input and the switch's off
+       capacitance, and [allot].top_plate_units is refused.
+     - size predicts 10.489 units (doc/cdac.rst section 6.2). The agreement step holds the
+       arrays' share, 18.45 fF predicted, against 21.71 fF from the linearity bench on the
+       extracted arrays (ratio 0.85, within 1.5). tests/test_budget.py compares c_p from a
+       stand-in with its closed form and refuses a c_p that does not settle, and
+       tests/test_spec.py refuses the key.
+   * - R27
+     - With pads drawn TM1.a wide, TM1.b between the top plate and the ring sets the pitch, and
+       a strip run into the ring shorts the top plate to VSS.
+     - moderate
+     - The top plate's TopMetal1 stops TM1.b short of the ring's VSS TopMetal1, and the
+       generator computes the pitch from the rules that bind.
+     - The pitch is 2.905 um, set by TM1.b at the ring (tests/test_cdac_rules.py compares three
+       of the four bounds with sums of the PCell's shapes and the rules), and the array passes
+       drc and lvs in signoff run (doc/cdac.rst section 3). The cell is 5124 um² against
+       7662 um² at 2.40 um.

@@ -418,6 +418,23 @@ def test_spreads_and_capacitances_by_hand(tmp_path):
     # one-unit groups of side P: 1, 1.1 and 0.9 units, mean 1; array = 3 units switched and one extra
     assert found["unit_cap"]["tt"] == pytest.approx(10.0, rel=1e-12)
     assert found["array_cap"]["tt"] == pytest.approx((3 * 10 + 10) * 1e-3, rel=1e-12)
+    # top plate 4.2 units less the array's 4: 0.2 of 9 and of 11 fF
+    assert found["top_plate_parasitic"]["tt"] == pytest.approx(0.2 * 10, rel=1e-12)
+
+
+@pytest.mark.parametrize("top, message", [(3.9, "no larger than its groups"), (None, "a sample at tt has no CTOPP")])
+def test_top_plate_below_its_groups_or_missing_fails(tmp_path, top, message):
+    linearity_record(tmp_path, "tt", 1, 9e-15, [0.1] * 6, [0.0] * 7)
+    linearity_record(tmp_path, "tt", 2, 9e-15, [0.1] * 6, [0.0] * 7)
+    record = tmp_path / "spec" / "linearity" / "tt_sample_2" / "linearity.json"
+    data = json.loads(record.read_text())
+    if top is None:
+        del data["capacitances_f"]["CTOPP"]
+    else:
+        data["capacitances_f"]["CTOPP"] = top * 9e-15
+    record.write_text(json.dumps(data))
+    with pytest.raises(AgreementError, match=message):
+        agreement.load_spreads(tmp_path, WEIGHTS)
 
 
 def test_spreads_need_two_samples(tmp_path):

@@ -4,6 +4,7 @@
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -38,6 +39,22 @@ def with_allot(loaded, **changes):
     return loaded.model_copy(update={"allot": loaded.allot.model_copy(update=changes)})
 
 
+def fixed_top_plate(arrays_ff=18.0, comparator_ff=None, switch_ff=0.2):
+    """A stand-in for the drawn array's c_p: the same fF at every side, per corner where given."""
+    from suggestsar.sizing import parasitic
+    calls = []
+
+    def predict(loaded, side_um, weights, switch_ohm):
+        names = [c.name for c in loaded.corner]
+        comparator = comparator_ff or {name: 1.0 for name in names}
+        calls.append(side_um)
+        return (parasitic.Parasitic(arrays_ff, dict(comparator), {n: switch_ff for n in names},
+                                    {n: 0.5 for n in names}), {"grid": None, "stand_in": True})
+
+    predict.calls = calls
+    return predict
+
+
 def run_cli(*arguments, env=None):
     return subprocess.run([sys.executable, "-m", "suggestsar.cli", *arguments], capture_output=True,
                           text=True, cwd=ROOT, env=env)
@@ -53,8 +70,8 @@ BOLTZMANN = 1.380649e-23
 
 
 def test_hub_budget_meets_its_allotments(found):
-    assert found["unit"]["dominates"] == "legal minimum"
-    assert found["unit"]["side_um"] == pytest.approx(2.40)
+    assert found["unit"]["dominates"] == "kit's MIM floor (MIM.f)"
+    assert found["unit"]["side_um"] == pytest.approx(1.145)
     for corner in found["corners"].values():
         assert corner["noise_lsb"] <= found["noise"]["total_lsb"] * (1 + 1e-12)
         assert corner["sndr_db"] >= 45 + 2 - 1e-9
@@ -68,23 +85,24 @@ def test_hub_derived_allotments_by_hand(found):
     assert total == pytest.approx(0.24969, abs=1e-5)
     assert found["allotments"]["noise_total_lsb"]["value"] == pytest.approx(total, rel=1e-9, abs=0)
 
-    # kT/C of 132 units at ss, 125 C, in LSB of 1.08 V / 132
+    # kT/C of 128 + c_p units at ss, 125 C, in LSB of 1.08 V / (128 + c_p)
     ss = found["corners"]["ss"]
-    top = 132 * ss["unit_ff"] * 1e-15
-    ktc = (2 * BOLTZMANN * 398.15 / top) ** 0.5 / (1.08 / 132)
+    units = 128 + found["top_plate"]["c_p_units"]
+    top = units * ss["unit_ff"] * 1e-15
+    ktc = (2 * BOLTZMANN * 398.15 / top) ** 0.5 / (1.08 / units)
     assert ss["ktc_lsb"] == pytest.approx(ktc, rel=1e-6, abs=0)
     assert found["noise"]["ktc_worst_corner"] == "ss"
 
     # remainder split equally in power
     remainder = (total ** 2 - 0.2 ** 2 - ktc ** 2) ** 0.5
-    assert remainder == pytest.approx(0.149, abs=1e-3)
+    assert remainder == pytest.approx(0.1476, abs=1e-3)
     share = remainder / 2 ** 0.5
-    assert share == pytest.approx(0.105, abs=1e-3)
+    assert share == pytest.approx(0.1044, abs=1e-3)
     for key in ("sampling_error_lsb", "dac_error_lsb"):
         assert found["allotments"][key]["value"] == pytest.approx(share, rel=1e-9, abs=0)
     assert found["sampling"]["full_scale_sine_db"] == pytest.approx(
         20 * math.log10(FULL_SCALE_SINE / share), abs=1e-9)
-    assert found["sampling"]["full_scale_sine_db"] == pytest.approx(58.7, abs=0.05)
+    assert found["sampling"]["full_scale_sine_db"] == pytest.approx(58.76, abs=0.05)
 
     # tracking from a full-scale step in 90 ns, half of the time constant to the switch
     tau = 90e-9 / math.log(256 / share)
@@ -97,9 +115,9 @@ def test_hub_derived_allotments_by_hand(found):
 def test_hub_origins(found):
     origins = {key: entry["origin"] for key, entry in found["allotments"].items()}
     assert list(origins) == ["sndr_margin_db", "noise_total_lsb", "comparator_noise_lsb",
-                             "linearity_fail_share", "top_plate_units", "sampling_error_lsb",
+                             "linearity_fail_share", "switch_tau_share", "sampling_error_lsb",
                              "dac_error_lsb", "comparator_decision_ns", "logic_delay_ns",
-                             "switch_tau_share", "decision_input_lsb", "output_load_ff"]
+                             "decision_input_lsb", "output_load_ff"]
     derived = {k for k, v in origins.items() if v == "derived"}
     assert derived == {"noise_total_lsb", "sampling_error_lsb", "dac_error_lsb", "logic_delay_ns"}
     assert "set" not in origins.values()
@@ -117,14 +135,16 @@ def test_logic_delay_comes_from_the_liberty(found):
 
 def test_hub_budget_by_hand(found):
     tt = found["corners"]["tt"]
-    # 128 + 4 units of 9.024 fF, sqrt(2 k 300.15 K / 1.19117 pF)
-    assert tt["unit_ff"] == pytest.approx(9.024, abs=1e-3)
-    assert tt["top_plate_pf"] == pytest.approx(132 * 9.024e-3, rel=1e-4, abs=0)
-    assert tt["ktc_uv"] == pytest.approx(83.41, abs=0.05)
-    assert tt["lsb_mv"] == pytest.approx(9.0909, abs=1e-4)
+    # a 1.145 um square of 1.5 fF/um2 and 0.04 fF/um of edge: 1.96654 + 0.1832 fF
+    assert tt["unit_ff"] == pytest.approx(2.14974, abs=1e-4)
+    # 128 + 9.721 units, sqrt(2 k 300.15 K / 0.29606 pF), 1.2 V / 137.721
+    assert found["top_plate"]["c_p_units"] == pytest.approx(9.721, abs=1e-3)
+    assert tt["top_plate_pf"] == pytest.approx(137.721 * 2.14974e-3, rel=1e-4, abs=0)
+    assert tt["ktc_uv"] == pytest.approx(167.31, abs=0.05)
+    assert tt["lsb_mv"] == pytest.approx(8.7133, abs=1e-4)
     # quantisation, comparator, kT/C and both shares in power against a -0.5 dBFS sine
     share = found["allotments"]["sampling_error_lsb"]["value"]
-    noise = (0.2887 ** 2 + 0.2 ** 2 + (83.41e-3 / 9.0909) ** 2 + 2 * share ** 2) ** 0.5
+    noise = (0.2887 ** 2 + 0.2 ** 2 + (167.31e-3 / 8.7133) ** 2 + 2 * share ** 2) ** 0.5
     assert tt["sndr_db"] == pytest.approx(20 * math.log10(SIGNAL / noise), abs=0.01)
 
 
@@ -196,8 +216,10 @@ def test_a_set_share_that_takes_the_whole_remainder_is_refused(hub, kit_model, f
 
 
 def test_design_margin_reads_set_or_default(hub):
-    assert budget.design_margin(hub, "top_plate_units") == 4.0
-    assert budget.design_margin(with_allot(hub, top_plate_units=6.0), "top_plate_units") == 6.0
+    assert budget.design_margin(hub, "linearity_fail_share") == 0.001
+    assert budget.design_margin(with_allot(hub, linearity_fail_share=0.002), "linearity_fail_share") == 0.002
+    with pytest.raises(KeyError):
+        budget.design_margin(hub, "top_plate_units")
     with pytest.raises(KeyError, match="derived"):
         budget.design_margin(hub, "noise_total_lsb")
 
@@ -213,10 +235,12 @@ def test_with_allotments_fills_every_key(hub, found):
 # ----------------------------------------------------------------------
 
 def test_the_largest_side_dominates_in_both_orders(hub, kit_model):
-    small = budget.budget(hub, HUB, cap_model=kit_model, legal_side_um=0.5, grid_um=0.005)
+    small = budget.budget(hub, HUB, cap_model=kit_model, legal_side_um=0.5, grid_um=0.005,
+                          top_plate=fixed_top_plate())
     assert small["unit"]["dominates"] == "matching"
     assert small["unit"]["side_um"] == small["unit"]["sides_um"]["matching"] > 0.5
-    large = budget.budget(hub, HUB, cap_model=kit_model, legal_side_um=5.0, grid_um=0.005)
+    large = budget.budget(hub, HUB, cap_model=kit_model, legal_side_um=5.0, grid_um=0.005,
+                          top_plate=fixed_top_plate())
     assert large["unit"]["dominates"] == "legal minimum" and large["unit"]["side_um"] == 5.0
 
 
@@ -231,7 +255,8 @@ def test_ktc_dominates_when_its_room_is_small(hub, kit_model):
 
 
 def test_matching_side_holds_the_failure_share(hub, kit_model):
-    found = budget.budget(hub, HUB, cap_model=kit_model, legal_side_um=0.5, grid_um=0.005)
+    found = budget.budget(hub, HUB, cap_model=kit_model, legal_side_um=0.5, grid_um=0.005,
+                          top_plate=fixed_top_plate())
     assert found["unit"]["fail_share"] <= budget.design_margin(hub, "linearity_fail_share")
 
 
@@ -321,7 +346,7 @@ def test_command_prints_a_table_per_corner_and_the_same_json(tmp_path, found):
     assert result.returncode == 0, result.stderr
     for corner in ("corner tt", "corner ss", "corner ff"):
         assert corner in result.stdout
-    assert "legal minimum      2.400 um  dominates" in result.stdout
+    assert re.search(r"kit's MIM floor \(MIM\.f\) +1\.145 um  dominates", result.stdout)
     written = json.loads(target.read_text())
     assert written["corners"] == json.loads(json.dumps(found["corners"]))
     assert written["unit"]["side_um"] == found["unit"]["side_um"]
@@ -374,19 +399,24 @@ def test_predictions_file_reads_back(tmp_path, found):
     from suggestsar.characterise import agreement
     from suggestsar.sizing import design
     sizes = json.loads((ROOT / "designs" / "hub8" / "sizes.json").read_text())
-    text = design.predictions("hub8", Path("specs/hub_8b.toml"), found, sizes["sar8_comp"])
+    # size's last pass takes c_p with the sized comparator's input
+    sized = budget.budget(spec.load(HUB), HUB, top_plate=budget.kit_top_plate(sizes["sar8_comp"]["devices"]["input"]))
+    assert sized["top_plate"]["c_p_units"] == sizes["conversion"]["c_p_units"]
+    text = design.predictions("hub8", Path("specs/hub_8b.toml"), sized, sizes["sar8_comp"])
     assert text.splitlines()[0].startswith("# predictions.toml  generated by suggestsar size")
     path = tmp_path / "predictions.toml"
     path.write_text(text)
     factor, predictions = agreement.load_predictions(path)
     assert factor == 1.5
     named = {p.name: p for p in predictions}
-    assert set(named) == {"comp_noise", "unit_cap", "array_cap", "ktc_noise", "dnl_sigma", "inl_sigma"}
+    assert set(named) == {"comp_noise", "unit_cap", "array_cap", "top_plate_parasitic", "ktc_noise",
+                          "dnl_sigma", "inl_sigma"}
+    assert named["top_plate_parasitic"].values["ss"] == pytest.approx(sized["top_plate"]["arrays_ff"], rel=1e-4)
     assert named["dnl_sigma"].row == "dnl_sigma" and named["inl_sigma"].row == "inl_sigma"
     assert named["comp_noise"].row == "comp_noise"
     assert named["comp_noise"].values["ss"] == pytest.approx(
         sizes["sar8_comp"]["predictions"]["ss"]["sigma_lsb"], rel=1e-4, abs=0)
-    assert named["unit_cap"].values["tt"] == pytest.approx(found["corners"]["tt"]["unit_ff"], rel=1e-4, abs=0)
+    assert named["unit_cap"].values["tt"] == pytest.approx(sized["corners"]["tt"]["unit_ff"], rel=1e-4, abs=0)
     # the committed view is this text
     assert (ROOT / "designs" / "hub8" / "predictions.toml").read_text() == text
 
@@ -398,11 +428,11 @@ def test_chosen_weights_set_the_dac_time_constant(found):
     share = found["allotments"]["dac_error_lsb"]["value"]
     left = trellis.allowed_left(trellis.sar((64, 30, 16, 8, 4, 2, 2, 1)), share)
     assert found["settling"]["left"] == left and found["settling"]["error_lsb"] == share
-    assert left == pytest.approx(0.04767, abs=1e-5)
+    assert left == pytest.approx(0.04726, abs=1e-5)
     tt = found["corners"]["tt"]
     assert tt["dac_tau_ns"] == pytest.approx(tt["dac_ns"] / math.log(1 / left), rel=1e-9, abs=0)
-    # MSB half of 32 units of 9.024 fF
-    assert tt["driver_kohm"] == pytest.approx(tt["dac_tau_ns"] * 1e-9 / (32 * 9.024e-15) / 1e3,
+    # MSB half of 32 units of 2.1497 fF
+    assert tt["driver_kohm"] == pytest.approx(tt["dac_tau_ns"] * 1e-9 / (32 * 2.1497e-15) / 1e3,
                                               rel=1e-3, abs=0)
     assert found["settling"]["redundancy_lsb"] == [4, 2, 2, 2, 2, 0, 0, 0]
 
@@ -448,3 +478,73 @@ def test_command_marks_each_allotment(tmp_path):
     assert lines["logic_delay_ns"][3] == "derived"
     assert lines["sndr_margin_db"][3] == "default"
     assert "sampled values of a full-scale sine must reach" in result.stdout
+
+
+# ----------------------------------------------------------------------
+# top-plate parasitic
+# ----------------------------------------------------------------------
+
+def test_c_p_is_the_largest_corner_in_units(hub, kit_model):
+    stand_in = fixed_top_plate(arrays_ff=18.0, switch_ff=0.2)
+    found = budget.budget(hub, HUB, cap_model=kit_model, legal_side_um=1.145, grid_um=0.005,
+                          top_plate=stand_in)
+    units = {name: 19.2 / corner["unit_ff"] for name, corner in found["corners"].items()}
+    # the same fF on the smallest unit, at ff, is the most units
+    assert max(units, key=units.get) == "ff"
+    assert found["top_plate"]["c_p_units"] == pytest.approx(units["ff"], rel=1e-9, abs=0)
+    assert found["top_plate"]["units_by_corner"] == pytest.approx(units, rel=1e-9, abs=0)
+    tt = found["corners"]["tt"]
+    assert tt["lsb_mv"] == pytest.approx(1200 / (128 + units["ff"]), rel=1e-9, abs=0)
+    assert set(stand_in.calls) == {1.145}
+
+
+@pytest.mark.parametrize("largest", ["tt", "ss"])
+def test_c_p_follows_the_largest_corner_in_either_place(hub, kit_model, largest):
+    comparator = {"tt": 1.0, "ss": 1.0, "ff": 1.0, largest: 12.0}
+    found = budget.budget(hub, HUB, cap_model=kit_model, legal_side_um=1.145, grid_um=0.005,
+                          top_plate=fixed_top_plate(comparator_ff=comparator))
+    by_corner = found["top_plate"]["units_by_corner"]
+    assert max(by_corner, key=by_corner.get) == largest
+    unit = found["corners"][largest]["unit_ff"]
+    assert found["top_plate"]["c_p_units"] == pytest.approx((18.0 + 12.0 + 0.2) / unit, rel=1e-9, abs=0)
+
+
+def test_c_p_that_never_settles_is_refused(hub, kit_model):
+    from suggestsar.sizing import parasitic
+    calls = []
+
+    def swinging(loaded, side_um, weights, switch_ohm):
+        calls.append(side_um)
+        names = [c.name for c in loaded.corner]
+        arrays = 5.0 if len(calls) % 2 else 50.0
+        return parasitic.Parasitic(arrays, {n: 0.0 for n in names}, {n: 0.0 for n in names},
+                                   {n: 0.5 for n in names}), {}
+
+    with pytest.raises(budget.BudgetError, match="did not settle in 6 passes"):
+        budget.budget(hub, HUB, cap_model=kit_model, legal_side_um=1.145, grid_um=0.005,
+                      top_plate=swinging)
+    assert len(calls) == budget.WEIGHT_PASSES
+
+
+def test_c_p_that_cannot_be_drawn_is_refused(hub, kit_model):
+    def broken(loaded, side_um, weights, switch_ohm):
+        raise budget.BudgetError("the drawn array at 1.145 um: no sidehalo")
+
+    with pytest.raises(budget.BudgetError, match=r"hub_8b\.toml: c_p: the drawn array at 1\.145 um: no sidehalo"):
+        budget.budget(hub, HUB, cap_model=kit_model, legal_side_um=1.145, grid_um=0.005, top_plate=broken)
+
+
+def test_kit_c_p_refuses_a_side_it_cannot_draw(hub):
+    predict = budget.kit_top_plate()
+    with pytest.raises(budget.BudgetError, match=r"the drawn array at 1\.14 um: .*MIM\.f"):
+        predict(hub, 1.14, (64, 30, 16, 8, 4, 2, 2, 1), {"tt": 2e4, "ss": 2e4, "ff": 2e4})
+
+
+def test_kit_c_p_sums_its_parts(found):
+    top = found["top_plate"]
+    parts = top["arrays_parts_ff"]
+    assert top["arrays_ff"] == pytest.approx(sum(parts.values()), rel=1e-12, abs=0)
+    for name, corner in found["corners"].items():
+        total = top["arrays_ff"] + top["comparator_ff"][name] + top["switch_ff"][name]
+        assert corner["parasitic_predicted_ff"] == pytest.approx(total, rel=1e-12, abs=0)
+        assert top["units_by_corner"][name] == pytest.approx(total / corner["unit_ff"], rel=1e-9, abs=0)

@@ -32,7 +32,7 @@ MIM = (36, 0)
 def entry():
     loaded = spec.load(SPEC)
     found = budget.budget(loaded, SPEC)
-    return cdac.entry(found, found["allotments"]["top_plate_units"]["value"])
+    return cdac.entry(found, found["top_plate"]["c_p_units"])
 
 
 @pytest.fixture(scope="module")
@@ -130,31 +130,36 @@ def test_grid_of_one_refused():
 
 
 def test_entry_names_what_sets_the_unit(entry):
-    assert entry["unit"]["side_um"] == 2.40
-    assert entry["unit"]["dominates"] == "legal minimum"
-    assert entry["unit"]["sides_um"]["matching"] < 2.40 and entry["unit"]["sides_um"]["kT/C"] < 2.40
-    assert entry["corners"]["tt"]["unit_ff"] == pytest.approx(9.024, rel=1e-9, abs=0)
-    assert entry["corners"]["tt"]["array_pf"] == pytest.approx(128 * 9.024e-3, rel=1e-9, abs=0)
-    assert entry["corners"]["tt"]["top_plate_parasitic_ff"] == pytest.approx(4 * 9.024, rel=1e-9, abs=0)
+    assert entry["unit"]["side_um"] == 1.145
+    assert entry["unit"]["dominates"] == "kit's MIM floor (MIM.f)"
+    assert entry["unit"]["sides_um"]["matching"] < 1.145 and entry["unit"]["sides_um"]["kT/C"] < 1.145
+    # 1.5 fF/um2 on 1.311025 um2 and 40 aF/um on 4.58 um
+    assert entry["corners"]["tt"]["unit_ff"] == pytest.approx(2.149738, rel=1e-6, abs=0)
+    assert entry["corners"]["tt"]["array_pf"] == pytest.approx(128 * 2.149738e-3, rel=1e-6, abs=0)
+    c_p = float(re.search(r"predicted: ([0-9.]+) units", entry["parasitic_source"]).group(1))
+    assert entry["corners"]["tt"]["top_plate_parasitic_ff"] == pytest.approx(c_p * 2.149738, rel=1e-3, abs=0)
+    assert entry["grid"] == {"columns": 32, "rows": 4, "ring": 76}
+    assert entry["pitch_um"] == 2.905 and entry["pitch_set_by"] == "TM1.b at the ring"
 
 
 def test_unit_below_the_floor_refused():
-    with pytest.raises(drawing.CdacLayoutError, match="TM1.a"):
-        drawing.unit_of(2.39, drawing.kit_rules())
+    with pytest.raises(drawing.CdacLayoutError, match=r"MIM\.f"):
+        drawing.unit_of(1.140, drawing.kit_rules())
 
 
 def test_unit_at_the_floor_and_its_pitch():
-    unit = drawing.unit_of(2.40, drawing.kit_rules())
-    assert unit.side == 2400
-    assert unit.plate == (-600, -600, 3000, 3000)
-    assert unit.pad == (-60, -60, 2460, 2460)
-    # TopMetal1 pad 2.52 um plus TM1.b 1.64 um, up to ten Metal3 tracks
-    assert unit.pitch == 4200
+    unit = drawing.unit_of(1.145, drawing.kit_rules())
+    assert unit.side == 1145
+    assert unit.plate == (-600, -600, 1745, 1745)
+    assert unit.pad == (-60, -60, 1205, 1205)
+    # TopMetal1 pad 1.265 um plus TM1.b 1.64 um, up to six Metal3 tracks
+    assert unit.pitch == 2905 and unit.set_by == "TM1.b at the ring"
+    assert unit.rows == 6
 
 
 def deck(corner, temp):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(CASES), undefined=jinja2.StrictUndefined)
-    return environment.get_template("unit.sp.j2").render(cap=corner, temp=temp, w=2.4, l=2.4, freq=1e6)
+    return environment.get_template("unit.sp.j2").render(cap=corner, temp=temp, w=1.145, l=1.145, freq=1e6)
 
 
 # Kit coefficients: 1.5 fF/um2 (wcs 1.1, bcs 0.9 of it), 40 aF/um of perimeter, TC1 3.6e-6, TC2 2e-9.
@@ -162,7 +167,7 @@ def deck(corner, temp):
                                                         ("ff", "bcs", -40, 0.9)])
 def test_unit_by_hand_against_ngspice(entry, tmp_path, name, corner, temp, factor):
     rise = temp - 27
-    hand = (factor * 1.5e-15 * 2.4 * 2.4 + 40e-18 * 4 * 2.4) * (1 + 3.6e-6 * rise + 2e-9 * rise ** 2)
+    hand = (factor * 1.5e-15 * 1.145 * 1.145 + 40e-18 * 4 * 1.145) * (1 + 3.6e-6 * rise + 2e-9 * rise ** 2)
     output = ngspice.run(deck(corner, temp), tmp_path, "unit")
     measured = ngspice.measures(output, ["capacitance"])["capacitance"]
     assert measured == pytest.approx(hand, rel=1e-4, abs=0)
@@ -177,14 +182,14 @@ def test_netlist_units(entry):
     text = render.cdac(entry, "specs/hub_8b.toml")
     assert "m=" not in text
     lines = [line.split() for line in text.splitlines() if line.startswith("X")]
-    assert len(lines) == 2 * (128 + 52)
-    assert all(fields[3:] == ["cap_cmim", "w=2.400u", "l=2.400u"] for fields in lines)
+    assert len(lines) == 2 * (128 + 76)
+    assert all(fields[3:] == ["cap_cmim", "w=1.145u", "l=1.145u"] for fields in lines)
     assert len({fields[0] for fields in lines}) == len(lines)
     for group in entry["groups"]:
         top = cdac.TOPS[group["side"]]
         found = [f for f in lines if f[1] == top and f[2] == group["port"]]
         assert len(found) == group["units"], group["port"]
-    assert sum(1 for f in lines if f[1] == f[2] == "VSS") == 2 * 52
+    assert sum(1 for f in lines if f[1] == f[2] == "VSS") == 2 * 76
 
 
 def test_netlist_ports(entry):
@@ -200,9 +205,9 @@ def test_netlist_ports(entry):
 
 def test_every_weight_about_the_centre(entry):
     groups = [g for g in entry["groups"] if g["side"] == "P"]
-    nets = drawing.place(groups, 16, 8)
+    nets = drawing.place(groups, 32, 4)
     assert len(nets) == 128
-    centre = (8.5, 4.5)
+    centre = (16.5, 2.5)
     for step in range(1, 8):
         sites = [site for site, net in nets.items() if cdac.PORT.match(net) and
                  cdac.parse_port(net)["step"] == step]
@@ -210,11 +215,11 @@ def test_every_weight_about_the_centre(entry):
         assert sum(i for i, _ in sites) / len(sites) == centre[0]
         assert sum(j for _, j in sites) / len(sites) == centre[1]
     single = [site for site, net in nets.items() if net in ("P8_1", "VSS")]
-    assert len(single) == 2 and single[0][0] + single[1][0] == 17 and single[0][1] + single[1][1] == 9
+    assert len(single) == 2 and single[0][0] + single[1][0] == 33 and single[0][1] + single[1][1] == 5
 
 
 def test_sides_placed_alike(entry):
-    placed = {side: drawing.place([g for g in entry["groups"] if g["side"] == side], 16, 8)
+    placed = {side: drawing.place([g for g in entry["groups"] if g["side"] == side], 32, 4)
               for side in cdac.SIDES}
     assert placed["P"].keys() == placed["N"].keys()
     for site, net in placed["P"].items():
@@ -223,10 +228,10 @@ def test_sides_placed_alike(entry):
 
 def test_msb_spread_over_the_radii(entry):
     groups = [g for g in entry["groups"] if g["side"] == "P"]
-    nets = drawing.place(groups, 16, 8)
+    nets = drawing.place(groups, 32, 4)
 
     def mean_square(sites):
-        return sum((i - 8.5) ** 2 + (j - 4.5) ** 2 for i, j in sites) / len(sites)
+        return sum((i - 16.5) ** 2 + (j - 2.5) ** 2 for i, j in sites) / len(sites)
 
     every = mean_square(nets)
     for prefix in ("P1_", "P2_", "P3_", "P4_", "P5_"):
@@ -234,18 +239,44 @@ def test_msb_spread_over_the_radii(entry):
         assert mean_square(sites) == pytest.approx(every, rel=0.04, abs=0)
 
 
+def test_outer_rows_shared_out_in_proportion(entry):
+    # the top plate's TopMetal1 stops short of the ring, so the outer rows carry less wiring
+    groups = [g for g in entry["groups"] if g["side"] == "P"]
+    nets = drawing.place(groups, 32, 4)
+    for prefix, units in (("P1_", 64), ("P2_", 30), ("P3_", 16), ("P4_", 8), ("P5_", 4)):
+        sites = [site for site, net in nets.items() if net.startswith(prefix)]
+        outer = sum(1 for _, j in sites if j in (1, 4))
+        assert len(sites) == units and abs(outer - units / 2) <= 2, prefix
+
+
+@pytest.mark.parametrize("pair, expected", [(((2, 2), (31, 3)), 0), (((2, 1), (31, 4)), 1),
+                                            (((1, 2), (32, 3)), 2), (((1, 1), (32, 4)), 3)])
+def test_edge_classes(pair, expected):
+    assert drawing._edge(pair, 32, 4) == expected
+
+
+def test_shares_by_largest_remainder_in_either_order():
+    classes = {0: 30, 1: 30, 2: 2, 3: 2}
+    # 7.03, 7.03, 0.47 and 0.47 pairs: the one left over goes to the first of the larger remainders
+    assert drawing._shares(15, classes) == {0: 7, 1: 7, 2: 1, 3: 0}
+    assert drawing._shares(15, dict(reversed(list(classes.items())))) == {0: 7, 1: 7, 2: 1, 3: 0}
+    # a single pair between equal classes goes inside
+    assert drawing._shares(1, {1: 30, 0: 30}) == {0: 1, 1: 0}
+    assert drawing._shares(1, {1: 31, 0: 30}) == {0: 0, 1: 1}
+
+
 def test_halves_that_cannot_pair_refused(entry):
     groups = [dict(g) for g in entry["groups"] if g["side"] == "P"]
     groups[0]["units"] = 31
     with pytest.raises(drawing.CdacLayoutError, match="step 1"):
-        drawing.place(groups, 16, 8)
+        drawing.place(groups, 32, 4)
 
 
 def test_units_off_the_grid_refused(entry):
     groups = [dict(g) for g in entry["groups"] if g["side"] == "P"]
     groups[0]["units"] = groups[1]["units"] = 16
     with pytest.raises(drawing.CdacLayoutError, match="96 units"):
-        drawing.place(groups, 16, 8)
+        drawing.place(groups, 32, 4)
 
 # ----------------------------------------------------------------------
 # Layout
@@ -254,13 +285,14 @@ def test_units_off_the_grid_refused(entry):
 
 def test_layout_units_and_mirror(drawn):
     boxes = units_of(drawn)
-    assert len(boxes) == 2 * (128 + 52)
-    assert {(box.width(), box.height()) for box in boxes} == {(2400, 2400)}
+    assert len(boxes) == 2 * (128 + 76)
+    assert {(box.width(), box.height()) for box in boxes} == {(1145, 1145)}
     layout = kdb.Layout()
     layout.read(str(drawn))
-    middle = layout.top_cell().bbox().center().x
-    centres = {(box.center().x, box.center().y) for box in boxes}
-    assert {(2 * middle - x, y) for x, y in centres} == centres
+    # doubled coordinates, because the pitch and the side are odd in nm
+    frame = layout.top_cell().bbox()
+    doubled = {(box.left + box.right, box.bottom + box.top) for box in boxes}
+    assert {(2 * (frame.left + frame.right) - x, y) for x, y in doubled} == doubled
 
 
 def test_layout_passes_own_rules(drawn):
@@ -300,3 +332,12 @@ def test_garbled_sizes_refused(tmp_path):
     (tmp_path / "sizes.json").write_text("{not json")
     assert drawing.main([str(tmp_path)]) == 2
     assert drawing.main([str(tmp_path / "absent")]) == 2
+
+
+def test_size_prints_the_pitch_and_c_p(entry):
+    from suggestsar.cli import cdac_table
+    lines = cdac_table(entry)
+    assert "sar8_cdac unit 1.145 um square, set by the kit's MIM floor (MIM.f)" in lines[1]
+    assert "  pitch 2.905 um set by TM1.b at the ring" in lines
+    assert any(line.startswith("  top-plate parasitic predicted: ") for line in lines)
+    assert len([line for line in lines if line.split()[:1] in (["tt"], ["ss"], ["ff"])]) == 3

@@ -40,7 +40,8 @@ def test_hub8_takes_its_worse_end(bench):
     low, high = sizes["conversion"]["common_modes_rel"]
     for corner, entry in sizes["sar8_comp"]["predictions"].items():
         worse = high if entry["sigma_lsb_high_cm"] > entry["sigma_lsb_low_cm"] else low
-        assert bench.conversion(ROOT / "designs" / "hub8", corner) == (132, worse)
+        units = 128 + sizes["conversion"]["c_p_units"]
+        assert bench.conversion(ROOT / "designs" / "hub8", corner) == (units, worse)
 
 
 def test_tags_in_tenths_of_a_percent(bench):

@@ -103,7 +103,8 @@ def test_delay_factor_scales_the_allotment(delay_ns, expected):
 @pytest.fixture(scope="module")
 def sized(tmp_path_factory):
     return sizing.size(HUB, tmp_path_factory.mktemp("size"),
-                       tuple(COMMITTED_SIZES["conversion"]["common_modes_rel"]))
+                       tuple(COMMITTED_SIZES["conversion"]["common_modes_rel"]),
+                       COMMITTED_SIZES["conversion"]["c_p_units"])
 
 
 def test_size_hub8(sized):
@@ -287,16 +288,19 @@ def test_each_missed_figure_stands_on_pending():
 
 
 def test_conditions_by_hand():
-    # tt: LSB 1.2 V / 132 = 9.0909 mV, input half of it, ends at 0.495 and 0.501 VDD
-    low, high = sizing.conditions(HUB, HUB.corner_named("tt"), (0.495, 0.501))
+    # tt: LSB 1.2 V / (128 + 4) = 9.0909 mV, input half of it, ends at 0.495 and 0.501 VDD
+    low, high = sizing.conditions(HUB, HUB.corner_named("tt"), (0.495, 0.501), 4.0)
     assert (low.label, high.label) == ("low", "high")
     assert low.step == high.step == pytest.approx(9.0909e-3, rel=1e-4, abs=0)
     assert (low.common_mode, high.common_mode) == pytest.approx((0.594, 0.6012))
     assert low.input_v == pytest.approx(4.5454e-3, rel=1e-4, abs=0)
     assert low.load_f == pytest.approx(5e-15, rel=1e-6, abs=0)
+    # c_p of 10 units: 1.2 V / 138 = 8.6957 mV
+    low, _ = sizing.conditions(HUB, HUB.corner_named("tt"), (0.495, 0.501), 10.0)
+    assert low.step == pytest.approx(8.6957e-3, rel=1e-4, abs=0)
 
 
 @pytest.mark.parametrize("ends", [(0.51, 0.5), (0.0, 0.5), (0.5, 1.0)])
 def test_conditions_refuse_a_garbled_range(ends):
     with pytest.raises(ValueError, match="common modes"):
-        sizing.conditions(HUB, HUB.corner_named("tt"), ends)
+        sizing.conditions(HUB, HUB.corner_named("tt"), ends, 4.0)

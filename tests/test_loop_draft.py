@@ -26,7 +26,7 @@ def logic(tmp_path_factory):
 
 def job(tmp_path, logic_dir, compressed=True, setting="step50p"):
     return draft.Job(str(ROOT / "designs" / "hub8"), str(ROOT / "specs" / "hub_8b.toml"), "ss",
-                     setting, 3, compressed, 0.14, 1, str(tmp_path / "run"), str(logic_dir), 2.4)
+                     setting, 3, compressed, 0.14, 1, str(tmp_path / "run"), str(logic_dir), 1.145)
 
 
 def test_each_array_holds_128_units_half_at_each_rail():
@@ -64,7 +64,7 @@ def test_deck_repeats_units_and_names_real_nodes(tmp_path, logic):
     for node in re.findall(r"\.ic v\(XLOGIC\.(\w+)\)", text):
         assert re.search(rf"\b{node}\b", body), node
     assert ".options num_threads=1 \n.option seed=1\n" in text
-    assert "cap_cmim w=2.40u l=2.40u" in units[0]
+    assert "cap_cmim w=1.145u l=1.145u" in units[0]
 
 
 def test_gear_setting_reaches_the_options_line(tmp_path, logic):

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
-# test_mimfloor.py  smallest legal cmim side under TM1.a
+# test_mimfloor.py  smallest cmim side under MIM.a and MIM.f
 # ----------------------------------------------------------------------
+import math
 from dataclasses import replace
 from pathlib import Path
 
@@ -8,59 +9,132 @@ import klayout.db as kdb
 import pytest
 
 from suggestsar.layout import mimfloor, tech
-from suggestsar.layout.mimfloor import MimFloorError, MimRules
+from suggestsar.layout.mimfloor import Floor, MimFloorError, MimRules
 
 CASES = Path(__file__).resolve().parent / "cases" / "mimfloor"
 
 # ----------------------------------------------------------------------
-# Kit rules
+# Rules
 # ----------------------------------------------------------------------
 
 
 def test_kit_rules():
     found = mimfloor.rules()
-    assert found.tm1_min_width_um == 1.64
-    assert found.mim_min_um == 1.14
-    assert found.grid_um == 0.005
-    assert found.topmetal1 == (126, 0)
+    assert found == MimRules(grid_um=0.005, tm1_min_width_um=1.64, mim_min_um=1.14,
+                             mim_min_area_um2=1.3, topmetal1=(126, 0))
 
 
 def test_rules_from_given_files():
     found = mimfloor.rules(CASES / "rules.json", CASES / "layers.lyp")
-    assert found == MimRules(grid_um=0.005, tm1_min_width_um=1.64, mim_min_um=1.14, topmetal1=(126, 0))
+    assert found == MimRules(grid_um=0.005, tm1_min_width_um=1.64, mim_min_um=1.14,
+                             mim_min_area_um2=1.3, topmetal1=(126, 0))
+
+
+@pytest.mark.parametrize("name, message", [
+    ("garbled_rules.json",  "garbled_rules.json"),
+    ("no_tm1a_rules.json",  "no drc_rules key TM1_a"),
+    ("no_mimf_rules.json",  "no drc_rules key Mim_f"),
+    ("missing.json",        "missing.json"),
+])
+def test_bad_rules_file(name, message):
+    with pytest.raises(MimFloorError, match=message):
+        mimfloor.rules(CASES / name, CASES / "layers.lyp")
+
+
+@pytest.mark.parametrize("key", ["TM1_a", "Mim_f"])
+@pytest.mark.parametrize("value", ["true", '"1.64"', "NaN", "-1.64", "0"],
+                         ids=["true", "string", "nan", "negative", "zero"])
+def test_rule_not_a_positive_number(tmp_path, key, value):
+    table = {"grid": "0.005", "TM1_a": "1.64", "Mim_a": "1.14", "Mim_f": "1.3"}
+    table[key] = value
+    path = tmp_path / "rules.json"
+    path.write_text('{"drc_rules": {' + ", ".join(f'"{name}": {text}' for name, text in table.items()) + "}}")
+    with pytest.raises(MimFloorError, match=f"{key} is not a positive number"):
+        mimfloor.rules(path, CASES / "layers.lyp")
 
 # ----------------------------------------------------------------------
-# Legal floor
+# Floor
 # ----------------------------------------------------------------------
 
 
-def test_floor_of_kit_pcell():
-    assert mimfloor.side_legal(2.39) is False
-    assert mimfloor.side_legal(2.40) is True
-    assert mimfloor.smallest_legal_side() == 2.40
+# sqrt(1.3) = 1.1402 um, up to the 0.005 um grid is 1.145 um, above Mim_a 1.14 um
+def test_floor_of_kit():
+    assert math.sqrt(1.3) == pytest.approx(1.1402, abs=1e-4)
+    assert mimfloor.floor() == Floor(1.145, "MIM.f")
+    assert mimfloor.smallest_legal_side() == 1.145
 
 
-def test_smallest_side_is_mim_a():
-    assert mimfloor.side_legal(1.14) is False
+@pytest.mark.parametrize("mim_min_um, mim_min_area_um2, side, set_by", [
+    (1.20,  1.3,      1.200, "MIM.a"),
+    (1.14,  2.0,      1.415, "MIM.f"),             # sqrt(2) = 1.4142
+    (1.145, 1.3,      1.145, "MIM.a and MIM.f"),
+    (1.142, 1.3,      1.145, "MIM.a and MIM.f"),   # Mim_a off the grid, rounded up
+    (1.14,  1.311025, 1.145, "MIM.f"),             # exactly 1.145 um squared
+    (1.14,  1.311026, 1.150, "MIM.f"),             # one square nanometre more
+])
+def test_floor_of_made_up_rules(mim_min_um, mim_min_area_um2, side, set_by):
+    found = replace(mimfloor.rules(), mim_min_um=mim_min_um, mim_min_area_um2=mim_min_area_um2)
+    assert mimfloor.floor(found) == Floor(side, set_by)
 
 
-def test_scan_limit():
-    assert mimfloor.smallest_legal_side(largest_um=2.40) == 2.40
-    with pytest.raises(MimFloorError, match="TM1.a"):
-        mimfloor.smallest_legal_side(largest_um=2.395)
+def test_floor_area_off_square_nanometres():
+    found = replace(mimfloor.rules(), mim_min_area_um2=1.3000005)
+    with pytest.raises(MimFloorError, match="not a whole number of square nanometres"):
+        mimfloor.floor(found)
+
+# ----------------------------------------------------------------------
+# Side check
+# ----------------------------------------------------------------------
 
 
-# Every side below 2.40 um draws TopMetal1 exactly 1.26 um wide.
-def test_floor_follows_width_rule():
+def test_side_at_floor():
+    mimfloor.check_side(1.145)
+
+
+def test_side_at_area_limit():
     kit = mimfloor.rules()
-    assert mimfloor.smallest_legal_side(replace(kit, tm1_min_width_um=1.26)) == 1.14
-    assert mimfloor.smallest_legal_side(replace(kit, tm1_min_width_um=1.265)) == 2.40
+    mimfloor.check_side(1.145, replace(kit, mim_min_area_um2=1.311025))
+    with pytest.raises(MimFloorError, match=r"\(MIM.f\)"):
+        mimfloor.check_side(1.145, replace(kit, mim_min_area_um2=1.311026))
 
 
-def test_floor_follows_mim_rule():
-    kit = mimfloor.rules()
-    assert mimfloor.smallest_legal_side(replace(kit, mim_min_um=2.45)) == 2.45
-    assert mimfloor.smallest_legal_side(replace(kit, mim_min_um=2.35)) == 2.40
+@pytest.mark.parametrize("side, message", [
+    (1.140,  r"side 1.14 um: 1.2996 um2 is below Mim_f 1.3 um2 \(MIM.f\)"),
+    (1.1425, "side 1.1425 um is not a whole number of nanometres"),
+    (1.144,  "side 1.144 um is off the 0.005 um grid"),
+    (1.135,  "side 1.135 um is below Mim_a 1.14 um"),
+])
+def test_side_refused(side, message):
+    with pytest.raises(MimFloorError, match=message):
+        mimfloor.check_side(side)
+
+# ----------------------------------------------------------------------
+# Bare PCell pad
+# ----------------------------------------------------------------------
+
+
+# 2.40 um is the smallest side found by trying whose bare pad meets TM1.a
+@pytest.mark.parametrize("side, legal", [(1.145, False), (2.395, False), (2.40, True)])
+def test_pad_legal_on_kit(side, legal):
+    assert mimfloor.pad_legal(side) is legal
+
+
+# Every side below 2.40 um draws its TopMetal1 pad 1.26 um wide.
+@pytest.mark.parametrize("side, width", [(1.145, 1260), (2.39, 1260), (2.40, 2520)])
+def test_drawn_width(side, width):
+    box = mimfloor.topmetal(side).bbox()
+    assert (box.width(), box.height()) == (width, width)
+
+
+@pytest.mark.parametrize("tm1_min_width_um, legal", [(1.26, True), (1.265, False)])
+def test_pad_legal_follows_width_rule(tm1_min_width_um, legal):
+    found = replace(mimfloor.rules(), tm1_min_width_um=tm1_min_width_um)
+    assert mimfloor.pad_legal(1.145, found) is legal
+
+
+def test_pad_legal_refuses_side_under_floor():
+    with pytest.raises(MimFloorError, match="Mim_a"):
+        mimfloor.pad_legal(1.135)
 
 # ----------------------------------------------------------------------
 # Width measurement
@@ -84,56 +158,61 @@ def test_width_of_abutting_boxes():
 
 
 def test_empty_region():
-    with pytest.raises(MimFloorError, match="TopMetal1"):
+    with pytest.raises(MimFloorError, match="TopMetal1: no shapes drawn"):
         mimfloor.narrow_topmetal(kdb.Region(), 1640)
 
 
-@pytest.mark.parametrize("side, width", [(2.39, 1260), (2.40, 2520)])
-def test_drawn_width(side, width):
-    box = mimfloor.topmetal(side).bbox()
-    assert (box.width(), box.height()) == (width, width)
+def test_width_not_positive():
+    with pytest.raises(MimFloorError, match="minimum width 0 nm is not positive"):
+        mimfloor.narrow_topmetal(strip(1640), 0)
 
 # ----------------------------------------------------------------------
-# Bad input
+# Kit location
 # ----------------------------------------------------------------------
+
+
+def given_rules():
+    return mimfloor.rules(CASES / "rules.json", CASES / "layers.lyp")
+
+
+def refused_everywhere(found):
+    for call in (mimfloor.rules, mimfloor.floor, lambda: mimfloor.floor(found),
+                 lambda: mimfloor.check_side(1.145, found), lambda: mimfloor.pad_legal(2.40, found)):
+        with pytest.raises(MimFloorError, match="^PDK_ROOT: "):
+            call()
 
 
 def test_pdk_root_unset(monkeypatch):
+    found = given_rules()
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(MimFloorError, match="^PDK_ROOT: "):
-        mimfloor.rules()
-    with pytest.raises(MimFloorError, match="^PDK_ROOT: "):
-        mimfloor.side_legal(2.40)
-    with pytest.raises(MimFloorError, match="^PDK_ROOT: "):
-        mimfloor.smallest_legal_side()
+    refused_everywhere(found)
 
 
-def test_pdk_root_without_kit(monkeypatch, tmp_path):
-    (tmp_path / "nokit").mkdir()
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    with pytest.raises(MimFloorError, match="^PDK_ROOT: "):
-        mimfloor.rules()
-    with pytest.raises(MimFloorError, match="^PDK_ROOT: "):
-        mimfloor.side_legal(2.40, mimfloor.rules(CASES / "rules.json", CASES / "layers.lyp"))
+def test_pdk_root_empty_folder(monkeypatch, tmp_path):
+    found = given_rules()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(MimFloorError, match="holds no ihp-sg13g2 kit"):
+        mimfloor.kit_root()
+    refused_everywhere(found)
 
 
-@pytest.mark.parametrize("name, message", [
-    ("garbled_rules.json", "garbled_rules.json"),
-    ("no_tm1a_rules.json", "TM1_a"),
-    ("missing.json", "missing.json"),
-])
-def test_bad_rules_file(name, message):
-    with pytest.raises(MimFloorError, match=message):
-        mimfloor.rules(CASES / name, CASES / "layers.lyp")
+def test_pdk_root_without_pcells(monkeypatch, tmp_path):
+    (tmp_path / "ihp-sg13g2" / mimfloor.TECH_DIR).mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(MimFloorError, match=r"holds no ihp-sg13g2 kit \(.*python missing\)"):
+        mimfloor.kit_root()
 
 
-@pytest.mark.parametrize("value", ["true", '"1.64"', "NaN", "-1.64", "0"],
-                         ids=["true", "string", "nan", "negative", "zero"])
-def test_rule_not_a_positive_number(tmp_path, value):
-    path = tmp_path / "rules.json"
-    path.write_text(f'{{"drc_rules": {{"grid": 0.005, "TM1_a": {value}, "Mim_a": 1.14}}}}')
-    with pytest.raises(MimFloorError, match="TM1_a is not a positive number"):
-        mimfloor.rules(path, CASES / "layers.lyp")
+def test_wrong_kit_name(monkeypatch):
+    found = given_rules()
+    monkeypatch.setattr(mimfloor, "KIT", "nokit")
+    with pytest.raises(MimFloorError, match="holds no nokit kit"):
+        mimfloor.kit_root()
+    refused_everywhere(found)
+
+# ----------------------------------------------------------------------
+# Layer file
+# ----------------------------------------------------------------------
 
 
 def properties(*entries):
@@ -193,16 +272,9 @@ def test_bad_layer_file(name, message):
     with pytest.raises(MimFloorError, match=message):
         mimfloor.rules(CASES / "rules.json", CASES / name)
 
-
-def test_side_below_mim_a():
-    with pytest.raises(MimFloorError, match="Mim_a"):
-        mimfloor.side_legal(1.135)
-
-
-@pytest.mark.parametrize("side", [2.3975, 2.397])
-def test_side_off_grid(side):
-    with pytest.raises(MimFloorError, match="side"):
-        mimfloor.side_legal(side)
+# ----------------------------------------------------------------------
+# PCell library
+# ----------------------------------------------------------------------
 
 
 # The empty library stays registered for the rest of the session, and a second registration
@@ -212,6 +284,5 @@ def test_library_without_cmim(monkeypatch):
     empty = kdb.Library.library_by_name("suggestsar_without_cmim")
     assert empty is not None and empty.layout().cells() == 0
     monkeypatch.setattr(tech, "LIBRARY", "suggestsar_without_cmim")
-    found = mimfloor.rules(CASES / "rules.json", CASES / "layers.lyp")
     with pytest.raises(MimFloorError, match="suggestsar_without_cmim: no cmim PCell"):
-        mimfloor.topmetal(2.40, found)
+        mimfloor.topmetal(1.145, given_rules())

@@ -161,6 +161,14 @@ def test_monotonic_common_mode_keys_refused(tmp_path, key):
         spec.load(path)
 
 
+@pytest.mark.parametrize("value", ["4.0", "0"])
+def test_top_plate_allotment_refused(tmp_path, value):
+    # c_p is predicted from the drawn array, so no [allot] value may stand in for it
+    path = variant(tmp_path, [(SEARCH, f"[allot]\ntop_plate_units = {value}\n\n" + SEARCH)])
+    with pytest.raises(spec.SpecError, match=r"\[allot\]\.top_plate_units: not taken, because size predicts c_p"):
+        spec.load(path)
+
+
 def test_converter_table_alone_takes_the_defaults():
     loaded = spec.load(CASES / "converter_only.toml")
     hub = spec.load(HUB)

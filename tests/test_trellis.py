@@ -322,7 +322,9 @@ def test_design_common_modes_within_half_an_lsb_and_the_mismatch(design_sizes):
     spread = 3 * max(entry["sigma_lsb"]) / units
     assert low == pytest.approx(0.5 - 0.5 / units - spread, abs=2e-6)
     assert high == pytest.approx(0.5 + 3 * entry["sigma_lsb"][-2] / units, abs=2e-6)
-    assert 0.5 - low <= (0.5 + 3 * 0.03) / units
+    # the halves' mismatch reaches 0.049 LSB sigma at the 1.145 um unit (0.03 at 2.40 um)
+    assert max(entry["sigma_lsb"]) == pytest.approx(0.0492, abs=1e-4)
+    assert 0.5 - low <= (0.5 + 3 * 0.05) / units
 
 
 def test_a_step_both_odd_and_short_gives_both_reasons(tmp_path, design_sizes):

@@ -14,6 +14,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from suggestsar import budget as planner
 from suggestsar import spec as specification
 from suggestsar.netlist import render
 from suggestsar.sim import ngspice
@@ -27,12 +28,13 @@ SETTINGS = {
 
 def one(design: Path, spec_path: Path, corner_name: str, label: str, setting: str,
         workdir: Path) -> tuple:
-    spec = specification.load(spec_path)
     sizes = json.loads((design / "sizes.json").read_text())
+    spec = planner.with_allotments(specification.load(spec_path), sizes)
     netlist = render.comparator(sizes["sar8_comp"]["devices"], "decision_step")
     corner = spec.corner_named(corner_name)
     common_modes = sizes["conversion"]["common_modes_rel"]
-    case = next(case for case in sizing.conditions(spec, corner, common_modes)
+    case = next(case for case in sizing.conditions(spec, corner, common_modes,
+                                                    sizes["conversion"]["c_p_units"])
                 if case.label == label)
 
     # same deck as the sizing's, with the step and trtol replaced

@@ -29,12 +29,10 @@ from types import SimpleNamespace
 import jinja2
 import numpy as np
 
-from suggestsar import budget as planner
 from suggestsar import spec as specification
 from suggestsar.characterise import agreement
 from suggestsar.characterise import conversions as conv
 from suggestsar.core import loop
-from suggestsar.layout import mimfloor
 from suggestsar.logic import netlist
 from suggestsar.sim import ngspice
 
@@ -201,7 +199,8 @@ def deck(job: Job, logic: netlist.Subcircuit, waves: Path) -> str:
     setting = SETTINGS[job.setting]
     vdd = corner.vdd
     levels = 2 ** spec.converter.resolution_bits
-    lsb = vdd / (levels / 2 + planner.design_margin(spec, "top_plate_units"))
+    sizes = json.loads((Path(job.design) / "sizes.json").read_text())
+    lsb = vdd / (levels / 2 + sizes["conversion"]["c_p_units"])
     amplitude = levels / 2 * lsb * 10 ** (-BACKOFF_DB / 20)
     period = 1e-6 / spec.converter.sample_rate_msps
     frequency = SIGNAL_BIN / RECORD / period
@@ -227,7 +226,7 @@ def deck(job: Job, logic: netlist.Subcircuit, waves: Path) -> str:
         source_ohm=SOURCE_OHM, source_f=SOURCE_F,
         noise=noise_values(job, len(WEIGHTS) + 1, lsb), noise_sum=noise_sum(vdd, len(WEIGHTS) + 1),
         logic_ports=" ".join("0" if port == "VSS" else port for port in logic.ports),
-        drivers=drivers(WEIGHTS), unit_side=f"{job.unit_side_um:.2f}",
+        drivers=drivers(WEIGHTS), unit_side=f"{job.unit_side_um:.3f}",
         start_state=start_state(vdd, len(WEIGHTS) + 1), compressed=job.compressed,
         after_done=AFTER_DONE_S, period=period,
         stop_time=FIRST_RISE_S + job.conversions * span + 100e-9,
@@ -360,7 +359,7 @@ def main(argv=None) -> int:
         if not found:
             raise SystemExit(f"{options.design / 'predictions.toml'}: no comp_noise prediction")
         noise = found[0]
-    unit_side = mimfloor.smallest_legal_side()
+    unit_side = json.loads((options.design / "sizes.json").read_text())["sar8_cdac"]["unit"]["side_um"]
 
     corners = options.corners.split(",")
     if options.mode == "study":

@@ -18,7 +18,9 @@ REFERENCE_CAP = "typ"
 
 SHARE_FLOOR_LSB   = 0.05
 FFT_SPREAD_SIGMAS = 2.0
-WEIGHT_PASSES     = 4
+WEIGHT_PASSES     = 6
+C_P_SETTLED_UNITS = 0.01        # c_p passes end when it moves less than this
+COMMON_MODE_REL   = 0.5         # comparisons at mid supply, for the comparator's input
 
 # ----------------------------------------------------------------------
 # Allotments in the order they are derived
@@ -46,8 +48,6 @@ ALLOTMENTS = {
                                "smallest input the comparator resolves within its delay"),
     "output_load_ff":         ("comparator output load",   "fF",      5.0,
                                "register input and wiring on OUTP and OUTN"),
-    "top_plate_units":        ("top-plate parasitic",      "units",   4.0,
-                               "arrays, switch and comparator input, until predicted"),
     "linearity_fail_share":   ("dies failing DNL or INL",  "",        0.001,
                                "a tenth of the 1 % that the yield row allows"),
 }
@@ -237,12 +237,35 @@ def _logic(allotted: _Allotments, logic) -> float:
                          f"{len(logic.stages)} stages of {logic.liberty}")
 
 
+def kit_top_plate(comparator: dict | None = None):
+    """c_p of the array drawn at a side, with the comparator's input and the switch's stand-in.
+
+    comparator is the input device of the sized comparator, or None until it is sized.
+    """
+    from .layout import cdac as drawn
+    from .layout import mimfloor, topplate
+    from .sim.ngspice import SimError
+    from .sizing import parasitic
+
+    def predict(spec, side_um, weights, switch_ohm):
+        try:
+            share, array = drawn.drawn_share(side_um, tuple(weights))
+            return parasitic.predict(share, spec.corner, switch_ohm, comparator, COMMON_MODE_REL), array
+        except (drawn.CdacLayoutError, mimfloor.MimFloorError, topplate.TopPlateError,
+                parasitic.ParasiticError, SimError) as problem:
+            raise BudgetError(f"the drawn array at {side_um} um: {problem}") from None
+
+    return predict
+
+
 def budget(spec, spec_path, weights=None, cap_model=None, legal_side_um=None, grid_um=None,
-           logic=None) -> dict:
+           logic=None, top_plate=None, floor_rule=None) -> dict:
     """Allotments, derived in one order, and predictions of one specification, per corner.
 
-    cap_model, legal_side_um, grid_um and logic (the Liberty path delay) come from the kit when
-    not given.
+    cap_model, legal_side_um, grid_um, logic (the Liberty path delay) and top_plate (c_p of
+    the drawn array, the comparator's input and the switch) come from the kit when not given.
+    top_plate(spec, side_um, weights, switch_ohm) returns a sizing.parasitic.Parasitic and
+    what it knows of the array's floorplan.
     """
     spec_path = Path(spec_path)
 
@@ -267,10 +290,13 @@ def budget(spec, spec_path, weights=None, cap_model=None, legal_side_um=None, gr
         from .layout import mimfloor
         try:
             found = mimfloor.rules()
-            legal_side_um = mimfloor.smallest_legal_side(found)
+            kit_floor = mimfloor.floor(found)
+            legal_side_um, floor_rule = kit_floor.side_um, kit_floor.set_by
             grid_um = found.grid_um
         except mimfloor.MimFloorError as problem:
             raise BudgetError(f"cap_cmim floor: {problem}") from None
+    if top_plate is None:
+        top_plate = kit_top_plate()
 
     # limits of the specification
     dnl_max = spec.row_named("dnl").max
@@ -286,31 +312,33 @@ def budget(spec, spec_path, weights=None, cap_model=None, legal_side_um=None, gr
 
     # design margins the sizing steps read
     fail_share = allotted.take("linearity_fail_share")
-    c_p = allotted.take("top_plate_units")
+    share = allotted.take("switch_tau_share")
+    track_ns = conv.sample_high_ns - conv.sample_high_tol_ns
 
     # unit side by kT/C at every corner
-    def ktc_ok(side, corner):
-        unit = cap_model.unit_f(side, side, corner.cap, corner.temp)
-        noise = eq.ktc_differential_v((levels + c_p) * unit, corner.temp)
-        return noise <= ktc_room * lsb_v(corner.vdd, levels, c_p)
-
-    try:
-        ktc = max(_bisect_side(lambda s, c=c: ktc_ok(s, c), 1e-3, LARGEST_SIDE_UM)
-                  for c in spec.corner)
-    except ValueError as problem:
-        raise error("row.sndr.min", f"kT/C: {problem}") from None
+    def ktc_side(c_p):
+        def ktc_ok(side, corner):
+            unit = cap_model.unit_f(side, side, corner.cap, corner.temp)
+            noise = eq.ktc_differential_v((levels + c_p) * unit, corner.temp)
+            return noise <= ktc_room * lsb_v(corner.vdd, levels, c_p)
+        try:
+            return max(_bisect_side(lambda s, c=c: ktc_ok(s, c), 1e-3, LARGEST_SIDE_UM)
+                       for c in spec.corner)
+        except ValueError as problem:
+            raise error("row.sndr.min", f"kT/C: {problem}") from None
 
     # weights and unit side, until the DAC share chooses the same weights again
     sigma_1um = cap_model.sigma_rel(1.0, 1.0)
+    floor_name = f"kit's MIM floor ({floor_rule})" if floor_rule else "legal minimum"
 
-    def unit_plan(chosen):
+    def unit_plan(chosen, c_p):
         try:
             matching = mismatch.side_for_yield(chosen, sigma_1um, dnl_max, inl_max, fail_share,
                                                c_p, LARGEST_SIDE_UM)
         except ValueError as problem:
             raise allotted.refuse("linearity_fail_share", str(problem), "row.dnl.max") from None
-        sides = {"matching": _ceil_grid(matching, grid_um), "kT/C": _ceil_grid(ktc, grid_um),
-                 "legal minimum": legal_side_um}
+        sides = {"matching": _ceil_grid(matching, grid_um), "kT/C": _ceil_grid(ktc_side(c_p), grid_um),
+                 floor_name: legal_side_um}
         dominant = max(sides, key=sides.get)
         side = sides[dominant]
         ktc_lsb = {}
@@ -326,22 +354,42 @@ def budget(spec, spec_path, weights=None, cap_model=None, legal_side_um=None, gr
         except ValueError as problem:
             raise error("weights", str(problem)) from None
 
+    def c_p_of(side, chosen, sampling, c_p):
+        """c_p in units at its largest corner, with the switch sized for this pass's top plate."""
+        tau = eq.settling_tau(track_ns * 1e-9, conv.full_scale_lsb, sampling)
+        switch_ohm = {}
+        for corner in spec.corner:
+            unit = cap_model.unit_f(side, side, corner.cap, corner.temp)
+            switch_ohm[corner.name] = share * tau / ((levels + c_p) * unit)
+        try:
+            parasitic, array = top_plate(spec, side, chosen, switch_ohm)
+        except BudgetError as problem:
+            raise error("c_p", str(problem)) from None
+        units = {corner.name: parasitic.total_ff(corner.name) * 1e-15
+                 / cap_model.unit_f(side, side, corner.cap, corner.temp) for corner in spec.corner}
+        return max(units.values()), units, parasitic, array
+
     raw = None if given is not None else choose_weights(
         spec, allotted.stated.get("dac_error_lsb", ktc_room / math.sqrt(2.0)))
     chosen = given if given is not None else checked(raw)
+    c_p = 0.0
     for _ in range(WEIGHT_PASSES):
-        sides, dominant, side, ktc_lsb = unit_plan(chosen)
+        sides, dominant, side, ktc_lsb = unit_plan(chosen, c_p)
 
         # kT/C at its worst corner, then the remainder split
         worst = max(ktc_lsb, key=ktc_lsb.get)
         remainder = math.sqrt(total ** 2 - comparator ** 2 - ktc_lsb[worst] ** 2)
         sampling, dac_error = _shares(allotted, remainder, worst)
-        if given is not None or choose_weights(spec, dac_error) == raw:
+        new_c_p, c_p_units, parasitic, array = c_p_of(side, chosen, sampling, c_p)
+        settled = abs(new_c_p - c_p) < C_P_SETTLED_UNITS
+        if settled and (given is not None or choose_weights(spec, dac_error) == raw):
             break
-        raw = choose_weights(spec, dac_error)
-        chosen = checked(raw)
+        c_p = new_c_p
+        if given is None and choose_weights(spec, dac_error) != raw:
+            raw = choose_weights(spec, dac_error)
+            chosen = checked(raw)
     else:
-        raise error("weights", f"the choice did not settle in {WEIGHT_PASSES} passes")
+        raise error("weights", f"the weights and c_p did not settle in {WEIGHT_PASSES} passes")
     weights = chosen
     source = "given" if given is not None else CHOSEN_SOURCE
     sar_trellis = trellis.sar(weights)
@@ -350,7 +398,6 @@ def budget(spec, spec_path, weights=None, cap_model=None, legal_side_um=None, gr
     # period
     t_comp = allotted.take("comparator_decision_ns")
     t_logic = _logic(allotted, logic)
-    share = allotted.take("switch_tau_share")
     allotted.take("decision_input_lsb")
     allotted.take("output_load_ff")
     try:
@@ -362,7 +409,6 @@ def budget(spec, spec_path, weights=None, cap_model=None, legal_side_um=None, gr
                       None)
         raise error(f"[allot].{blamed}" if blamed else "converter.sample_rate_msps",
                     str(problem)) from None
-    track_ns = conv.sample_high_ns - conv.sample_high_tol_ns
     sample_tau = eq.settling_tau(track_ns * 1e-9, conv.full_scale_lsb, sampling)
     dac_tau = period.dac_ns * 1e-9 / -math.log(left)
     full_scale_sine = eq.sine_rms_lsb(conv.full_scale_lsb, 0.0)
@@ -388,6 +434,7 @@ def budget(spec, spec_path, weights=None, cap_model=None, legal_side_um=None, gr
             "unit_ff": unit * 1e15,
             "array_pf": levels * unit * 1e12,
             "parasitic_ff": c_p * unit * 1e15,
+            "parasitic_predicted_ff": parasitic.total_ff(corner.name),
             "top_plate_pf": top * 1e12,
             "quantisation_lsb": eq.quantisation_lsb(),
             "ktc_uv": ktc_v * 1e6,
@@ -450,6 +497,17 @@ def budget(spec, spec_path, weights=None, cap_model=None, legal_side_um=None, gr
         },
         "limits": {"dnl_lsb": dnl_max, "inl_lsb": inl_max, "sndr_db": sndr_min,
                    "t_conv_ns": t_conv_max},
+        "top_plate": {
+            "c_p_units": c_p,
+            "units_by_corner": c_p_units,
+            "arrays_ff": parasitic.arrays_ff,
+            "arrays_parts_ff": parasitic.arrays_parts,
+            "comparator_ff": parasitic.comparator_ff,
+            "switch_ff": parasitic.switch_ff,
+            "switch_um": parasitic.switch_um,
+            "sources": parasitic.sources,
+        },
+        "array": array,
         "noise": {
             "signal_lsb": signal,
             "total_lsb": total,

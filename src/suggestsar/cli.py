@@ -95,6 +95,35 @@ def _print_allotments(found: dict):
     click.echo(f"  sampled values of a full-scale sine must reach {sampling['full_scale_sine_db']:.2f} dB")
 
 
+LINEARITY_SAMPLES = 120
+
+
+def _print_top_plate(found: dict):
+    top, array = found["top_plate"], found["array"]
+    corners = list(top["comparator_ff"])
+
+    def by_corner(values, form="{:.3f}"):
+        return ", ".join(f"{c} {form.format(values[c])}" for c in corners)
+
+    parts = top["arrays_parts_ff"]
+    click.echo("")
+    click.echo("top-plate parasitic c_p, one side (predicted)")
+    click.echo(f"  {'arrays':12}{top['arrays_ff']:8.3f} fF  sidewall to the ring {parts['sidewall_ff']:.3f}, "
+               f"substrate {parts['substrate_ff']:.3f}, VSS Metal5 {parts['over_vss_ff']:.3f}, "
+               f"TopMetal2 exit {parts['exit_ff']:.3f}: {top['sources']['arrays']}")
+    click.echo(f"  {'comparator':12}{by_corner(top['comparator_ff'])} fF: {top['sources']['comparator']}")
+    click.echo(f"  {'switch':12}{by_corner(top['switch_ff'])} fF, {by_corner(top['switch_um'])} um wide: "
+               f"{top['sources']['switch']}")
+    click.echo(f"  {'c_p':12}{top['c_p_units']:8.3f} units, the largest of {by_corner(top['units_by_corner'])}; "
+               f"it sets the LSB, the comparator's goal and kT/C")
+    if array:
+        grid = array["grid"]
+        bounds = ", ".join(f"{name} {value:.3f}" for name, value in array["pitch_bounds_um"].items())
+        click.echo(f"  {'floorplan':12}{grid['columns']} x {grid['rows']} sites a side, pitch "
+                   f"{array['pitch_um']:.3f} um set by {array['pitch_set_by']} ({bounds} um), "
+                   f"{array['cell_um'][0]:.2f} x {array['cell_um'][1]:.2f} um")
+
+
 def _print_budget(found: dict):
     unit = found["unit"]
     click.echo(f"specification  {found['spec']}")
@@ -107,15 +136,19 @@ def _print_budget(found: dict):
     _print_allotments(found)
     click.echo("")
     click.echo("cap_cmim unit side, square")
+    width = max(16, *(len(name) + 2 for name in unit["sides_um"]))
     for name, side in unit["sides_um"].items():
         mark = "  dominates" if name == unit["dominates"] else ""
-        click.echo(f"  {name:16}{side:8.3f} um{mark}")
-    click.echo(f"  {'unit sigma':16}{unit['sigma_rel'] * 100:8.3f} %  "
+        click.echo(f"  {name:{width}}{side:8.3f} um{mark}")
+    click.echo(f"  {'unit sigma':{width}}{unit['sigma_rel'] * 100:8.3f} %  "
                f"(kit coefficient {unit['mismatch_um'] * 100:.2f} % um)")
-    click.echo(f"  {'DNL sigma':16}{unit['dnl_sigma_lsb']:8.4f} LSB at code {unit['dnl_worst_code']}")
-    click.echo(f"  {'INL sigma':16}{unit['inl_sigma_lsb']:8.4f} LSB at code {unit['inl_worst_code']}")
-    click.echo(f"  {'failing dies':16}{unit['fail_share']:8.1e}    "
+    click.echo(f"  {'DNL sigma':{width}}{unit['dnl_sigma_lsb']:8.4f} LSB at code {unit['dnl_worst_code']}")
+    click.echo(f"  {'INL sigma':{width}}{unit['inl_sigma_lsb']:8.4f} LSB at code {unit['inl_worst_code']}")
+    click.echo(f"  {'failing dies':{width}}{unit['fail_share']:8.1e}    "
                f"(allotted {found['allotments']['linearity_fail_share']['value']:g})")
+    click.echo(f"  {'all 120 pass':{width}}{(1 - unit['fail_share']) ** LINEARITY_SAMPLES:8.5f}    "
+               f"chance that {LINEARITY_SAMPLES} samples all meet dnl and inl")
+    _print_top_plate(found)
     for corner, values in found["corners"].items():
         click.echo("")
         click.echo(f"corner {corner}")
@@ -534,6 +567,9 @@ def cdac_table(entry: dict) -> list[str]:
              f"({others} um)",
              f"  {entry['units_per_side']} units a side on {grid['columns']} x {grid['rows']} sites, "
              f"{grid['ring']} dummies in the ring",
+             *([f"  pitch {entry['pitch_um']:.3f} um set by {entry['pitch_set_by']}"]
+               if entry.get("pitch_um") else []),
+             f"  top-plate parasitic {entry['parasitic_source']}",
              f"{'corner':8}{'unit fF':>10}{'array pF':>10}{'top-plate parasitic fF':>24}"]
     for corner, figures in entry["corners"].items():
         lines.append(f"{corner:8}{figures['unit_ff']:10.3f}{figures['array_pf']:10.4f}"

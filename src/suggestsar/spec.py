@@ -98,7 +98,6 @@ class Allot(Strict):
     logic_delay_ns:         float | None = Field(default=None, gt=0)
     decision_input_lsb:     float | None = Field(default=None, gt=0, le=1)
     output_load_ff:         float | None = Field(default=None, ge=0)
-    top_plate_units:        float | None = Field(default=None, ge=0)
     linearity_fail_share:   float | None = Field(default=None, gt=0, lt=1)
 
     @model_validator(mode="before")
@@ -109,6 +108,9 @@ class Allot(Strict):
             if isinstance(data, dict) and key in data:
                 raise ValueError(f"{key}: not taken, because size computes the common mode of "
                                  f"every comparison from the weights and no window can replace it")
+        if isinstance(data, dict) and "top_plate_units" in data:
+            raise ValueError("top_plate_units: not taken, because size predicts c_p from the drawn "
+                             "array, the comparator's input and the sampling switch")
         return data
 
     def stated(self) -> dict[str, float]:

@@ -420,7 +420,7 @@ class Corner:
     unit_f: float
     dummies: int
     sides: tuple[Side, ...]
-    allotted_parasitic_f: float
+    predicted_parasitic_f: float
     predicted_top_plate_f: float
 
 
@@ -509,8 +509,9 @@ def table(result: Corner, out=None) -> None:
               f"{side.unlabelled_f / FF:>13.3f}  {side.coupling_f / FF:>11.3f}  "
               f"{side.other_side_f / FF:>13.3f}  {side.top_plate_f * 1e12:>12.4f}  "
               f"{worst.excess_pct:>7.3f}  {worst.port}", file=out)
-    print(f"sizes.json allots a parasitic of {result.allotted_parasitic_f / FF:.3f} fF "
-          f"({result.allotted_parasitic_f / result.unit_f:.3f} units) and predicts a top plate of "
+    print(f"sizes.json predicts a top-plate parasitic of {result.predicted_parasitic_f / FF:.3f} fF "
+          f"({result.predicted_parasitic_f / result.unit_f:.3f} units, arrays, comparator input and "
+          f"switch together) and a top plate of "
           f"{result.predicted_top_plate_f * 1e12:.4f} pF", file=out)
 
 
@@ -540,7 +541,7 @@ def summary(netlist: Netlist, results: list[Corner]) -> dict:
         "subckt": netlist.name,
         "corners": {result.name: {"cap": result.cap, "temp_c": result.temp,
                                   "unit_ff": result.unit_f / FF, "dummies": result.dummies,
-                                  "allotted_parasitic_ff": result.allotted_parasitic_f / FF,
+                                  "predicted_parasitic_ff": result.predicted_parasitic_f / FF,
                                   "predicted_top_plate_pf": result.predicted_top_plate_f * 1e12,
                                   "sides": {side.side: side_figures(side) for side in result.sides}}
                     for result in results},

@@ -222,23 +222,29 @@ def _capacitances(path: Path) -> dict[str, float]:
 
 
 def capacitance_figures(folder, weights) -> dict[str, dict[str, float]]:
-    """Mean unit (fF) and array (pF) of every corner over its samples, wiring included.
+    """Mean unit (fF), array (pF) and top-plate parasitic (fF) of every corner over its samples.
 
     The unit is the mean of the one-unit groups. The array is side P's switched
     groups plus one such unit for the extra unit, whose capacitance the bench
-    cannot part from the top plate's parasitic.
+    cannot part from the top plate's parasitic. The parasitic is side P's top
+    plate less its switched groups and that unit.
     """
     groups = [g for g in cdac.groups(weights) if g["side"] == "P" and not g.get("extra")]
     singles = [g["port"] for g in groups if g["units"] == 1]
     switched = [g["port"] for g in groups]
-    found = {"unit_cap": {}, "array_cap": {}}
+    top = TOPS["P"]
+    found = {"unit_cap": {}, "array_cap": {}, "top_plate_parasitic": {}}
     for corner, paths in _runs(Path(folder)).items():
         records = [_capacitances(path) for path in paths]
         try:
             units = [np.mean([caps[port] for port in singles]) for caps in records]
             arrays = [sum(caps[port] for port in switched) + unit for caps, unit in zip(records, units)]
+            parasitic = [caps[top] - array for caps, array in zip(records, arrays)]
         except KeyError as error:
             raise LinearityError(f"{folder}: a sample at {corner} has no {error.args[0]}") from None
+        if min(parasitic) <= 0:
+            raise LinearityError(f"{folder}: a sample at {corner} has a top plate no larger than its groups")
         found["unit_cap"][corner] = float(np.mean(units)) * 1e15
         found["array_cap"][corner] = float(np.mean(arrays)) * 1e12
+        found["top_plate_parasitic"][corner] = float(np.mean(parasitic)) * 1e15
     return found

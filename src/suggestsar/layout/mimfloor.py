@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# mimfloor.py  smallest cmim side legal under TM1.a
+# mimfloor.py  smallest cmim side the kit's MIM rules allow
 # ----------------------------------------------------------------------
 from __future__ import annotations
 
@@ -39,7 +39,14 @@ class MimRules:
     grid_um:          float
     tm1_min_width_um: float
     mim_min_um:       float
+    mim_min_area_um2: float
     topmetal1:        tuple[int, int]
+
+
+@dataclass(frozen=True)
+class Floor:
+    side_um: float
+    set_by:  str            # the rule that binds: MIM.a, MIM.f or both
 
 
 def kit_root() -> Path:
@@ -95,7 +102,7 @@ def layer_number(path: Path, name: str) -> tuple[int, int]:
 
 
 def rules(rules_json: str | Path | None = None, layer_file: str | Path | None = None) -> MimRules:
-    """TM1.a, Mim.a, the grid and the TopMetal1 layer, from the kit's rule deck and layer file."""
+    """TM1.a, MIM.a, MIM.f, the grid and the TopMetal1 layer, from the kit's rule deck and layer file."""
     if rules_json is None or layer_file is None:
         kit = kit_root()
         rules_json = kit / RULES_JSON if rules_json is None else rules_json
@@ -113,6 +120,7 @@ def rules(rules_json: str | Path | None = None, layer_file: str | Path | None = 
     return MimRules(grid_um=_rule(table, "grid", rules_json),
                     tm1_min_width_um=_rule(table, "TM1_a", rules_json),
                     mim_min_um=_rule(table, "Mim_a", rules_json),
+                    mim_min_area_um2=_rule(table, "Mim_f", rules_json),
                     topmetal1=layer_number(layer_file, TOPMETAL1))
 
 # ----------------------------------------------------------------------
@@ -188,24 +196,50 @@ def _checked_side(side_um: float, found: MimRules | None) -> tuple[int, MimRules
     return side_nm, found
 
 
-def side_legal(side_um: float, found: MimRules | None = None) -> bool:
-    """True when the square cmim PCell of this side meets TM1.a."""
+def _area_nm2(found: MimRules) -> int:
+    exact = found.mim_min_area_um2 * 1e6
+    whole = round(exact)
+    if abs(exact - whole) > 1e-3:
+        raise MimFloorError(f"Mim_f {found.mim_min_area_um2} um2 is not a whole number of square nanometres")
+    return whole
+
+
+def check_side(side_um: float, found: MimRules | None = None) -> None:
+    """Refuse a square side off the grid, under MIM.a or whose area is under MIM.f."""
     side_nm, found = _checked_side(side_um, found)
-    return _violations(side_nm, found.topmetal1, _nm(found.tm1_min_width_um, "TM1_a")) == 0
+    if side_nm * side_nm < _area_nm2(found):
+        raise MimFloorError(f"side {side_um} um: {side_nm * side_nm / 1e6:.4f} um2 is below Mim_f "
+                            f"{found.mim_min_area_um2} um2 (MIM.f)")
 
 
-def smallest_legal_side(found: MimRules | None = None, largest_um: float = 20.0) -> float:
-    """First square side from Mim_a upward, on the grid, whose PCell meets TM1.a."""
+def floor(found: MimRules | None = None) -> Floor:
+    """Smallest square side on the grid that meets MIM.a and MIM.f, and the rule that sets it."""
     kit_root()
     if found is None:
         found = rules()
     grid = _grid_nm(found)
-    width = _nm(found.tm1_min_width_um, "TM1_a")
-    first = -(-_nm(found.mim_min_um, "Mim_a") // grid) * grid
-    last = math.floor(largest_um * 1000 + 1e-6)
+    by_width = -(-_nm(found.mim_min_um, "Mim_a") // grid) * grid
+    area = _area_nm2(found)
+    by_area = math.isqrt(area)
+    if by_area * by_area < area:
+        by_area += 1
+    by_area = -(-by_area // grid) * grid
+    side_nm = max(by_width, by_area)
+    if by_area > by_width:
+        set_by = "MIM.f"
+    elif by_width > by_area:
+        set_by = "MIM.a"
+    else:
+        set_by = "MIM.a and MIM.f"
+    return Floor(round(side_nm / 1000, 3), set_by)
 
-    for side_nm in range(first, last + 1, grid):
-        if _violations(side_nm, found.topmetal1, width) == 0:
-            return round(side_nm / 1000, 3)
-    raise MimFloorError(f"{CELL}: no side from {first / 1000:.3f} to {largest_um} um meets TM1.a "
-                        f"({found.tm1_min_width_um} um)")
+
+def smallest_legal_side(found: MimRules | None = None) -> float:
+    """The floor's side in um."""
+    return floor(found).side_um
+
+
+def pad_legal(side_um: float, found: MimRules | None = None) -> bool:
+    """True when the bare cmim PCell of this side meets TM1.a with no TopMetal1 drawn over its pad."""
+    side_nm, found = _checked_side(side_um, found)
+    return _violations(side_nm, found.topmetal1, _nm(found.tm1_min_width_um, "TM1_a")) == 0

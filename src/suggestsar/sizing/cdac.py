@@ -57,11 +57,15 @@ def groups(weights) -> list[dict]:
     return found
 
 
-def grid(count: int) -> dict:
-    """Columns and rows of one array of count units, nearest the aspect, and its ring."""
+def grid(count: int, max_rows: int | None = None) -> dict:
+    """Columns and rows of one array of count units, nearest the aspect, and its ring.
+
+    max_rows bounds the rows where every row needs its own bottom-plate track under a plate.
+    """
     if count < 2:
         raise CdacError(f"array of {count} units: at least two are needed")
-    pairs = [(count // rows, rows) for rows in range(1, count + 1) if count % rows == 0]
+    top = count if max_rows is None else min(count, max_rows)
+    pairs = [(count // rows, rows) for rows in range(1, top + 1) if count % rows == 0]
     columns, rows = min(pairs, key=lambda pair: (abs(math.log(pair[0] / pair[1] / ASPECT)), -pair[0]))
     return {"columns": columns, "rows": rows, "ring": 2 * (columns + 2) + 2 * rows}
 
@@ -99,13 +103,17 @@ def entry(found: dict, c_p_units: float) -> dict:
             "sigma_rel": unit["sigma_rel"],
         },
         "units_per_side": count,
-        "grid": grid(count),
+        "grid": found["array"]["grid"] if "array" in found else grid(count),
+        "pitch_um": found.get("array", {}).get("pitch_um"),
+        "pitch_set_by": found.get("array", {}).get("pitch_set_by"),
         "groups": entries,
         "corners": {c: {"unit_ff": corners[c]["unit_ff"],
                         "array_pf": corners[c]["array_pf"],
                         "top_plate_parasitic_ff": corners[c]["parasitic_ff"],
                         "top_plate_pf": corners[c]["top_plate_pf"]} for c in CORNERS},
-        "parasitic_source": f"allotment of {c_p_units:g} units, until the extracted array replaces it",
+        "arrays_parasitic_ff": found["top_plate"]["arrays_ff"] if "top_plate" in found else None,
+        "parasitic_source": (f"predicted: {c_p_units:.3f} units, the largest over the corners of the "
+                             f"drawn top plate, the comparator's input and the switch's stand-in"),
     }
 
 

@@ -71,28 +71,29 @@ class Condition:
     load_f:      float
 
 
-def conditions(spec, corner, common_modes) -> list[Condition]:
+def conditions(spec, corner, common_modes, c_p: float) -> list[Condition]:
     """Both common-mode ends of one corner, as the equations and the transient see them.
 
-    common_modes holds the lowest and highest top-plate common mode of any comparison, in VDD.
+    common_modes holds the lowest and highest top-plate common mode of any comparison, in VDD,
+    and c_p the top plate's parasitic in units, which sets the LSB.
     """
     allot = spec.allot
     low, high = common_modes
     if not 0 < low <= high < 1:
         raise ValueError(f"common modes: {low:g} to {high:g} VDD, must rise within (0, 1)")
-    step = eq.lsb(corner.vdd, 2 ** (spec.converter.resolution_bits - 1), allot.top_plate_units)
+    step = eq.lsb(corner.vdd, 2 ** (spec.converter.resolution_bits - 1), c_p)
     return [Condition(label, step, fraction * corner.vdd, allot.decision_input_lsb * step,
                       allot.output_load_ff * 1e-15)
             for label, fraction in (("low", low), ("high", high))]
 
 
-def evaluate(devices, spec, ops, common_modes, tails: dict | None = None) -> dict:
+def evaluate(devices, spec, ops, common_modes, c_p: float, tails: dict | None = None) -> dict:
     """Equations at every sizing corner; tails caches the pair's source voltage."""
     tails = {} if tails is None else tails
     result = {}
     for corner in spec.sizing_corners():
         op = ops[corner.name][devices["input"].l_um]
-        for case in conditions(spec, corner, common_modes):
+        for case in conditions(spec, corner, common_modes, c_p):
             key = (corner.name, devices["tail"], devices["input"], case.common_mode)
             if key not in tails:
                 tails[key] = eq.tail_voltage(devices, op, case.common_mode)
@@ -116,13 +117,13 @@ def area(devices) -> float:
     return sum(counts[r] * d.w_um * d.l_um for r, d in devices.items())
 
 
-def search(spec, ops, delay_factor: float, common_modes):
+def search(spec, ops, delay_factor: float, common_modes, c_p: float):
     """Smallest gate area whose equations meet the allotments, delay scaled by the factor."""
     grid = itertools.product(INPUT_WIDTHS, INPUT_LENGTHS, TAIL_WIDTHS, LATCH_WIDTHS, LATCH_WIDTHS)
     tails = {}
     for cost, sizes in sorted((area(candidate(*sizes)), sizes) for sizes in grid):
         devices = candidate(*sizes)
-        found = evaluate(devices, spec, ops, common_modes, tails)
+        found = evaluate(devices, spec, ops, common_modes, c_p, tails)
         if meets(found, spec.allot, delay_factor):
             return cost, devices, found
     raise ValueError("allot: no comparator in the candidate range meets the noise and delay allotments")
@@ -201,19 +202,19 @@ def measure(netlist: str, corner, common_mode: float, input_v: float, load_f: fl
                      -found["charge_hold"] * corner.vdd)
 
 
-def simulate(devices, spec, workdir: Path, common_modes) -> dict:
+def simulate(devices, spec, workdir: Path, common_modes, c_p: float) -> dict:
     """Decision delay and energy of the schematic at each sizing corner and both common-mode ends."""
     netlist = render.comparator({r: asdict(d) for r, d in devices.items()}, "sizing")
     found = {}
     for corner in spec.sizing_corners():
-        for case in conditions(spec, corner, common_modes):
+        for case in conditions(spec, corner, common_modes, c_p):
             found[(corner.name, case.label)] = measure(
                 netlist, corner, case.common_mode, case.input_v, case.load_f,
                 workdir / f"decision_{corner.name}_{case.label}")
     return found
 
 
-def size(spec, workdir: Path, common_modes) -> dict:
+def size(spec, workdir: Path, common_modes, c_p: float) -> dict:
     """Equation search, refined until the simulated delays meet the allotment.
 
     The equations' delay is scaled by the worst ratio of simulated to predicted delay seen so
@@ -226,8 +227,8 @@ def size(spec, workdir: Path, common_modes) -> dict:
         raise ValueError(f"allot.comparator_decision_ns: {limit * 1e9:g} ns, the decision deck "
                          f"reads OUTP {DECIDE_WINDOW_NS:g} ns after the clock")
     for attempt in range(REFINEMENTS):
-        cost, devices, found = search(spec, ops, factor, common_modes)
-        simulated = simulate(devices, spec, workdir / f"refine_{attempt}", common_modes)
+        cost, devices, found = search(spec, ops, factor, common_modes, c_p)
+        simulated = simulate(devices, spec, workdir / f"refine_{attempt}", common_modes, c_p)
         delays = {key: value.delay_s for key, value in simulated.items()}
         if max(delays.values()) <= limit:
             break

@@ -23,6 +23,8 @@ PREDICTED = [
     ("comp_noise", "comp_noise", "LSB rms", "StrongARM equations on device tables, worse common mode"),
     ("unit_cap",   "unit_cap",   "fF",      "kit cap_cmim model at the chosen side"),
     ("array_cap",  "array_cap",  "pF",      "128 units of one array"),
+    ("top_plate_parasitic", "top_plate_parasitic", "fF",
+     "drawn top plate of one array against VSS, kit's nominal extraction coefficients"),
     ("ktc_noise",  "",           "LSB rms", "differential kT/C of the top plates"),
     ("dnl_sigma",  "dnl_sigma",  "LSB",     "linearised transitions, worst code"),
     ("inl_sigma",  "inl_sigma",  "LSB",     "linearised transitions, worst code"),
@@ -36,6 +38,7 @@ def predictions(design: str, spec_path: Path, found: dict, comp: dict) -> str:
         "comp_noise": {c: comp["predictions"][c]["sigma_lsb"] for c in CORNERS},
         "unit_cap":   {c: corners[c]["unit_ff"] for c in CORNERS},
         "array_cap":  {c: corners[c]["array_pf"] for c in CORNERS},
+        "top_plate_parasitic": {c: found["top_plate"]["arrays_ff"] for c in CORNERS},
         "ktc_noise":  {c: corners[c]["ktc_lsb"] for c in CORNERS},
         "dnl_sigma":  {c: corners[c]["dnl_sigma_lsb"] for c in CORNERS},
         "inl_sigma":  {c: corners[c]["inl_sigma_lsb"] for c in CORNERS},
@@ -96,6 +99,9 @@ def sampling_entry(found: dict) -> dict:
     }
 
 
+COMPARATOR_PASSES = 4
+
+
 def common_mode_entry(found: dict, c_p: float) -> dict:
     """Common mode at every comparison of the nominal array, and the range with mismatch."""
     switched = found["weights"]
@@ -112,25 +118,54 @@ def common_mode_entry(found: dict, c_p: float) -> dict:
     }
 
 
+def top_plate_entry(found: dict) -> dict:
+    """c_p of one side by its parts, and the floorplan of the array it was taken from."""
+    top = found["top_plate"]
+    return {
+        "units": top["c_p_units"],
+        "units_by_corner": top["units_by_corner"],
+        "arrays_ff": round(top["arrays_ff"], 4),
+        "arrays_parts_ff": {k: round(v, 4) for k, v in top["arrays_parts_ff"].items()},
+        "comparator_ff": {k: round(v, 4) for k, v in top["comparator_ff"].items()},
+        "switch_ff": {k: round(v, 4) for k, v in top["switch_ff"].items()},
+        "switch_um": {k: round(v, 4) for k, v in top["switch_um"].items()},
+        "sources": top["sources"],
+        "array": found["array"],
+    }
+
+
 def size(spec, spec_path: Path, out: Path) -> dict:
     """Size every built cell into a temporary folder, then move it to out."""
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     staging = Path(tempfile.mkdtemp(prefix=f".{out.name}.", dir=out.parent))
     try:
-        found = planner.budget(spec, spec_path)
-        spec = planner.with_allotments(spec, found)
-        c_p = spec.allot.top_plate_units
-        common_modes = common_mode_entry(found, c_p)
-        comp = comparator.size(spec, staging / "sim", tuple(common_modes["range_rel"]))
-        shutil.rmtree(staging / "sim")
+        # c_p holds the comparator's input, so the budget and the comparator are repeated
+        # until the comparator's devices come back the same
+        devices = None
+        for _ in range(COMPARATOR_PASSES):
+            found = planner.budget(spec, spec_path, top_plate=planner.kit_top_plate(
+                None if devices is None else devices["input"]))
+            sized = planner.with_allotments(spec, found)
+            c_p = found["top_plate"]["c_p_units"]
+            common_modes = common_mode_entry(found, c_p)
+            comp = comparator.size(sized, staging / "sim", tuple(common_modes["range_rel"]), c_p)
+            shutil.rmtree(staging / "sim")
+            if comp["devices"] == devices:
+                break
+            devices = comp["devices"]
+        else:
+            raise planner.BudgetError(f"{spec_path}: the comparator and c_p did not settle in "
+                                      f"{COMPARATOR_PASSES} passes")
+        spec = sized
         sizes = {
             "design": out.name,
             "spec": spec_path.as_posix(),
             "conversion": {
                 "levels": 2 ** (spec.converter.resolution_bits - 1),
                 "c_p_units": c_p,
-                "c_p_source": "allotment, until the array is drawn",
+                "c_p_source": "largest over the corners of the predicted c_p in units",
+                "c_p": top_plate_entry(found),
                 "common_modes_rel": common_modes["range_rel"],
                 "common_modes": common_modes,
             },

@@ -32,11 +32,11 @@ signoff/pending until it is built.
 
 | command | result |
 |---|---|
-| `suggestsar budget specs/hub_8b.toml [--json FILE]` | every allotment derived from the rows in one order (or taken from an [allot] override), each marked derived, default or set, the noise, mismatch and period split per corner, the sampling time constant split between switch and drivers, and the cap_cmim unit side with what sets it |
+| `suggestsar budget specs/hub_8b.toml [--json FILE]` | every allotment derived from the rows in one order (or taken from an [allot] override), each marked derived, default or set, the noise, mismatch and period split per corner, the sampling time constant split between switch and drivers, the cap_cmim unit side with what sets it, and the top-plate parasitic c_p a side predicted from the drawn array, the comparator's input and the sampling switch |
 | `suggestsar bridge --coarse 4 --fine 4 [--parasitic CP --at X\|Y]` | exact steps of a bridge-capacitor DAC, unit and terminated bridge, and the weight errors of a grounded parasitic at X or Y (doc/bridge.rst) |
 | `suggestsar trellis --weights 16,7,5,3,2,1,1 --vin 12.5 [--first-settle S \| --tau T --time T] [--sweep] [--plot FILE]` | the redundant search step by step: DAC levels and decisions, error, correction and tolerance of a wrong decision, redundancy of every step, code against the ideal code, and a sweep of the range (doc/trellis.rst) |
 | `suggestsar trellis --check build/hub8/sizes.json` | the design's weights against its settling budget at every corner; exits 1 naming a step whose settling error exceeds its redundancy or whose weight is odd |
-| `suggestsar size specs/hub_8b.toml --out build/hub8` | sizes.json with the weights, their redundancy, carry codes, settling budget and the common mode of every comparison, the comparator's predictions per corner and crossing from equations and from its schematic transient, the cap_cmim unit with what set it and the arrays' groups and grid, predictions.toml, sar8_comp.spice, sar8_cdac.spice and sar8_correct.v (doc/comp_sizing.rst, doc/trellis.rst, doc/cdac.rst) |
+| `suggestsar size specs/hub_8b.toml --out build/hub8` | sizes.json with the weights, their redundancy, carry codes, settling budget and the common mode of every comparison, the comparator's predictions per corner and crossing from equations and from its schematic transient, the cap_cmim unit with what set it, c_p predicted again with the sized comparator's input, and the arrays' groups and grid, predictions.toml, sar8_comp.spice, sar8_cdac.spice and sar8_correct.v (doc/comp_sizing.rst, doc/trellis.rst, doc/cdac.rst) |
 | `suggestsar layout build/hub8` | GDS, LEF and PNG of sar8_comp and sar8_cdac |
 | `python -m suggestsar.netlist.render build/hub8` | sar8_cdac.spice again from the weight table in sizes.json |
 | `python -m suggestsar.layout.rules FILE.gds [--only RULE]` | the project's own checks: LU.b (latchup), wide-line spacing (wide), the CDAC dummy ring (ring) and each weight's centroid (centroid) |
@@ -53,8 +53,10 @@ offset at both common-mode ends on the kit's mismatch samples, outside CI (doc/c
 
 benches/linearity measures the dnl and inl rows in `signoff run`. On each of 40 mismatch samples a corner it reads every group's capacitance from the extracted arrays in one ngspice deck, then converts a ramp through the behavioural loop with the design's weights (doc/cdac.rst).
 
-`budget` reads the cap_cmim model, its mismatch coefficient, the smallest legal unit side and the
-slow stdcell Liberty from the kit at run time (doc/budget.rst). A specification needs only its
+`budget` reads the cap_cmim model, its mismatch coefficient, the MIM floor (MIM.a and MIM.f), the
+nominal coefficients of the Magic extraction rules and the slow stdcell Liberty from the kit at run
+time, and predicts c_p from the drawn array's top plate, the comparator's input and the sampling
+switch (doc/budget.rst). A specification needs only its
 converter, supply, corners and rows; an [allot] entry overrides one derived value, and a value
 that cannot meet the rows or leaves nothing for the shares it feeds is refused. `make check` runs the agreement step after the sign-off, and
 a prediction that misses stays on signoff/pending with its two numbers.
