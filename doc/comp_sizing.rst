@@ -9,7 +9,7 @@ measures the decision delay and the supply energy. When a simulated delay exceed
 allotment of 2.0 ns, the equations' delay is scaled by the worst ratio seen and the search
 is repeated, at most five times. The common-mode range is the one that ``size`` computes
 for the weights, 0.4957 to 0.5005 VDD for hub8 (doc/trellis.rst section 6). The committed
-design (designs/hub8) was found with a delay factor of 2.523. Its devices are those found
+design (designs/hub8) was found with a delay factor of 2.526. Its devices are those found
 earlier at the ends 0.5 and 0.98 VDD. The first search at the new range picked a smaller
 candidate (input pair 1 um by 0.13 um, tail 1 um) whose transient at ss cold had not
 decided 4 ns after the clock (RDY at 4.2 to 4.6 ns), and the refinement then returned to the
@@ -103,3 +103,14 @@ holding window half of that. RDY follows the clock through 100 kohm into the 5 f
 the delay must read 0.5 ns x ln 2 = 0.347 ns. The run gave all three within 1e-4 of these
 values at tt and at ss, and the test holds them to 1e-3.
 Stand-ins whose OUTP stays high, stays low or does not hold make the run fail.
+
+5. Devices in the layout
+------------------------
+
+`signoff extract signoff/sar8.toml sar8_comp` gives 31 transistors against the schematic's 29
+while lvs passes. The two extra devices are the input pair's halves. The layout draws each
+input device (1.0 um by 0.3 um) as two halves of 0.5 um in parallel, placed ABBA in common
+centroid with inn inside, so the extracted netlist holds four 0.5 um devices of length 0.3 um
+on INP and INN (X4, X7, X27 and X28 of the run on the commit that adds this section). Netgen
+joins parallel devices and compares their total width, so lvs reports 29 devices matched. No
+device is drawn twice, and the cell holds no diode.

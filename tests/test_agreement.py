@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 import json
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -261,6 +262,14 @@ BAD_PREDICTIONS = {
     "text value": ("factor = 1.5\n" + PREDICTION + 'values = {tt = "1"}\n', "values.tt = '1'"),
     "unknown key": ("factor = 1.5\n" + PREDICTION + "vaules = {tt = 1.0}\n", "unknown key vaules"),
     "name repeated": ("factor = 1.5\n" + 2 * (PREDICTION + "values = {tt = 1.0}\n"), "name repeated: delay"),
+    "name number": ("factor = 1.5\n" + PREDICTION.replace('"delay"\nrow', '7\nrow') + "values = {tt = 1.0}\n",
+                    "prediction 1: name is not a string"),
+    "row number": ("factor = 1.5\n" + PREDICTION.replace('row = "delay"', "row = 7") + "values = {tt = 1.0}\n",
+                   "prediction delay: row is not a string"),
+    "unit list": ("factor = 1.5\n" + PREDICTION.replace('"ps"', '["ps"]') + "values = {tt = 1.0}\n",
+                  "prediction delay: unit is not a string"),
+    "source flag": ("factor = 1.5\n" + PREDICTION.replace('"test"', "true") + "values = {tt = 1.0}\n",
+                    "prediction delay: source is not a string"),
 }
 
 
@@ -289,6 +298,23 @@ def test_missing_predictions_file(tmp_path, capsys):
     code, _, err = run(capsys, path, CASES / "signoff")
     assert code == 2
     assert "absent.toml: no such file" in err
+
+
+# a folder, and bytes that are not text, for the predictions and the pending file
+@pytest.mark.parametrize("make", [lambda path: path.mkdir(), lambda path: path.write_bytes(b"\xff\xfe\xfa")],
+                         ids=["folder", "not_text"])
+@pytest.mark.parametrize("which", ["predictions", "pending"])
+def test_unreadable_input_refused(tmp_path, capsys, make, which):
+    path = tmp_path / which
+    make(path)
+    load = agreement.load_predictions if which == "predictions" else agreement.load_pending
+    with pytest.raises(AgreementError, match=f"^{re.escape(str(path))}: cannot be read"):
+        load(path)
+
+    predictions = path if which == "predictions" else CASES / "agrees.toml"
+    code, out, err = run(capsys, predictions, CASES / "signoff", "--pending", path)
+    assert code == 2 and out == ""
+    assert err.startswith(f"agreement: {path}: cannot be read") and err.count("\n") == 1
 
 
 # ----------------------------------------------------------------------

@@ -5,6 +5,7 @@ import importlib.util
 import json
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -136,3 +137,21 @@ def test_order_is_fixed_by_its_seed(bench):
 @pytest.mark.parametrize("argv", [["run.py"], ["run.py", "a", "--noise-seed"], ["run.py", "a", "--noise-seed", "x"]])
 def test_bad_arguments(bench, argv):
     assert bench.main(argv) == 2
+
+
+@pytest.mark.parametrize("argv, seed", [(["run.py", "d"], 20261225), (["run.py", "d", "--noise-seed", "7"], 7)])
+def test_noise_seed_reaches_the_trains_as_an_argument(bench, monkeypatch, tmp_path, argv, seed):
+    taken = []
+
+    def stop(corner, relative, lsb, devices, noise_seed):
+        taken.append(noise_seed)
+        raise bench.BenchError("stopped after the seed")
+
+    netlist = tmp_path / "comp.spice"
+    netlist.write_text("* empty\n")
+    monkeypatch.setattr(bench, "corner_from_environment", lambda: SimpleNamespace(name="ss", vdd=1.08, netlist=netlist))
+    monkeypatch.setattr(bench, "conversion", lambda folder, name: (132, 0.5))
+    monkeypatch.setattr(bench, "input_devices", lambda text: ["m1", "m2"])
+    monkeypatch.setattr(bench, "common_mode", stop)
+    assert bench.main(argv) == 1
+    assert taken == [seed] and bench.NOISE_SEED == 20261225

@@ -120,3 +120,22 @@ def test_bad_weights_refused(weights):
 def test_multiline_source_refused():
     with pytest.raises(ValueError):
         correct.render(BINARY, "one\ntwo")
+
+
+@pytest.mark.parametrize("weights", [(2, 1), (4, 2, 1)])
+def test_two_and_three_weights_taken(weights):
+    assert correct.check(weights) == weights
+    assert f"input  [{len(weights)}:0] d" in correct.render(weights, "design.json")
+
+
+def test_one_weight_refused():
+    with pytest.raises(ValueError, match="1 given, at least two are needed"):
+        correct.check((1,))
+
+
+def test_refused_weight_named_as_in_the_module():
+    # the second weight is W2, met by D7, the second decision of D8 to D0
+    text = correct.render(REDUNDANT, "design.json")
+    assert "localparam [6:0] W2 = 7'd32;" in text and "W2 * d[7]" in text
+    with pytest.raises(ValueError, match=r"W2 \(32\.0\) is not a positive integer"):
+        correct.check((56, 32.0) + REDUNDANT[2:])

@@ -285,6 +285,10 @@ NO_SUBCKT = ".subckt sar8_cdac CTOPP CTOPN VSS P1_4_VDD P1_4_VSS P2_1\n+ N1_4_VD
     (".ends", ".ends sar8_comp", "sar8_comp"),
     (".ends", ".ends\nX99 a b cap_cmim l=2.4u w=2.4u", "after .ends"),
     (NO_SUBCKT, NO_SUBCKT + "+\n" + NO_SUBCKT, "second .subckt"),
+    # instance lines below three fields, X5 on line 11
+    ("X5 CTOPP P2_1 cap_cmim", "X5 cap_cmim", "hand.spice:11: X5: no nodes and subcircuit"),
+    ("X5 CTOPP P2_1 cap_cmim", "X5", "hand.spice:11: X5: no nodes and subcircuit"),
+    ("X5 CTOPP P2_1 cap_cmim", "X5 CTOPP cap_cmim", "hand.spice:11: X5: 1 nodes, cap_cmim has two"),
 ])
 def test_damaged_netlist(tmp_path, capsys, old, new, word):
     code, out, err = run(capsys, edited(tmp_path, HAND, old, new), "--sizes", SIZES)
@@ -378,6 +382,29 @@ def test_module_prints_a_table_and_writes_json(tmp_path, model, corners):
     assert side["ports"][0]["total_ff"] == pytest.approx(expected.ports[0].total_f / FF, rel=1e-12, abs=0)
     assert side["parasitic_ff"] == pytest.approx(expected.parasitic_f / FF, rel=1e-12, abs=0)
     assert side["worst_port"] == "P1_4_VDD"
+
+
+# one 2.4 um unit at tt: 1.5 * 2.4 * 2.4 + 2 * 0.040 * 4.8 = 9.024 fF, as unit_ff in hand.json
+def test_extra_unit_reported_in_femtofarads(tmp_path, capsys):
+    out = tmp_path / "figures.json"
+    code, text, _ = run(capsys, HAND, "--sizes", SIZES, "--corner", "tt", "--json", out)
+    assert code == 0
+    rows = {line.split()[0]: line.split() for line in text.splitlines() if "CTOP" in line}
+    assert [float(rows[side][2]) for side in ("P", "N")] == [9.024, 9.024]
+
+    sides = json.loads(out.read_text())["corners"]["tt"]["sides"]
+    for side in ("P", "N"):
+        assert sides[side]["extra_units"] == 1
+        assert sides[side]["extra_ff"] == pytest.approx(UNIT, rel=1e-9, abs=0)
+        assert sides[side]["extra_ff"] == pytest.approx(9.024, rel=1e-9, abs=0)
+
+
+# a folder in place of the JSON file, after the table is printed
+def test_json_not_written(tmp_path, capsys):
+    code, out, err = run(capsys, HAND, "--sizes", SIZES, "--corner", "tt", "--json", tmp_path)
+    assert code == 2
+    assert "corner tt" in out
+    assert f"extracted: {tmp_path}: cannot be written" in err
 
 
 def test_every_corner_by_default(capsys):

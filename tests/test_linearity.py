@@ -428,3 +428,55 @@ def test_netlist_ports_other_than_the_design_refused(bench, sizes, header, tmp_p
     netlist.write_text(edited(NETLIST.read_text(), "VSS P1_2_VDD P1_2_VSS P2_1", "VSS P1_2_VDD P1_2_VSS P2_2"))
     with pytest.raises(bench.BenchError, match="not those of sizes.json"):
         bench.measure(sizes, header, netlist, tmp_path / "run")
+
+
+# ----------------------------------------------------------------------
+# Capacitances of the samples
+# ----------------------------------------------------------------------
+
+GOOD = {"P1_2_VDD": 10 * FF, "P1_2_VSS": 11 * FF, "P2_1": 9 * FF, "CTOPP": 45 * FF}
+
+
+def capacitance_record(folder, name, caps):
+    run = folder / name
+    run.mkdir(parents=True)
+    (run / linearity.RECORD).write_text(json.dumps({"capacitances_f": caps}))
+
+
+@pytest.mark.parametrize("weights, caps, unit, array, parasitic", [
+    # one-unit groups P1_2_VDD, P1_2_VSS, P2_1: unit 10, array 30 + 10, top 45 less 40
+    ((2, 1), {"P1_2_VDD": 10, "P1_2_VSS": 11, "P2_1": 9, "CTOPP": 45}, 10.0, 0.040, 5.0),
+    # halves of 2 units, one-unit group P2_1 only: unit 9, array 51 + 9, top 70 less 60
+    ((4, 1), {"P1_4_VDD": 20, "P1_4_VSS": 22, "P2_1": 9, "CTOPP": 70}, 9.0, 0.060, 10.0),
+])
+def test_capacitance_figures_by_hand(tmp_path, weights, caps, unit, array, parasitic):
+    capacitance_record(tmp_path, "tt_sample_1", {port: value * FF for port, value in caps.items()})
+    found = linearity.capacitance_figures(tmp_path, weights)
+    assert found == {"unit_cap": {"tt": pytest.approx(unit, rel=1e-9, abs=0)},
+                     "array_cap": {"tt": pytest.approx(array, rel=1e-9, abs=0)},
+                     "top_plate_parasitic": {"tt": pytest.approx(parasitic, rel=1e-9, abs=0)}}
+
+
+def test_smallest_positive_capacitance_taken(tmp_path):
+    # P2_1 of one denormal: unit 7, array 21 + 7, top 45 less 28
+    capacitance_record(tmp_path, "tt_sample_1", {**GOOD, "P2_1": 5e-324})
+    found = linearity.capacitance_figures(tmp_path, WEIGHTS)
+    assert found["unit_cap"]["tt"] == pytest.approx(7.0, rel=1e-9, abs=0)
+    assert found["top_plate_parasitic"]["tt"] == pytest.approx(17.0, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("caps", [{}, {**GOOD, "P2_1": 0.0}, {**GOOD, "P2_1": float("nan")},
+                                  {**GOOD, "CTOPP": float("inf")}])
+def test_capacitances_missing_zero_or_not_finite_refused(tmp_path, caps):
+    capacitance_record(tmp_path, "tt_sample_1", GOOD)
+    capacitance_record(tmp_path, "tt_sample_2", caps)
+    with pytest.raises(linearity.LinearityError,
+                       match="tt_sample_2/linearity.json: capacitances missing or not positive"):
+        linearity.capacitance_figures(tmp_path, WEIGHTS)
+
+
+def test_design_without_a_one_unit_weight_refused(tmp_path):
+    # the weights check demands a one-unit last weight, so no design reaches an empty unit mean
+    capacitance_record(tmp_path, "tt_sample_1", GOOD)
+    with pytest.raises(ValueError, match="last weight must be one unit"):
+        linearity.capacitance_figures(tmp_path, (4, 2))

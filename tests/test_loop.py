@@ -94,3 +94,22 @@ def test_checked_weights_pass_straight_through():
     assert loop.check_weights(checked) is checked
     with pytest.raises(ValueError, match="even"):
         loop.check_weights((55, 33, 16, 10, 6, 4, 2, 1))
+
+
+def test_ramp_points_against_the_closed_form():
+    # half = 4 + 2 = 6 LSB, 24 points at -6 + (i + 1/2) / 2
+    vin = loop.ramp(4, 2)
+    assert vin.size == 24
+    assert vin[0] == pytest.approx(-5.75, abs=1e-12)
+    assert vin[11:13] == pytest.approx([-0.25, 0.25], abs=1e-12)
+    assert vin[-1] == pytest.approx(5.75, abs=1e-12)
+
+
+def test_common_mode_sigma_of_the_last_step_by_hand():
+    # (4, 2, 1): units 0-1 and 2 high, 3-4 and 5 low, 6 last, 7 extra; sum m^2 - S^2 / 8 a side
+    #   after 1 (P high)   P 2 - 4/8,  N 2 - 4/8     = 3
+    #   after 0 (N high)   P 3 - 1/8,  N 3 - 1/8     = 46/8
+    #   after 1 (P last)   P 4 - 4/8,  N 3 - 1/8     = 51/8
+    found = loop.common_mode_sigma_lsb((4, 2, 1), 1.0, 0.0, [1, 0, 1])
+    expected = [0.0, 0.5 * np.sqrt(3), 0.5 * np.sqrt(46 / 8), 0.5 * np.sqrt(51 / 8)]
+    assert found == pytest.approx(expected, rel=1e-12)

@@ -725,6 +725,18 @@ def test_ring_lone_unit_fails(tmp_path):
     assert {violation.message for violation in found} == expected
 
 
+# Steps of 1, 2, 2, 2 and 3 sites give a pitch of two sites, 8 um or 16000
+# doubled dbu, found 3 times. A tie of one and two sites goes to one site.
+@pytest.mark.parametrize("line, pitch", [("aa.a.a.a..a", 16000), ("aa.a", 8000), ("a.aa", 8000)])
+def test_pitch_is_the_commonest_step(tmp_path, line, pitch):
+    for rows, axis in (([line], 0), (list(line), 1)):
+        path = write_units(tmp_path / "line.gds", grid(rows))
+        array, = rules.find_arrays(rules.find_capacitors(*rules.load(path)))
+        pitches = (array.pitch_x, array.pitch_y)
+        assert pitches[axis] == pitch
+        assert pitches[1 - axis] is None
+
+
 # Two arrays side by side in one ring, each the other's neighbour
 def test_ring_shared_between_arrays(tmp_path):
     negative = {"a": "N1_64_VDD", "A": "N1_64_VSS", "b": "N2_32_VDD", "B": "N2_32_VSS"}
@@ -872,6 +884,24 @@ def test_mim_without_bottom_plate_fails(tmp_path):
     found = check(tmp_path, [("MIM.drawing", (0.0, 0.0, 2.4, 2.4))])
     assert names(found) == ["centroid", "ring"]
     assert all("no Metal5 bottom plate" in violation.message for violation in found)
+
+
+# LU.b reach of 20 um is 4000 steps of 5 nm and 6666.7 steps of 3 nm
+@pytest.mark.parametrize("dbu, message", [(0.005, None), (0.003, "20.0 um is off the 0.003 um grid")])
+def test_limits_off_the_grid_refused(tmp_path, capsys, dbu, message):
+    layout = db.Layout()
+    layout.dbu = dbu
+    cell = layout.create_cell("TOP")
+    cell.shapes(layout.layer(*kit_layer("Metal1.drawing"))).insert(db.DBox(0.0, 0.0, 1.0, 1.0))
+    path = tmp_path / "coarse.gds"
+    layout.write(str(path))
+    if message is None:
+        assert rules.check_file(path) == []
+        return
+    with pytest.raises(rules.LayoutInputError, match=message):
+        rules.check_file(path)
+    assert rules.main([str(path)]) == 2
+    assert capsys.readouterr().err == f"{path}: error: {message}\n"
 
 
 def test_unknown_rule_refused(tmp_path):

@@ -2,6 +2,7 @@
 # test_trellis.py  redundant search, weights and their check
 # ----------------------------------------------------------------------
 import copy
+import itertools
 import json
 import math
 import subprocess
@@ -335,3 +336,121 @@ def test_a_step_both_odd_and_short_gives_both_reasons(tmp_path, design_sizes):
     assert result.returncode == 1
     assert "step 2 (31): settling error" in result.stdout
     assert "step 2 (31): odd" in result.stdout
+
+
+# ----------------------------------------------------------------------
+# settling and sweep limits
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("tau, time", [(-1.0, 1.0), (1.0, -1.0)])
+def test_negative_settling_refused(tau, time):
+    with pytest.raises(trellis.TrellisError, match="step 1 has a negative time constant or time"):
+        trellis.Settling((tau,), (time,)).left(0)
+
+
+def test_settled_dac_leaves_nothing():
+    weights = trellis.check([16, 7, 5, 3, 2, 1, 1])
+    assert trellis.Settling((0.0,), (1.0,)).left(0) == 0.0
+    walk = trellis.walk(weights, 12.5, trellis.complete(weights))
+    assert [c.seen for c in walk.comparisons] == [c.target for c in walk.comparisons]
+
+
+def test_first_settle_limits():
+    weights = trellis.check([16, 7, 5, 3, 2, 1, 1])
+    for size in [0.0, math.nextafter(16.0, math.inf)]:
+        with pytest.raises(trellis.TrellisError, match=r"--first-settle: .* must lie in \(0, 16\]"):
+            trellis.first_unsettled(weights, size)
+    smallest = math.nextafter(0.0, 1.0)
+    assert trellis.first_unsettled(weights, smallest).start == 16.0 - smallest
+    assert trellis.first_unsettled(weights, 16.0).start == 0.0
+
+
+def test_over_range_trellis_saturates_at_both_ends():
+    # all ones reach 128 + 129 = 257 LSB and all zeros 128 - 129 = -1 LSB, clipped to 255 and 0
+    weights = trellis.check([128, 64, 32, 16, 8, 4, 2, 2, 1])
+    assert trellis.code_of(weights, [1] * 9) == 255
+    assert trellis.code_of(weights, [0] * 9) == 0
+    assert trellis.walk(weights, 256).code == 255
+    assert trellis.walk(weights, 0).code == 0
+
+
+def test_sweep_resolution_of_zero_refused():
+    with pytest.raises(trellis.TrellisError, match="--per-lsb: must be at least 1"):
+        trellis.sweep([16, 8, 4, 2, 1], None, 0)
+    # 32 codes at one input each
+    assert trellis.sweep([16, 8, 4, 2, 1], None, 1).inputs == 32
+
+
+def test_sweep_interval_starts_at_the_first_wrong_input():
+    # start at 15 LSB: inputs 15 to 15.75 decide one where a settled DAC at 16 decides zero
+    weights = trellis.check([16, 8, 4, 2, 1])
+    found = trellis.sweep(weights, trellis.first_unsettled(weights, 1), 4)
+    assert found.wrong == [(15.0, 16.0)] and found.inputs == 128
+
+
+# ----------------------------------------------------------------------
+# weight choice
+# ----------------------------------------------------------------------
+
+def covering_sets(switched, total):
+    """Brute force: even weights but a last of one, each at most the later ones plus one."""
+    found = []
+    for halves in itertools.combinations_with_replacement(range((total - 1) // 2, 0, -1), switched - 1):
+        weights = tuple(2 * h for h in halves) + (1,)
+        if sum(weights) == total and all(w <= sum(weights[k + 1:]) + 1 for k, w in enumerate(weights)):
+            found.append(weights)
+    return found
+
+
+@pytest.mark.parametrize("switched, total", [(5, 7), (5, 8), (5, 10), (5, 12)])
+def test_total_outside_the_even_weights_refused(switched, total):
+    message = f"{switched} weights, even but the last of one, cannot sum to {total}"
+    with pytest.raises(ValueError, match=message):
+        list(chooser.candidates(switched, total))
+
+
+def test_smallest_total_has_one_set():
+    # five weights: 2 + 2 + 2 + 2 + 1 = 9 is the least, 11 the next odd total
+    assert list(chooser.candidates(5, 9)) == [(2, 2, 2, 2, 1)]
+    assert list(chooser.candidates(5, 11)) == [(4, 2, 2, 2, 1)]
+
+
+def test_candidate_count_against_brute_force():
+    # 41 = 2 (a + b + c + d + e) + 1 in non-increasing halves, 11 sets cover every code
+    assert list(chooser.candidates(6, 41)) == covering_sets(6, 41)
+    assert len(covering_sets(6, 41)) == 11
+    assert chooser.best_of(chooser.candidates(6, 41), 0.25).candidates == 11
+
+
+def test_hub8_candidate_count():
+    # 63 in seven non-increasing halves, 978 sets cover every code
+    assert chooser.choose(8, 127, 0.25).candidates == 978
+
+
+LARGER, SMALLER = (14, 6, 4, 2, 1), (12, 8, 4, 2, 1)
+
+
+@pytest.mark.parametrize("left_larger, left_smaller, winner", [
+    (0.5, 0.5 * (1 + 2e-12), SMALLER),
+    (0.5, 0.5 * (1 + 1e-12), LARGER),
+    (0.5, 0.5 * (1 + 7.5e-13), LARGER),
+    (0.5, 0.5, LARGER),
+    (0.5 * (1 - 7.5e-13), 0.5, LARGER),
+    (0.5 * (1 - 2e-12), 0.5, SMALLER),
+])
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_of_tie_rule(monkeypatch, left_larger, left_smaller, winner, order):
+    # within a relative 1e-12 the larger early weights win, past it the larger fraction left
+    # The base of 0.5 is kept because at 0.01 the product at exactly 1e-12 rounds differently in
+    # the two orders.
+    left = {LARGER: left_larger, SMALLER: left_smaller}
+    monkeypatch.setattr(chooser.trellis, "allowed_left", lambda weights, error: left[tuple(weights[1:])])
+    choice = chooser.best_of([LARGER, SMALLER][::order], 0.25)
+    assert choice.weights == winner and choice.candidates == 2
+
+
+def test_time_constant_of_a_choice():
+    # e^-2 left needs 2 time constants, so 10 ns allows a 5 ns DAC
+    choice = chooser.Choice((4, 2, 1), math.exp(-2), 1)
+    assert choice.time_constants == pytest.approx(2.0, rel=1e-9)
+    assert choice.tau(10.0) == pytest.approx(5.0, rel=1e-9)

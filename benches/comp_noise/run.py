@@ -388,7 +388,8 @@ def ordered(values: np.ndarray, seed: int) -> np.ndarray:
 # One common mode
 # ----------------------------------------------------------------------
 
-def common_mode(corner: Corner, relative: float, lsb: float, devices: list[str]) -> dict:
+def common_mode(corner: Corner, relative: float, lsb: float, devices: list[str],
+                noise_seed: int = NOISE_SEED) -> dict:
     label = tag(relative)
     workdir = corner.workdir / label
     vcm = relative * corner.vdd
@@ -404,14 +405,14 @@ def common_mode(corner: Corner, relative: float, lsb: float, devices: list[str])
     pilot = np.concatenate([threshold + np.concatenate([-steps, steps[::-1]])
                             for threshold in instant.thresholds.values()] * PILOT_REPEATS)
     runs = [train(corner, vcm, ordered(pilot, ORDER_SEED), 1, amplitude, interval, instant,
-                  workdir, "pilot", NOISE_SEED)]
+                  workdir, "pilot", noise_seed)]
     centre, span = pilot_scale(runs[0][0], runs[0][1], predicted)
 
     # each train spreads its inputs over the pooled fit so far, until the fit is tight enough
     while True:
         inputs = ordered(centre + span * ring(CHUNK_COUNT), ORDER_SEED + len(runs))
         runs.append(train(corner, vcm, inputs, int(runs[-1][1][-1]), amplitude, interval, instant,
-                          workdir, f"train{len(runs)}", NOISE_SEED + len(runs)))
+                          workdir, f"train{len(runs)}", noise_seed + len(runs)))
         inputs, outcomes, states, decided = (np.concatenate(part) for part in zip(*runs))
         last = inputs.size + CHUNK_COUNT > COUNT_MAX
         try:
@@ -440,9 +441,9 @@ def common_mode(corner: Corner, relative: float, lsb: float, devices: list[str])
 # ----------------------------------------------------------------------
 
 def main(argv: list[str]) -> int:
-    global NOISE_SEED
+    noise_seed = NOISE_SEED
     if len(argv) == 4 and argv[2] == "--noise-seed" and argv[3].isdigit():
-        NOISE_SEED = int(argv[3])
+        noise_seed = int(argv[3])
     elif len(argv) != 2:
         print("usage: run.py DESIGN_FOLDER [--noise-seed N]", file=sys.stderr)
         return 2
@@ -452,7 +453,7 @@ def main(argv: list[str]) -> int:
         lsb = corner.vdd / units
         devices = input_devices(corner.netlist.read_text())
 
-        result = common_mode(corner, relative, lsb, devices)
+        result = common_mode(corner, relative, lsb, devices, noise_seed)
         sigma_lsb = result["fit"].sigma / lsb
         ratio = noise_ratio(corner, result["vcm"], result["instant"], result["static"], devices,
                             result["amplitude"], result["interval"], result["workdir"])
@@ -475,7 +476,7 @@ def main(argv: list[str]) -> int:
     print(f"interval_ps = {1e12 * result['interval']:.3f}")
     print(f"undecided = {result['undecided']}")
     print(f"trnoise_ratio = {ratio:.4f}")
-    print(f"noise_seed = {NOISE_SEED}")
+    print(f"noise_seed = {noise_seed}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(item.ru_utime + item.ru_stime for item in usage):.1f}")
     return 0

@@ -13,7 +13,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import linearity
+from . import inputs, linearity
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
 EXTRACTED = "layout"
@@ -38,16 +38,11 @@ class AgreementError(Exception):
 
 
 def _fail(where, text) -> AgreementError:
-    return AgreementError(" ".join(f"{where}: {text}".split()))
+    return AgreementError(inputs.one_line(where, text))
 
 
 def _text(path: Path) -> str:
-    try:
-        return path.read_text()
-    except FileNotFoundError:
-        raise _fail(path, "no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise _fail(path, f"cannot be read ({error})") from None
+    return inputs.read_text(path, AgreementError)
 
 
 # ----------------------------------------------------------------------
@@ -327,12 +322,7 @@ def compare(factor, predictions, measured, stderrs=None) -> list[Outcome]:
 def load_pending(path) -> dict[str, str]:
     """Reasons of the suggestsar:predict rows, by prediction name."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise _fail(path, "no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise _fail(path, f"cannot be read ({error})") from None
+    lines = _text(path).splitlines()
 
     reasons: dict[str, str] = {}
     for number, line in enumerate(lines, start=1):

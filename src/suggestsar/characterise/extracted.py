@@ -15,6 +15,7 @@ from pathlib import Path
 from .. import spec as specfile
 from ..sim import capmodel, ngspice
 from ..sizing import cdac
+from . import inputs
 
 CELL = "sar8_cdac"
 DEVICE = "cap_cmim"
@@ -43,16 +44,11 @@ class CountError(Exception):
 
 
 def _fail(where, text) -> ExtractedError:
-    return ExtractedError(" ".join(f"{where}: {text}".split()))
+    return ExtractedError(inputs.one_line(where, text))
 
 
 def _text(path: Path) -> str:
-    try:
-        return path.read_text()
-    except FileNotFoundError:
-        raise _fail(path, "no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise _fail(path, f"cannot be read ({error})") from None
+    return inputs.read_text(path, ExtractedError)
 
 
 # ----------------------------------------------------------------------
