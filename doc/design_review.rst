@@ -274,9 +274,8 @@ changed plan. The findings are listed below with their cover.
 -------------------------------------------
 
 Findings R20 to R24 of the design review concern the budget, the comparator noise bench and the
-sampling switch. The ones covered so far are listed below. R22 waits for the sampling bench, and
-R23 is covered in the budget only, because the bench that holds the switch and the drivers
-together is not built yet.
+sampling switch. All five are covered, as listed below. R22 and R23 are held on the schematic of
+sar8_bootsw until its layout exists.
 
 .. list-table::
    :header-rows: 1
@@ -312,15 +311,31 @@ together is not built yet.
        10 %: 8.6 to 9.3 % with 280 to 360 decisions and 3.9 CPU-minutes for three corners in
        signoff run (doc/comp_noise.rst section 9). The agreement step ties corners within their
        standard errors (tests/test_agreement.py, test_ranking_with_standard_errors).
+   * - R22
+     - The kit rates every sg13_lv terminal pair at 1.6 V, and the boosted gate reaches about
+       2.3 V at tt with its bulk at VSS, so a bound on every pair leaves no feasible trial.
+     - serious
+     - \|Vgs\|, \|Vgd\| and \|Vds\| at most 1.6 V in every phase, and gate-to-bulk above it
+       only while the channel is inverted, named in the bench with its reason.
+     - tests/test_sampling.py: Vgs exactly at 1.6 V passes and one ulp past fails
+       (test_gate_source_exactly_at_the_rating_passes_and_one_ulp_past_fails), 2.3 V gate-to-bulk
+       passes in inversion and fails outside it (test_gate_bulk_counts_outside_inversion_only).
+       The ratings are read from the kit's model card. The chosen switch reaches 1.581 V and
+       1.560 V gate-to-bulk outside inversion at tt, inside both goals. The drain junction of
+       the guard device reaches 2.16 V against the kit's VDB_MAX, which the review's rule does
+       not name (doc/bootsw.rst section 5, on signoff/pending).
    * - R23
      - The sampled charge flows through the bottom-plate drivers too, so a bench of switch and
        array alone passes a switch that leaves 2.8 LSB after 90 ns.
      - serious
      - The budget splits the sampling time constant between the switch and the drivers in reset.
-     - Budget only: the switch_tau_share default of 0.5 gives the switch 5.77 ns (17.84 kohm at ss)
-       and the drivers 5.77 ns of the 11.53 ns that a full-scale step to 0.1044 LSB allows in
-       90 ns (test_hub_derived_allotments_by_hand). The sampling bench with the drivers in place
-       is still to come.
+     - The switch_tau_share default of 0.5 gives the switch 5.77 ns (17.74 kohm at ss) and the
+       drivers 5.77 ns of the 11.53 ns that a full-scale step to 0.1044 LSB allows in 90 ns
+       (test_hub_derived_allotments_by_hand). The sampling bench holds every bottom-plate port
+       through a resistor at the drivers' largest time constant (tests/test_sampling.py,
+       test_deck_holds_the_drivers_and_both_switches), and the chosen switch leaves 0.0099 LSB
+       at ss after the step in signoff run, against the goal of 0.1044 LSB (doc/bootsw.rst
+       section 4).
    * - R24
      - A set [allot] value was checked only against the rows. A comparator allotment of 0.25 LSB
        left a negative sampling share, and a common-mode window of 0.5 VDD excluded the last

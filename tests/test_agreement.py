@@ -183,6 +183,27 @@ def test_schematic_lines_are_left_out():
     assert measured["gain"] == {"tt": 20.0, "ss": 18.0}
 
 
+def test_schematic_lines_read_on_their_own():
+    schematic = agreement.load_measured(CASES / "signoff", agreement.SCHEMATIC)
+    assert schematic == {"delay": {"tt": 90.0, "ss": 120.0}, "gain": {"ff": 22.0}}
+
+
+def test_a_row_without_extracted_figures_is_held_on_its_schematic(tmp_path, capsys):
+    shutil.copytree(CASES / "signoff", tmp_path / "signoff")
+    with open(tmp_path / "signoff" / "spec" / "values.csv", "a") as values:
+        values.write("swing,tt,1.0,V,schematic\nswing,ss,0.9,V,schematic\nswing,ff,1.1,V,schematic\n")
+    predictions = tmp_path / "predictions.toml"
+    predictions.write_text((CASES / "agrees.toml").read_text() + '\n[[prediction]]\nname   = "swing"\n'
+                           'row    = "swing"\nunit   = "V"\nsource = "case"\n'
+                           'values = {tt = 1.1, ss = 0.95, ff = 1.2}\n')
+    code, out, _ = run(capsys, predictions, tmp_path / "signoff")
+    assert code == 0
+    # delay keeps its extracted figures though the schematic has some; swing has only the schematic's
+    assert re.search(r"^delay +tt +110 +100 ", out, re.MULTILINE)
+    assert re.search(r"^swing +ss +0\.95 +0\.9 ", out, re.MULTILINE)
+    assert out.rstrip().endswith("held on the schematic, no extracted figure yet: swing")
+
+
 # ----------------------------------------------------------------------
 # Bad sign-off output
 # ----------------------------------------------------------------------

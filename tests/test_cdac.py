@@ -341,3 +341,16 @@ def test_size_prints_the_pitch_and_c_p(entry):
     assert "  pitch 2.905 um set by TM1.b at the ring" in lines
     assert any(line.startswith("  top-plate parasitic predicted: ") for line in lines)
     assert len([line for line in lines if line.split()[:1] in (["tt"], ["ss"], ["ff"])]) == 3
+
+
+@pytest.mark.parametrize("text, found", [
+    (".subckt sar8_cdac CTOPP CTOPN\n+ VSS P8_1\n.ends\n", ["CTOPP", "CTOPN", "VSS", "P8_1"]),
+    ("* arrays\n.SUBCKT sar8_cdac VSS CTOPP\n.ends\n", ["VSS", "CTOPP"]),
+])
+def test_subckt_ports_in_their_own_order(text, found):
+    assert cdac.subckt_ports(text) == found
+
+
+def test_netlist_without_the_arrays_refused():
+    with pytest.raises(cdac.CdacError, match="no subcircuit sar8_cdac"):
+        cdac.subckt_ports(".subckt sar8_comp VDD VSS\n.ends\n")

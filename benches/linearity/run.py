@@ -7,7 +7,6 @@ from __future__ import annotations
 import argparse
 import json
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -21,6 +20,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 
 from suggestsar.characterise import linearity                   # noqa: E402
+from suggestsar.sizing import cdac                               # noqa: E402
 from suggestsar.sim import ngspice                               # noqa: E402
 
 TEMPLATES = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent),
@@ -50,13 +50,11 @@ def cell_ports(ports: list[str]) -> list[str]:
 def netlist_ports(netlist: Path, wanted: list[str]) -> list[str]:
     """Ports of the netlist's sar8_cdac in its own order, which must hold exactly the wanted ones."""
     try:
-        text = re.sub(r"\n\+", " ", netlist.read_text())
+        ports = cdac.subckt_ports(netlist.read_text())
     except OSError as error:
         raise BenchError(f"{netlist}: {error}") from None
-    found = re.search(r"^\.subckt\s+sar8_cdac\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
-    if found is None:
-        raise BenchError(f"{netlist}: no subcircuit sar8_cdac")
-    ports = found.group(1).split()
+    except cdac.CdacError as error:
+        raise BenchError(f"{netlist}: {error}") from None
     if sorted(ports) != sorted(wanted):
         raise BenchError(f"{netlist}: sar8_cdac has ports {' '.join(ports)}, not those of sizes.json")
     return ports

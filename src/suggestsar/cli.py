@@ -521,18 +521,30 @@ def bridge(coarse: str | None, fine: str | None, parasitic: str | None, node: st
 @click.argument("spec_file", type=click.Path(path_type=Path))
 @click.option("--out", "out", type=click.Path(path_type=Path), required=True,
               help="design folder to write")
-def size(spec_file: Path, out: Path):
+@click.option("--workers", type=click.IntRange(min=1), default=None,
+              help="processes that simulate each batch of a search; the result does not depend on them "
+                   "(default: the cores this process may use)")
+def size(spec_file: Path, out: Path, workers: int | None):
     """Size the built cells of a design and write sizes.json and netlists."""
     from . import budget as planner
-    from .sizing import design
+    from .sizing import bootsw, design
+    workers = workers or len(os.sched_getaffinity(0))
+
+    def progress(told: int, best: float | None):
+        least = "none feasible yet" if best is None else f"least feasible area {best:.3f} um2"
+        click.echo(f"{bootsw.CELL} search: {told} trials told, {least}")
+
     try:
         loaded = specification.load(spec_file)
-        sizes = design.size(loaded, spec_file, out)
-        table = size_table(sizes["sar8_comp"]["predictions"]) + cdac_table(sizes["sar8_cdac"])
+        sizes = design.size(loaded, spec_file, out, workers, progress)
+        table = (size_table(sizes["sar8_comp"]["predictions"]) + cdac_table(sizes["sar8_cdac"])
+                 + bootsw_table(sizes["sar8_bootsw"]))
     except (specification.SpecError, planner.BudgetError) as error:
         fail(str(error))
     except SimError as error:
         fail(str(error))
+    except bootsw.BootswError as error:
+        fail(f"{spec_file}: {error}")
     except ValueError as error:
         fail(f"{spec_file}: {error}")
     click.echo(f"{out}/sizes.json written")
@@ -554,6 +566,26 @@ def size_table(predictions: dict) -> list[str]:
         lines.append(f"{miss.figure} at {miss.corner}: equations {miss.predicted:g} {miss.unit}, "
                      f"transient {miss.simulated:g} {miss.unit}, outside a factor of "
                      f"{comparator.AGREEMENT_FACTOR}")
+    return lines
+
+
+def bootsw_table(entry: dict) -> list[str]:
+    """The chosen switch, its study and its figures at every corner."""
+    found = entry["search"]
+    devices = ", ".join(f"{role} {size['w_um']:g}/{size['l_um']:g}" for role, size in entry["devices"].items())
+    lines = ["",
+             f"sar8_bootsw from trial {found['chosen_trial']} of {found['trials']} (batches of {found['batch']}, "
+             f"seed {found['seed']}; {found['feasible']} feasible, {found['failed']} failed), "
+             f"{entry['area_um2']:.3f} um2" + ("" if entry["met"] else ", NOT MET at every corner"),
+             f"  W/L um: {devices}; boot {entry['boot']['units']} units of {entry['boot']['side_um']:g} um",
+             f"{'corner':8}{'Ron kohm':>10}{'step LSB':>10}{'SNDR dB':>9}{'inj LSB':>9}{'stress V':>10}"
+             f"{'boost V':>9}  worst bound"]
+    for corner, figures in entry["figures"].items():
+        bounds = {k.split(".", 1)[1]: v for k, v in entry["constraints"].items() if k.startswith(f"{corner}.")}
+        worst = max(bounds, key=bounds.get) if bounds else "-"
+        lines.append(f"{corner:8}{figures['ron_max_kohm']:10.2f}{figures['step_error_lsb']:10.4f}"
+                     f"{figures['sampling_sndr_db']:9.2f}{figures['injection_diff_lsb']:9.4f}"
+                     f"{figures['stress_v']:10.3f}{figures['boost_vgs_v']:9.3f}  {worst} {bounds.get(worst, 0):+.4g}")
     return lines
 
 

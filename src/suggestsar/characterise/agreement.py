@@ -17,6 +17,7 @@ from . import inputs, linearity
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
 EXTRACTED = "layout"
+SCHEMATIC = "schematic"
 PENDING_PREFIX = "suggestsar:predict:"
 
 AGREES = "agrees"
@@ -146,7 +147,8 @@ def _check_report(path: Path):
         raise _fail(path, "spec is listed in not_run")
 
 
-def load_measured(signoff_dir) -> dict[str, dict[str, float]]:
+def load_measured(signoff_dir, netlist_kind: str = EXTRACTED) -> dict[str, dict[str, float]]:
+    """Each row's figure per corner on one kind of netlist, the extracted one unless named."""
     signoff_dir = Path(signoff_dir)
     _check_report(signoff_dir / "report.json")
 
@@ -169,11 +171,11 @@ def load_measured(signoff_dir) -> dict[str, dict[str, float]]:
         except ValueError:
             raise _fail(where, f"value {value!r} is not a number") from None
 
-        if netlist != EXTRACTED:
+        if netlist != netlist_kind:
             continue
         corners = measured.setdefault(row, {})
         if corner in corners:
-            raise _fail(where, f"{row} at {corner} given twice from {EXTRACTED}")
+            raise _fail(where, f"{row} at {corner} given twice from {netlist_kind}")
         corners[corner] = number
     return measured
 
@@ -430,6 +432,10 @@ def main(argv=None) -> int:
     try:
         factor, predictions = load_predictions(arguments.predictions)
         measured = load_measured(arguments.signoff_dir)
+        # a cell with no layout yet is held on its schematic
+        schematic = {row: values for row, values in load_measured(arguments.signoff_dir, SCHEMATIC).items()
+                     if row not in measured}
+        measured.update(schematic)
         if arguments.sizes:
             measured.update(load_spreads(arguments.signoff_dir, load_weights(arguments.sizes)))
         pending = load_pending(arguments.pending) if arguments.pending else {}
@@ -437,7 +443,11 @@ def main(argv=None) -> int:
     except AgreementError as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 2
-    return report(factor, outcomes, pending)
+    status = report(factor, outcomes, pending)
+    held = sorted({o.prediction.row for o in outcomes if o.prediction.row in schematic})
+    if held:
+        print(f"\nheld on the schematic, no extracted figure yet: {', '.join(held)}")
+    return status
 
 
 if __name__ == "__main__":

@@ -117,6 +117,14 @@ def entry(found: dict, c_p_units: float) -> dict:
     }
 
 
+def subckt_ports(text: str) -> list[str]:
+    """Ports of the sar8_cdac subcircuit of a netlist, in its own order."""
+    found = re.search(r"^\.subckt\s+sar8_cdac\s+(.*)$", re.sub(r"\n\+", " ", text), re.MULTILINE | re.IGNORECASE)
+    if found is None:
+        raise CdacError("no subcircuit sar8_cdac")
+    return found.group(1).split()
+
+
 def ports(cdac: dict) -> list[str]:
     """Cell ports in order: top plates, VSS, then every bottom-plate port of P and of N."""
     names = ["CTOPP", "CTOPN", "VSS"]

@@ -45,6 +45,11 @@ def _table(kind: str, length_um: float, corner) -> tables.DeviceTable:
         return tables.characterise(kind, length_um, corner, Path(folder))
 
 
+def device_table(kind: str, length_um: float, corner) -> tables.DeviceTable:
+    """Per-micron device table of one kind and length at a corner, made once a process."""
+    return _table(kind, length_um, corner)
+
+
 def comparator_input_ff(device: dict, corner, common_mode_rel: float, table=None) -> float:
     """Gate capacitance of one input device at the comparison's common mode, source at VSS."""
     table = table or _table("nmos", float(device["l_um"]), corner)

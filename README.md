@@ -36,7 +36,7 @@ signoff/pending until it is built.
 | `suggestsar bridge --coarse 4 --fine 4 [--parasitic CP --at X\|Y]` | exact steps of a bridge-capacitor DAC, unit and terminated bridge, and the weight errors of a grounded parasitic at X or Y (doc/bridge.rst) |
 | `suggestsar trellis --weights 16,7,5,3,2,1,1 --vin 12.5 [--first-settle S \| --tau T --time T] [--sweep] [--plot FILE]` | the redundant search step by step: DAC levels and decisions, error, correction and tolerance of a wrong decision, redundancy of every step, code against the ideal code, and a sweep of the range (doc/trellis.rst) |
 | `suggestsar trellis --check build/hub8/sizes.json` | the design's weights against its settling budget at every corner; exits 1 naming a step whose settling error exceeds its redundancy or whose weight is odd |
-| `suggestsar size specs/hub_8b.toml --out build/hub8` | sizes.json with the weights, their redundancy, carry codes, settling budget and the common mode of every comparison, the comparator's predictions per corner and crossing from equations and from its schematic transient, the cap_cmim unit with what set it, c_p predicted again with the sized comparator's input, and the arrays' groups and grid, predictions.toml, sar8_comp.spice, sar8_cdac.spice and sar8_correct.v (doc/comp_sizing.rst, doc/trellis.rst, doc/cdac.rst) |
+| `suggestsar size specs/hub_8b.toml --out build/hub8 [--workers N]` | sizes.json with the weights, their redundancy, carry codes, settling budget and the common mode of every comparison, the comparator's predictions per corner and crossing from equations and from its schematic transient, the cap_cmim unit with what set it, c_p predicted again with the sized comparator's input, and the arrays' groups and grid, sar8_bootsw chosen by the seeded optuna search on the sampling bench (the same with any number of workers) with its figures at every corner and crossing, predictions.toml, goals.toml, sar8_bootsw_study.json, sar8_comp.spice, sar8_cdac.spice, sar8_bootsw.spice and sar8_correct.v (doc/comp_sizing.rst, doc/trellis.rst, doc/cdac.rst, doc/bootsw.rst) |
 | `suggestsar layout build/hub8` | GDS, LEF and PNG of sar8_comp and sar8_cdac |
 | `python -m suggestsar.netlist.render build/hub8` | sar8_cdac.spice again from the weight table in sizes.json |
 | `python -m suggestsar.layout.rules FILE.gds [--only RULE]` | the project's own checks: LU.b (latchup), wide-line spacing (wide), the CDAC dummy ring (ring) and each weight's centroid (centroid) |
@@ -50,6 +50,8 @@ ff hot (1.08 V), until the simulated delays meet the allotment. The same runs me
 of a flipping and of a holding decision, and a figure whose equations miss the transient by more
 than a factor of 1.5 is printed and stays on signoff/pending. benches/comp_offset measures the
 offset at both common-mode ends on the kit's mismatch samples, outside CI (doc/comp_offset.rst).
+
+benches/sampling measures sar8_bootsw on the arrays in `signoff run`: on-resistance, settling of a full-scale step, the SNDR of a sampled sine, droop, charge injection and the voltage stress of every device, each held by a goal whose bound `size` writes into goals.toml (doc/bootsw.rst).
 
 benches/linearity measures the dnl and inl rows in `signoff run`. On each of 40 mismatch samples a corner it reads every group's capacitance from the extracted arrays in one ngspice deck, then converts a ramp through the behavioural loop with the design's weights (doc/cdac.rst).
 
