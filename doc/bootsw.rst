@@ -248,3 +248,16 @@ cores, against the plan's 10 for the whole design, so the overrun stands on sign
 two runs wrote byte-identical sizes.json, sar8_bootsw.spice and goals.toml. tests/test_bootsw.py
 repeats that comparison on a study of 4 trials in batches of 2 with 2 and 4 workers, and
 tests/test_search.py on a cheap analytic block with 1, 2 and 8 workers.
+
+8. kT/C
+-------
+
+kT/C is not yet measured. A first .noise run of the tracking network was made once outside the
+benches at tt: both switches in track with the charged boot capacitor replaced by a VDD source
+between TOP and BOT, the arrays' schematic with the predicted top-plate parasitic, and the drivers
+as the bench's resistors, the output taken differentially across the top plates and integrated
+from 1 Hz to 1 THz. It gave 0.61 mV rms against 0.167 mV for kT/C of the same top plates. The
+resistors leave every bottom plate without capacitance to ground, so their white noise reaches the
+top plates through the arrays up to the limit of integration, and the integral does not converge
+to kT/C. The comparison waits for the output capacitance of sar8_capdrv, and the ktc_noise
+prediction stays on signoff/pending.
