@@ -381,12 +381,12 @@ def budget(spec, spec_path, weights=None, cap_model=None, legal_side_um=None, gr
         remainder = math.sqrt(total ** 2 - comparator ** 2 - ktc_lsb[worst] ** 2)
         sampling, dac_error = _shares(allotted, remainder, worst)
         new_c_p, c_p_units, parasitic, array = c_p_of(side, chosen, sampling, c_p)
-        settled = abs(new_c_p - c_p) < C_P_SETTLED_UNITS
-        if settled and (given is not None or choose_weights(spec, dac_error) == raw):
+        choice = raw if given is not None else choose_weights(spec, dac_error)
+        if abs(new_c_p - c_p) < C_P_SETTLED_UNITS and choice == raw:
             break
         c_p = new_c_p
-        if given is None and choose_weights(spec, dac_error) != raw:
-            raw = choose_weights(spec, dac_error)
+        if choice != raw:
+            raw = choice
             chosen = checked(raw)
     else:
         raise error("weights", f"the weights and c_p did not settle in {WEIGHT_PASSES} passes")

@@ -5,10 +5,10 @@ from __future__ import annotations
 
 import functools
 import math
-
-import numpy as np
 from dataclasses import asdict, dataclass
 from pathlib import Path
+
+import numpy as np
 
 from ..characterise import sampling
 from ..netlist import render
@@ -16,7 +16,7 @@ from . import parasitic, search
 
 CELL = "sar8_bootsw"
 
-# Every trial is held at the corners, and a trial that holds there at the crossings too.
+# Every trial is simulated at the corners, and one that holds there at the crossings as well.
 # A trial that misses at a corner is not simulated at the crossings, which keeps the study
 # inside its 200 runs; its crossing constraints repeat its worst miss.
 SEARCH_CORNERS = ("tt", "ss", "ff")
@@ -79,9 +79,7 @@ def guess(sizes: dict) -> dict:
                                            spec.corner_named(name)) for name in SEARCH_CORNERS}
     widest = 0.0
     for name, table in tables.items():
-        corner = spec.corner_named(name)
-        step = table.vds[1] - table.vds[0]
-        g_on = BODY_DERATE * table.at("ids", corner.vdd, step) / step
+        g_on = BODY_DERATE * parasitic.on_conductance(table, spec.corner_named(name).vdd)
         widest = max(widest, 1.0 / (sizes["sampling"]["corners"][name]["switch_kohm"] * 1e3 * g_on))
     main = min(max(widest, SMALLEST_UM), SEARCHED["main"][1])
     widths = {**sizes_um, "main": main}
@@ -92,6 +90,7 @@ def guess(sizes: dict) -> dict:
     start["main_w_um"] = round(main, 2)
     start["boot_units"] = units
     return start
+
 
 def _driven_ff(table, corner, widths: dict) -> float:
     """Gates and junctions that share the boot capacitor's charge in track, fF."""
@@ -118,8 +117,7 @@ def predict(sizes: dict, found: dict) -> dict[str, dict[str, float]]:
         unit_ff = sizes["sar8_cdac"]["corners"][name]["unit_ff"]
         boot_ff = found["boot"]["units"] * unit_ff
         boost = corner.vdd * boot_ff / (boot_ff + _driven_ff(table, corner, widths))
-        step = table.vds[1] - table.vds[0]
-        g_on = table.at("ids", min(boost, corner.vdd), step) / step * widths["main"]
+        g_on = parasitic.on_conductance(table, min(boost, corner.vdd)) * widths["main"]
         figures["switch_ron"][name] = float(1e-3 / (BODY_DERATE * g_on))
         figures["boost_vgs"][name] = float(boost)
 

@@ -194,14 +194,15 @@ def size(spec, spec_path: Path, out: Path, workers: int = 1, progress=None) -> d
                                      spec_path.as_posix(), workers, progress)
         shutil.rmtree(staging / "search")
         sizes["sar8_bootsw"] = switch
+        drawn = {**switch["devices"], "boot": switch["boot"]}
         (staging / f"{bootsw.CELL}_study.json").write_text(json.dumps(record, indent=1) + "\n")
         (staging / f"{bootsw.CELL}.spice").write_text(
-            render.bootsw({**switch["devices"], "boot": switch["boot"]}, spec_path.as_posix()))
+            render.bootsw(drawn, spec_path.as_posix()))
         (staging / "goals.toml").write_text(bootsw.goals(sizes, spec_path.as_posix()))
 
         (staging / "sizes.json").write_text(json.dumps(sizes, indent=2) + "\n")
         (staging / "predictions.toml").write_text(predictions(
-            out.name, spec_path, found, comp, bootsw.predict(sizes, {**switch["devices"], "boot": switch["boot"]})))
+            out.name, spec_path, found, comp, bootsw.predict(sizes, drawn)))
         (staging / "sar8_comp.spice").write_text(
             render.comparator(comp["devices"], spec_path.as_posix()))
         (staging / "sar8_correct.v").write_text(

@@ -56,14 +56,18 @@ def comparator_input_ff(device: dict, corner, common_mode_rel: float, table=None
     return table.at("cgg", common_mode_rel * corner.vdd, corner.vdd / 2) * float(device["w_um"]) * 1e15
 
 
+def on_conductance(table, gate_v: float) -> float:
+    """On-conductance per um at a gate drive and no drain voltage: the first drain step as a slope."""
+    step = table.vds[1] - table.vds[0]
+    return table.at("ids", gate_v, step) / step
+
+
 def switch_stand_in(r_ohm: float, corner, table=None) -> tuple[float, float]:
     """Width (um) and off capacitance (fF) of the stand-in switch of on-resistance r_ohm."""
     if not r_ohm > 0:
         raise ParasiticError(f"switch resistance {r_ohm!r} ohm at {corner.name} is not positive")
     table = table or _table("nmos", SWITCH_LENGTH_UM, corner)
-    # on-conductance per um: the first drain step at a gate drive of VDD, as a slope
-    step = table.vds[1] - table.vds[0]
-    g_on = table.at("ids", corner.vdd, step) / step
+    g_on = on_conductance(table, corner.vdd)
     width = max(SWITCH_MIN_WIDTH_UM, 1.0 / (r_ohm * g_on))
     return width, table.at("cjd", 0.0, corner.vdd / 2) * width * 1e15
 
