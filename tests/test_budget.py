@@ -411,8 +411,10 @@ def test_predictions_file_reads_back(tmp_path, found):
     factor, predictions = agreement.load_predictions(path)
     assert factor == 1.5
     named = {p.name: p for p in predictions}
-    assert set(named) == {"comp_noise", "unit_cap", "array_cap", "top_plate_parasitic", "ktc_noise",
+    assert set(named) == {"comp_noise", "comp_delay", "unit_cap", "array_cap", "top_plate_parasitic", "ktc_noise",
                           "dnl_sigma", "inl_sigma", "switch_ron", "sampling_sndr", "boost_vgs"}
+    assert named["comp_delay"].row == "comp_delay"
+    assert named["comp_delay"].values["ss"] == sizes["sar8_comp"]["predictions"]["ss"]["delay_ns_sim"]
     assert named["switch_ron"].row == "sampling_ron" and named["boost_vgs"].row == "sampling_boost"
     assert named["top_plate_parasitic"].values["ss"] == pytest.approx(sized["top_plate"]["arrays_ff"], rel=1e-4)
     assert named["dnl_sigma"].row == "dnl_sigma" and named["inl_sigma"].row == "inl_sigma"

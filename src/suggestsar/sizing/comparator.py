@@ -142,19 +142,31 @@ HOLD_WINDOW_NS = (20.0, 30.0)
 @dataclass(frozen=True)
 class Simulated:
     delay_s: float
-    flip_j:  float                  # supply energy of a decision that flips the outputs
-    hold_j:  float                  # and of one that repeats the last
+    flip_j:  float | None = None    # supply energy of a decision that flips the outputs
+    hold_j:  float | None = None    # and of one that repeats the last
 
 
-def decision_deck(netlist: str, corner, common_mode: float, input_v: float, load_f: float) -> str:
+def decision_deck(netlist: str, corner, common_mode: float, input_v: float, load_f: float,
+                  models: str | None = None, energy: bool = True) -> str:
+    """The deck of one corner; models, where given, replaces the corner's libraries and temperature.
+
+    Without energy the run ends once the first decision has been read.
+    """
     half = corner.vdd / 2
     high, low = common_mode + input_v / 2, common_mode - input_v / 2
     flip_from, flip_to = FLIP_WINDOW_NS
     hold_from, hold_to = HOLD_WINDOW_NS
+    if models is None:
+        models = f"{ngspice.corner_libs(corner.process, corner.res, corner.cap)}\n.temp {corner.temp}"
+    stop = hold_to if energy else READ_FIRST_NS + 1
+    later = f"""meas tran outp_flip avg v(OUTP) from=15n to=16n
+meas tran outp_hold avg v(OUTP) from=25n to=26n
+meas tran charge_flip integ i(VDD) from={flip_from:g}n to={flip_to:g}n
+meas tran charge_hold integ i(VDD) from={hold_from:g}n to={hold_to:g}n
+""" if energy else ""
     return f"""* sar8_comp decision delay and energy
 {netlist}
-{ngspice.corner_libs(corner.process, corner.res, corner.cap)}
-.temp {corner.temp}
+{models}
 .options num_threads=1
 VDD VDD 0 {corner.vdd}
 VCLK CLK 0 pulse(0 {corner.vdd} {CLOCK_EDGE_NS:g}n 20p 20p {PERIOD_NS / 2:g}n {PERIOD_NS:g}n)
@@ -165,41 +177,37 @@ C1 OUTP 0 {load_f}
 C2 OUTN 0 {load_f}
 C3 RDY 0 {load_f}
 .control
-tran 2p {hold_to:g}n
+tran 2p {stop:g}n
 meas tran delay trig v(CLK) val={half} rise=1 targ v(RDY) val={half} rise=1
 meas tran outp_first avg v(OUTP) from={READ_FIRST_NS:g}n to={READ_FIRST_NS + 1:g}n
-meas tran outp_flip avg v(OUTP) from=15n to=16n
-meas tran outp_hold avg v(OUTP) from=25n to=26n
-meas tran charge_flip integ i(VDD) from={flip_from:g}n to={flip_to:g}n
-meas tran charge_hold integ i(VDD) from={hold_from:g}n to={hold_to:g}n
-.endc
+{later}.endc
 .end
 """
 
 
 def measure(netlist: str, corner, common_mode: float, input_v: float, load_f: float,
-            workdir: Path) -> Simulated:
-    """Delay of the first decision and supply energy of a flipping and a repeated one."""
-    deck = decision_deck(netlist, corner, common_mode, input_v, load_f)
+            workdir: Path, models: str | None = None, energy: bool = True) -> Simulated:
+    """Delay of the first decision and, with energy, the supply energy of a flipping and a repeated one."""
+    deck = decision_deck(netlist, corner, common_mode, input_v, load_f, models, energy)
     output = ngspice.run(deck, workdir, "decision")
-    found = ngspice.measures(output, ["delay", "outp_first", "outp_flip", "outp_hold",
-                                      "charge_flip", "charge_hold"])
+    names = ["delay", "outp_first"] + (["outp_flip", "outp_hold", "charge_flip", "charge_hold"] if energy else [])
+    found = ngspice.measures(output, names)
     half = corner.vdd / 2
+
+    # i(VDD) is negative while the supply delivers charge
+    result = Simulated(found["delay"], *((-found["charge_flip"] * corner.vdd, -found["charge_hold"] * corner.vdd)
+                                         if energy else ()))
 
     # OUTP is read DECIDE_WINDOW_NS after the clock edge. A slower candidate is returned with its delay and
     # is refined away; its levels say nothing about a wrong decision.
     if found["delay"] >= DECIDE_WINDOW_NS * 1e-9:
-        return Simulated(found["delay"], -found["charge_flip"] * corner.vdd,
-                         -found["charge_hold"] * corner.vdd)
+        return result
     expected = {"outp_first": True, "outp_flip": False, "outp_hold": False}
     for name, high in expected.items():
-        if (found[name] > half) != high:
+        if name in found and (found[name] > half) != high:
             level = "low" if high else "high"
             raise ngspice.SimError(f"decision at {corner.name}: OUTP {level} at {name.removeprefix('outp_')}")
-
-    # i(VDD) is negative while the supply delivers charge
-    return Simulated(found["delay"], -found["charge_flip"] * corner.vdd,
-                     -found["charge_hold"] * corner.vdd)
+    return result
 
 
 def simulate(devices, spec, workdir: Path, common_modes, c_p: float) -> dict:
@@ -277,6 +285,33 @@ def record(predictions: dict, simulated: dict) -> None:
         entry["delay_ns_sim"] = max(entry["delay_ns_sim_low_cm"], entry["delay_ns_sim_high_cm"])
         entry["energy_fj_sim"] = max(entry[f"energy_fj_sim_{kind}_{label}_cm"]
                                      for kind in ("flip", "hold") for label in ("low", "high"))
+
+
+# ----------------------------------------------------------------------
+# Goals
+# ----------------------------------------------------------------------
+
+DELAY_BENCH = "comp_delay"
+
+
+def goals(sizes: dict) -> str:
+    """The decision delay row of goals.toml, bounded by the comparator's allotment."""
+    allotments = sizes["allotments"]
+    limit = allotments["comparator_decision_ns"]["value"]
+    step = allotments["decision_input_lsb"]["value"]
+    return "\n".join([
+        "",
+        "# sar8_comp's decision bench: the sizing's decision deck on the extracted cell, held at",
+        "# the comparator's allotment of the conversion period.",
+        "",
+        "[[spec]]",
+        'name   = "comp_delay"',
+        f'figure = "{DELAY_BENCH}.delay_ns"',
+        f"max    = {limit!r}",
+        'unit   = "ns"',
+        'cell   = "sar8_comp"',
+        f'about  = "CLK to RDY for a {step:g} LSB input at the worse end of the common-mode range"',
+    ]) + "\n"
 
 
 # ----------------------------------------------------------------------

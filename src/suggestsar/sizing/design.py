@@ -21,6 +21,7 @@ COMMON_MODE_SPREADS = 3.0
 # predictions held against sign-off: name, row of the specification that measures it, unit, source
 PREDICTED = [
     ("comp_noise", "comp_noise", "LSB rms", "StrongARM equations on device tables, worse common mode"),
+    ("comp_delay", "comp_delay", "ns",      "transient of the sizing's decision deck, worse common mode"),
     ("unit_cap",   "unit_cap",   "fF",      "kit cap_cmim model at the chosen side"),
     ("array_cap",  "array_cap",  "pF",      "128 units of one array"),
     ("top_plate_parasitic", "top_plate_parasitic", "fF",
@@ -41,6 +42,7 @@ def predictions(design: str, spec_path: Path, found: dict, comp: dict, switch: d
     corners = found["corners"]
     values = {
         "comp_noise": {c: comp["predictions"][c]["sigma_lsb"] for c in CORNERS},
+        "comp_delay": {c: comp["predictions"][c]["delay_ns_sim"] for c in CORNERS},
         "unit_cap":   {c: corners[c]["unit_ff"] for c in CORNERS},
         "array_cap":  {c: corners[c]["array_pf"] for c in CORNERS},
         "top_plate_parasitic": {c: found["top_plate"]["arrays_ff"] for c in CORNERS},
@@ -198,7 +200,8 @@ def size(spec, spec_path: Path, out: Path, workers: int = 1, progress=None) -> d
         (staging / f"{bootsw.CELL}_study.json").write_text(json.dumps(record, indent=1) + "\n")
         (staging / f"{bootsw.CELL}.spice").write_text(
             render.bootsw(drawn, spec_path.as_posix()))
-        (staging / "goals.toml").write_text(bootsw.goals(sizes, spec_path.as_posix()))
+        (staging / "goals.toml").write_text(bootsw.goals(sizes, spec_path.as_posix())
+                                            + comparator.goals(sizes))
 
         (staging / "sizes.json").write_text(json.dumps(sizes, indent=2) + "\n")
         (staging / "predictions.toml").write_text(predictions(
