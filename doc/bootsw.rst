@@ -54,10 +54,20 @@ Each trial is simulated by the sampling bench (section 3) at tt, ss and ff. A tr
 bound there is simulated at the two crossings, ss cold and ff hot, as well, and a trial that misses
 at a corner is told with its worst miss in place of its crossing figures. A trial that misses any
 bound is told as infeasible with its constraint values, and one whose simulation fails as failed
-with its cause. The chosen switch is the feasible trial of least area.
+with its cause. The chosen switch is the feasible trial of least area. When no trial is feasible,
+the trial whose worst miss is least stands, and sizes.json marks the switch as not met (``met``
+false).
 
-The run of `make size` on the commit that adds this datasheet chose trial 35 of 48, one of 4
-feasible trials, with none failed, in 162 ngspice runs. Its devices are listed below.
+The run of `make hub8` on the commit that sizes the comparator on its layout found none of its 48
+trials feasible, with none failed, in 152 ngspice runs. Trial 36 stands as the trial nearest its
+bounds and is marked not met. It misses one bound, the differential injection at ff (−0.1015 LSB
+against −0.1 LSB), and was not simulated at the crossings. Four other trials held every bound at
+the three corners and missed at a crossing, in the on-resistance or in the SNDR at ss cold, and the
+rest missed the stress or the injection at a corner. The search found no feasible switch because
+c_p grew with the comparator's input pair of 3.0 by 0.3 um (doc/comp_sizing.rst), from 10.489 to
+12.406 units at ff, which shrinks the LSB and loads each top plate of the bench with 4.8 to 5.6 fF
+of gate. A scratch run of 64 trials found a feasible switch of 17.88 um² in its last batch, but
+took 202 ngspice runs, over the study's limit of 200. The devices of trial 36 are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -65,13 +75,13 @@ feasible trials, with none failed, in 162 ngspice runs. Its devices are listed b
    * - Role
      - W/L (um)
    * - main (searched)
-     - 0.15/0.13
+     - 0.41/0.13
    * - input (searched)
-     - 0.17/0.13
+     - 0.56/0.13
    * - charge (searched)
-     - 0.40/0.13
+     - 0.67/0.13
    * - top (searched)
-     - 0.83/0.13
+     - 1.29/0.13
    * - clock_n, bottom, guard, off
      - 0.50/0.13
    * - clock_p
@@ -79,13 +89,14 @@ feasible trials, with none failed, in 162 ngspice runs. Its devices are listed b
    * - start, lift
      - 0.30/0.13
    * - boot capacitor (searched)
-     - 10 units of 1.145 um, 21.5 fF at tt
+     - 14 units of 1.145 um, 30.1 fF at tt
 
-The area is 13.78 um² by the search's measure. The main switch sits at the kit's smallest width,
-because the arrays at the MIM floor are small (0.275 pF a side at tt) and the budget allows the
-switch 17.7 to 21.3 kohm. The budget's c_p still holds the stand-in switch of 0.5 um, whose drain
-junction is larger than that of the chosen 0.15 um main switch, so the c_p that set the LSB and
-the bounds above is not smaller than the chosen switch gives.
+The area is 19.203 um² by the search's measure, 0.849 um² of gates and 18.354 um² of MIM. The
+arrays at the MIM floor are small (0.275 pF a side at tt), so the budget allows the switch 17.5 to
+21.0 kohm, and the chosen switch uses a fifth to two fifths of that (section 4). The budget's
+c_p still holds the stand-in switch of 0.5 um, whose drain junction is larger than that of the
+chosen 0.41 um main switch, so the c_p that set the LSB and the bounds above is not smaller than
+the chosen switch gives.
 
 3. Sampling bench
 -----------------
@@ -121,7 +132,7 @@ figures and their bounds are listed below.
      - 0.1 LSB
    * - injection_diff_lsb, held_cm_low_rel, held_cm_high_rel
      - jump of the held value across the hold edge with the sides at plus and minus full scale
-     - 0.1 LSB, and the held common mode inside the comparator's window (0.4953 to 0.5011 VDD)
+     - 0.1 LSB, and the held common mode inside the comparator's window (0.4954 to 0.5010 VDD)
    * - stress_v
      - largest \|Vgs\|, \|Vgd\| and \|Vds\| of any device in every phase
      - 1.6 V, the kit's VGS_MAX, VGD_MAX and VDS_MAX
@@ -139,20 +150,25 @@ The boosted gate of the main switch lies above 1.6 V to its bulk while the switc
 is allowed only while the channel is inverted, because the channel then takes the oxide's stress
 (design review R22). The bench counts a device as inverted down to 0.15 V below its own threshold
 at that instant, and holds gate-to-bulk in every other state. The ratings are read from the kit's
-model card at run time. `size` writes each bound into build/hub8/goals.toml, as a stretch row
-that measures the figure and a goal that holds it, and signoff/sar8.toml includes that file beside
-the locked limits. designs/hub8/goals.toml is the committed copy, held equal by [[rebuilt]].
+model card at run time. `size` writes build/hub8/goals.toml, which signoff/sar8.toml includes
+beside the locked limits. Each figure gets a stretch row, which gates nothing, and each bound a
+goal on that row's figure. The stretch row carries the bound as well, because signoff gives a row
+the figure of its corner of least margin, so that the goal holds the figure at every corner. The
+two rows without a bound (sampling_ron and sampling_boost) take the figure at tt.
+designs/hub8/goals.toml is the committed copy, held equal by [[rebuilt]].
 
 The bench's solver settings (Gear, reltol 1e-4, 5 ns largest step, 1 ns in the step tracks) were
 checked once against a 1.25 ns largest step with benches/sampling/solver_check.py at tt and ss. The
 SNDR moved by 0.06 and 0.05 dB and the step error by less than 0.0002 LSB. Trapezoidal integration
-rang on the arrays by 14 mV and is not used. One corner run costs about 2.5 CPU-s.
+rang on the arrays by 14 mV and is not used. The cost of a corner run is given in section 7.
 
 4. Figures
 ----------
 
-The figures of the chosen switch on its schematic, from the same run of `make size`, are listed
-below.
+The figures of the chosen switch on its schematic, from the sizing in the run of `make hub8` on
+the commit that sizes the comparator on its layout, are listed below. `signoff run
+signoff/sar8.toml` on that commit gave the same figures in its sampling rows to every printed
+digit.
 
 .. list-table::
    :header-rows: 1
@@ -167,63 +183,48 @@ below.
      - Gate-bulk (V)
      - Boost (V)
    * - tt
-     - 6.27
-     - 0.0015
-     - 78.60
-     - 0.0001
-     - −0.032
-     - 1.581
-     - 1.560
-     - 1.007
+     - 4.22
+     - 0.0053
+     - 80.45
+     - 0.00033
+     - −0.0912
+     - 1.578
+     - 1.564
+     - 1.000
    * - ss
-     - 11.64
-     - 0.0099
-     - 70.98
-     - 0.0002
-     - −0.029
-     - 1.415
-     - 1.468
-     - 0.914
+     - 7.06
+     - 0.0036
+     - 74.47
+     - 0.00023
+     - −0.0816
+     - 1.456
+     - 1.455
+     - 0.912
    * - ff
-     - 6.73
-     - 0.0016
-     - 76.53
-     - 0.0001
-     - −0.036
-     - 1.363
-     - 1.382
-     - 0.890
-   * - ss cold
-     - 14.46
-     - 0.0104
-     - 63.55
-     - 0.0001
-     - −0.034
-     - 1.436
-     - 1.531
-     - 0.891
-   * - ff hot
-     - 14.64
-     - −0.0156
-     - 89.03
-     - 0.0369
-     - 0.026
-     - 1.446
-     - 1.313
-     - 0.855
+     - 5.07
+     - 0.0067
+     - 76.69
+     - 0.00001
+     - −0.1015
+     - 1.421
+     - 1.402
+     - 0.883
 
-Every bound is met at the three corners and at both crossings. The bound nearest its limit is the
-stress at tt (1.581 V against 1.6 V) and, at ss cold, the SNDR (63.55 dB against 58.76 dB). The
-held common mode moves by 0.5 to 0.6 mV at the hold edge, inside the comparator's window. The droop
-at ff hot, 0.037 LSB, comes from the leakage of the main switch at 125 °C.
+Every bound of the search is met at tt and ss. At ff every bound but the injection is met, which
+reaches −0.1015 LSB against −0.1 LSB. In signoff the goals on sampling_injection and
+sampling_junction (section 5) fail, and the other goals are met. Of the bounds met, the one nearest
+its limit is the stress at tt (1.578 V against 1.6 V). The switch's time constant is 1.27, 2.33 and
+1.39 ns at tt, ss and ff against 5.77 ns. The held common mode moves by 1.2 to 1.5 mV at the hold
+edge and is held at 0.4986 to 0.4989 VDD, inside the comparator's window. The crossings have no
+figures, because the trial missed at ff and so was not simulated at them.
 
 5. Drain junction of the guard device
 -------------------------------------
 
 The drain of Xguard is the boosted gate itself, so its drain-to-bulk voltage reaches the gate's
-VDD plus the input: 2.16 V at tt, 1.94 V at ss and 1.93 V at ff on the chosen switch, against the
-kit's VDB_MAX of 1.6 V. The plan rates \|Vgs\|, \|Vgd\|, \|Vds\| and gate-to-bulk only, and an NMOS on
-the substrate tied to that node cannot keep its junction under 1.6 V. The goal on junction_v
+VDD plus the input: 2.137 V at tt, 1.926 V at ss and 1.909 V at ff on the chosen switch, against
+the kit's VDB_MAX of 1.6 V. The plan rates \|Vgs\|, \|Vgd\|, \|Vds\| and gate-to-bulk only, and an
+NMOS on the substrate tied to that node cannot keep its junction under 1.6 V. The goal on junction_v
 therefore fails, and the row stands on signoff/pending until the discharge path is redrawn (for
 example with a PMOS in the boot capacitor's well) or the rating is shown not to apply.
 
@@ -235,19 +236,47 @@ against the bench's figures on the schematic until the switch has a layout. The 
 shared between the boot capacitor and the gates and junctions it drives. The on-resistance is
 that of the main switch at that gate drive from the device table, halved for the body effect at
 the top of the input range. The SNDR follows a first-order track of the sine through that
-resistance and the drivers. The equations leave out the charge injection and the junctions'
-nonlinearity, which set the simulated SNDR.
+resistance and the drivers. The predictions of designs/hub8/predictions.toml and the figures of
+`signoff run signoff/sar8.toml` on the commit that sizes the comparator on its layout compare as
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Predicted, tt, ss, ff
+     - Bench, tt, ss, ff
+     - Ratio
+   * - on-resistance (kohm)
+     - 4.058, 6.349, 4.335
+     - 4.222, 7.057, 5.069
+     - 0.86 to 0.96
+   * - SNDR (dB)
+     - 120.5, 106.7, 121.2
+     - 80.45, 74.47, 76.69
+     - 1.43 to 1.58
+   * - boost (V)
+     - 1.115, 1.008, 0.998
+     - 1.000, 0.912, 0.883
+     - 1.10 to 1.13
+
+The on-resistance and the boost agree within the factor of 1.5, with the same greatest and least
+corner. The SNDR lies outside the factor at ff (1.58), and the prediction is greatest at ff where
+the bench has tt, so that prediction stands on signoff/pending. The equations leave out the charge
+injection and the junctions' nonlinearity, which set the simulated SNDR.
 
 7. Cost and repeatability
 -------------------------
 
-In `signoff run signoff/sar8.toml` the sampling bench took 2.63, 2.55 and 2.91 CPU-s of ngspice
-at tt, ss and ff, 8.1 CPU-s for the three corners against the plan's budget of 2 CPU-minutes.
-`make size` took 10.8 CPU-minutes on 8 workers and 11.7 CPU-minutes with `--workers 2` on two
-cores, against the plan's 10 for the whole design, so the overrun stands on signoff/pending. The
-two runs wrote byte-identical sizes.json, sar8_bootsw.spice and goals.toml. tests/test_bootsw.py
-repeats that comparison on a study of 4 trials in batches of 2 with 2 and 4 workers, and
-tests/test_search.py on a cheap analytic block with 1, 2 and 8 workers.
+In `signoff run signoff/sar8.toml` on the commit that sizes the comparator on its layout, the
+sampling bench took 6.74, 5.84 and 6.30 CPU-s of ngspice at tt, ss and ff, 18.9 CPU-s for the three
+corners against the plan's budget of 2 CPU-minutes. `suggestsar size` on the same commit took 19.4
+CPU-minutes on 8 workers, alone on the machine, where the commit before it took 23.3 CPU-minutes
+on the same machine the same day. Both are over the plan's 10 for the whole design, so the overrun
+stands on signoff/pending. On the commit that added this datasheet, 8 workers and `--workers 2` on
+two cores wrote byte-identical sizes.json, sar8_bootsw.spice and goals.toml.
+tests/test_bootsw.py repeats that comparison on a study of 4 trials in batches of 2 with 2 and 4
+workers, and tests/test_search.py on a cheap analytic block with 1, 2 and 8 workers.
 
 8. kT/C
 -------

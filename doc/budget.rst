@@ -300,10 +300,12 @@ plate that it enlarges, so the budget repeats its choice of unit and weights unt
 
 `suggestsar budget` alone takes the smallest input device of the comparator's search, because the
 comparator is not sized then. `suggestsar size` repeats the budget with the sized comparator's
-input device (1.0 x 0.3 um) until the comparator comes back the same. In the run of `make size`
-on the same commit, that device's gate was 1.803 fF at tt, 1.585 fF at ss and 1.872 fF at ff, so
-c_p in build/hub8/sizes.json (conversion.c_p) is 9.502, 8.620 and 10.489 units, and the design
-takes 10.489 units. The unit stays at the MIM floor, and the kT/C side of that run is 0.175 um.
+input device (3.0 x 0.3 um, sized on its drawn wiring, doc/comp_sizing.rst) until that device
+comes back the same. In the run of `make hub8` on the commit that sizes the comparator on its
+layout, the device's gate was 5.409 fF at tt, 4.755 fF at ss and 5.615 fF at ff, so c_p in
+build/hub8/sizes.json (conversion.c_p) is 11.179, 9.970 and 12.406 units, and the design takes
+12.406 units. The unit stays at the MIM floor, and the kT/C side of that run is 0.175 um. The
+comparator's input wiring (2.2 fF on INP and 1.7 fF on INN in the earlier cell) is not counted.
 
 3. Noise and period by corner
 -----------------------------

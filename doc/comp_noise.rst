@@ -25,7 +25,9 @@ equations put the larger noise (``sar8_comp.predictions.CORNER.noise_common_mode
 VDD / (``levels`` + ``c_p_units``) at the corner's supply. The bench fails when either entry is
 missing. It prints the following figures. Sections 3 to 8 were run with the earlier bench, which
 ran each decision as its own transient at two common modes and printed the figures tagged by
-common mode (``sigma_lsb_cm496``, for example).
+common mode (``sigma_lsb_cm496``, for example). Sections 3 to 9 were run on the earlier
+comparator, whose input pair was 1.0 by 0.3 um, and section 10 gives the comparator sized on its
+layout.
 
 ==============================  ====================================================
 Figure                          Meaning
@@ -48,11 +50,11 @@ Figure                          Meaning
 ``cpu_s``                       CPU time of the bench and its ngspice runs
 ==============================  ====================================================
 
-``c_p_units`` is now the predicted top-plate parasitic (Budget of hub8, section 2.1), 10.489
-units in ``build/hub8/sizes.json``. The LSB is therefore 1.2 V / (128 + 10.489) = 8.665 mV at tt
-and 1.08 V / (128 + 10.489) = 7.798 mV at ss and ff, against 9.091 and 8.182 mV at the earlier
+``c_p_units`` is now the predicted top-plate parasitic (Budget of hub8, section 2.1), 12.406
+units in ``build/hub8/sizes.json``. The LSB is therefore 1.2 V / (128 + 12.406) = 8.547 mV at tt
+and 1.08 V / (128 + 12.406) = 7.692 mV at ss and ff, against 9.091 and 8.182 mV at the earlier
 allotment of 4 units. The measured figures of sections 3 to 9 were taken at the earlier LSB, so
-a noise in volts reads about 4.9 % more in LSB now.
+a noise in volts reads about 6.4 % more in LSB now (140.406 / 132 = 1.064).
 
 2. Method
 ---------
@@ -323,8 +325,36 @@ noiseless decisions between 0.002 and 0.2 LSB from the threshold with the bench'
 with a reference at reltol 1e-4, trtol 1 and a largest step of NT / 10. All 40 decisions agreed,
 and none was unsettled in either.
 
-The equations predict 0.087 (tt), 0.111 (ss) and 0.078 LSB (ff), 1.55 to 1.71 times the fitted
-figures, so the comp_noise prediction still misses the factor of 1.5 and stays on
-signoff/pending. The agreement step takes the standard errors from the bench's logs and treats
-corners closer than 3 sqrt(2) standard errors as tied (design review R21). The three corners tie
-in this run, so the ranking agrees.
+The equations then predicted 0.087 (tt), 0.111 (ss) and 0.078 LSB (ff), 1.55 to 1.71 times the
+fitted figures, outside the factor of 1.5. The agreement step takes the standard errors from the
+bench's logs and treats corners closer than 3 sqrt(2) standard errors as tied (design review R21).
+The three corners tied in this run, so the ranking agreed.
+
+10. Comparator sized on its layout
+----------------------------------
+
+The comparator sized on its own layout (doc/comp_sizing.rst) has an input pair of 3.0 by 0.3 um
+with two gates. `signoff run signoff/sar8.toml` on the commit that sizes the comparator on its
+layout ran the bench of section 2.4 on the extracted cell at 0.5010 VDD, the upper end of the
+common-mode range, where the equations put the larger noise at every corner. It gave the figures
+below, with ``sigma_lsb`` in LSB rms at the LSB of section 1.
+
+=======  ==================  ==========  =========  =============  ===========  ======
+Corner   sigma_lsb           Std. error  decisions  trnoise_ratio  offset_mv    cpu_s
+=======  ==================  ==========  =========  =============  ===========  ======
+tt       0.0343 +- 0.0031    8.9 %       440        0.979          -1.947       231.1
+ss       0.0439 +- 0.0040    9.1 %       360        1.005          -1.811       216.6
+ff       0.0332 +- 0.0030    9.1 %       360        1.004          -1.714       202.4
+=======  ==================  ==========  =========  =============  ===========  ======
+
+Both rows are met, comp_noise at worst 0.0439 LSB at ss against 0.3 LSB and noise_sizing within
+0.9 to 1.1. The hysteresis was 0.24 to 0.42 mV. At tt 6 of the 440 decisions were unsettled,
+under the 5 % at which the bench fails, and none at ss and ff. The decision took 676, 1190 and
+702 ps at 0.1 LSB above threshold (``t_decision``). The three corners took 650 CPU-s (10.8
+CPU-minutes), against the allowance of 60 s a corner named in section 5.
+
+The equations predict 0.0504 (tt), 0.0638 (ss) and 0.0452 LSB (ff) (designs/hub8/predictions.toml),
+1.36 to 1.47 times the fitted figures, so the agreement step finds comp_noise within the factor of
+1.5 at every corner. The fitted figures fall in the predicted order, ss above tt above ff. The
+bench's own ``predicted_lsb`` was 0.099, 0.142 and 0.089 LSB, 2.7 to 3.2 times the fit, for the
+reason given in section 6.

@@ -37,9 +37,10 @@ covers it today, or says "not covered yet" with the part that will cover it.
      - serious
      - Eight weights summing to 127 units, LSB = VDD/(128 + c_p), full scale 256 LSB.
      - Partly. sar8_comp's sizing and the comp_noise bench use LSB = VDD/(128 + c_p) with
-       c_p predicted from the drawn array, 10.489 units (R26, tests/test_comparator.py,
-       test_conditions_by_hand). The weights sum to 127 units (tests/test_trellis.py,
-       test_sar8_weights). The full-scale sndr case is not covered yet (sndr bench).
+       c_p predicted from the drawn array, the comparator's input and the switch stand-in,
+       12.406 units at ff (R26, tests/test_comparator.py, test_conditions_by_hand). The weights
+       sum to 127 units (tests/test_trellis.py, test_sar8_weights). The full-scale sndr case is
+       not covered yet (sndr bench).
    * - R3
      - CLKS high for 250 ns leaves too little time for nine cycles, and D is valid for only
        4 ns before CLKS clears it.
@@ -382,9 +383,10 @@ array's pitch. All three are covered, as listed below.
      - serious
      - size predicts c_p from the drawn top plate, the comparator's input and the switch's off
        capacitance, and [allot].top_plate_units is refused.
-     - size predicts 10.489 units (doc/cdac.rst section 6.2). The agreement step holds the
-       arrays' share, 18.45 fF predicted, against 21.71 fF from the linearity bench on the
-       extracted arrays (ratio 0.85, within 1.5). tests/test_budget.py compares c_p from a
+     - size predicts 12.406 units at ff, 5.615 fF of it from the comparator's 3.0 by 0.3 um
+       input pair (doc/cdac.rst section 6.2). The agreement step holds the arrays' share,
+       18.45 fF predicted, against 21.71 fF from the linearity bench on the extracted arrays
+       (ratio 0.85, within 1.5). tests/test_budget.py compares c_p from a
        stand-in with its closed form and refuses a c_p that does not settle, and
        tests/test_spec.py refuses the key.
    * - R27
@@ -397,3 +399,23 @@ array's pitch. All three are covered, as listed below.
        of the four bounds with sums of the PCell's shapes and the rules), and the array passes
        drc and lvs in signoff run (doc/cdac.rst section 3). The cell is 5124 um² against
        7662 um² at 2.40 um.
+
+7. Findings after layout
+------------------------
+
+The finding below came from the extracted comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - Sized on its schematic, sar8_comp took 2.173 ns at ss after extraction, over its 2.0 ns.
+     - serious
+     - Each candidate is drawn and extracted before its delay counts.
+     - comp_delay row, 1.120 ns at ss (doc/comp_sizing.rst section 7).

@@ -509,6 +509,9 @@ def test_goals_hold_the_budget_on_stretch_rows():
         assert found[row] == (pytest.approx(least, rel=1e-12) if least is not None else None,
                               pytest.approx(greatest, rel=1e-12) if greatest is not None else None)
     assert set(rows) - set(found) == {"sampling_ron", "sampling_boost"}
+    # the row's own bound makes signoff take its corner of least margin as the goal's figure
+    for name, (least, greatest) in found.items():
+        assert (rows[name].get("min"), rows[name].get("max")) == (least, greatest)
     assert found["sampling_switch_tau"][1] == pytest.approx(5.76556, rel=1e-12)
     assert found["sampling_sndr"][0] == pytest.approx(58.76218523227884, rel=1e-12)
 

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------
 import json
 import math
+import os
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -10,6 +12,7 @@ import pytest
 from suggestsar import budget, spec
 from suggestsar.cli import size_table
 from suggestsar.core import comparator as eq
+from suggestsar.layout import extract
 from suggestsar.netlist import render
 from suggestsar.sim import ngspice
 from suggestsar.sizing import comparator as sizing
@@ -102,9 +105,11 @@ def test_delay_factor_scales_the_allotment(delay_ns, expected):
 # ----------------------------------------------------------------------
 @pytest.fixture(scope="module")
 def sized(tmp_path_factory):
+    # the last pass of size, from the start that the pass before it left
     return sizing.size(HUB, tmp_path_factory.mktemp("size"),
                        tuple(COMMITTED_SIZES["conversion"]["common_modes_rel"]),
-                       COMMITTED_SIZES["conversion"]["c_p_units"])
+                       COMMITTED_SIZES["conversion"]["c_p_units"], len(os.sched_getaffinity(0)),
+                       sizing.start_of(COMMITTED_SIZES["sar8_comp"]))
 
 
 def test_size_hub8(sized):
@@ -123,6 +128,8 @@ def test_size_hub8(sized):
     instances = [line for line in netlist.splitlines() if line.startswith("X")]
     assert len(instances) == 29
     assert not any(" m=" in line for line in instances)
+    # the drawn nodes carry more than the 1 fF a node of the first equations
+    assert min(sized["wiring_ff"].values()) > 1.0
 
 
 def test_committed_sizes_match_a_fresh_run(sized):
@@ -304,3 +311,140 @@ def test_conditions_by_hand():
 def test_conditions_refuse_a_garbled_range(ends):
     with pytest.raises(ValueError, match="common modes"):
         sizing.conditions(HUB, HUB.corner_named("tt"), ends, 4.0)
+
+
+# ----------------------------------------------------------------------
+# wiring of the drawn cell
+# ----------------------------------------------------------------------
+def drawn(capacitance=None, coupling=None):
+    nets = {"dp": 3.0, "dn": 4.0, "rp": 6.0, "rn": 7.0, "an": 5.0, "ap": 6.0, "rb": 8.0, "RDY": 2.0}
+    nets.update(capacitance or {})
+    return extract.Extraction("", nets, coupling or {}, ())
+
+
+def test_wiring_by_hand():
+    found = sizing.wiring_of(drawn(coupling={("dn", "dp"): 0.5, ("rn", "rp"): 2.0, ("an", "ap"): 1.0}))
+    # a differential pair adds its mutual coupling once more to the mean of its two totals
+    assert found.drain == pytest.approx(4.0e-15)
+    assert found.latch == pytest.approx(8.5e-15)
+    assert found.buffer == pytest.approx(5.5e-15)
+    assert (found.ready, found.output) == pytest.approx((8e-15, 2e-15))
+
+
+@pytest.mark.parametrize("pair", [("dn", "dp"), ("dp", "dn")])
+def test_wiring_reads_a_coupling_named_either_way(pair):
+    # Extraction keys are sorted, so only ("dn", "dp") is ever written
+    found = sizing.wiring_of(drawn(coupling={tuple(sorted(pair)): 1.0}))
+    assert found.drain == pytest.approx(4.5e-15)
+
+
+def test_wiring_refuses_a_missing_net():
+    nets = drawn().capacitance_ff
+    del nets["rb"]
+    with pytest.raises(ValueError, match="no net rb"):
+        sizing.wiring_of(extract.Extraction("", nets, {}, ()))
+
+
+def test_wiring_slows_the_equations():
+    bare = eq.decision(devices(), OP, 0.6, 1e-3, 5e-15)
+    wired = eq.decision(devices(), OP, 0.6, 1e-3, 5e-15,
+                        wiring=eq.Wiring(drain=2e-15, latch=8e-15, buffer=6e-15, ready=8e-15, output=2e-15))
+    assert wired.node_drain_f - bare.node_drain_f == pytest.approx(1e-15)
+    assert wired.node_latch_f - bare.node_latch_f == pytest.approx(6e-15)
+    assert wired.delay_s > bare.delay_s and wired.energy_j > bare.energy_j
+
+
+# ----------------------------------------------------------------------
+# refinement on the drawn candidate
+# ----------------------------------------------------------------------
+CM = tuple(COMMITTED_SIZES["conversion"]["common_modes_rel"])
+C_P = COMMITTED_SIZES["conversion"]["c_p_units"]
+
+
+@pytest.fixture(scope="module")
+def ops(tmp_path_factory):
+    return sizing.operating_points(HUB, tmp_path_factory.mktemp("tables"))
+
+
+def refine(monkeypatch, tmp_path, ops, delays_ns):
+    """choose with drawing replaced: each attempt's drawn delay at ss is the next of delays_ns."""
+    attempts = iter(delays_ns)
+    searched = []
+    original = sizing.search
+
+    def search(*args, **kwargs):
+        found = original(*args, **kwargs)
+        searched.append(args[2])
+        return found
+
+    def transients(netlist, spec, workdir, common_modes, c_p, energy, workers=1):
+        delay = next(attempts) * 1e-9
+        return {(c.name, label): sizing.Simulated(delay if c.name == "ss" else 0.1e-9)
+                for c in spec.sizing_corners() for label in ("low", "high")}
+
+    monkeypatch.setattr(sizing, "search", search)
+    monkeypatch.setattr(sizing, "draw", lambda devices, workdir: drawn())
+    monkeypatch.setattr(sizing, "transients", transients)
+    return sizing.choose(HUB, tmp_path, CM, C_P, ops), searched
+
+
+@pytest.mark.parametrize("delay_ns, attempts", [(2.0, 1), (2.001, 2)])
+def test_drawn_delay_just_past_the_allotment_is_refined(monkeypatch, tmp_path, ops, delay_ns, attempts):
+    chosen, searched = refine(monkeypatch, tmp_path, ops, [delay_ns, 0.5])
+    assert chosen.attempts == attempts
+    assert searched[0] == 1.0
+    assert chosen.wiring == sizing.wiring_of(drawn())
+
+
+def test_factor_is_the_worst_ratio_to_the_drawn_equations(monkeypatch, tmp_path, ops):
+    chosen, searched = refine(monkeypatch, tmp_path, ops, [2.5, 0.5])
+    _, devices, _ = sizing.search(HUB, ops, 1.0, CM, C_P)
+    first = sizing.evaluate(devices, HUB, ops, CM, C_P, wiring=chosen.wiring)
+    assert searched[1] == pytest.approx(max(2.5e-9 / first[("ss", label)][0].delay_s for label in ("low", "high")))
+    assert chosen.factor == searched[1]
+
+
+def test_refinement_ends_with_an_error(monkeypatch, tmp_path, ops):
+    with pytest.raises(ValueError, match="allot: "):
+        refine(monkeypatch, tmp_path, ops, [4.5] * sizing.REFINEMENTS)
+
+
+def test_undecided_counts_as_the_clock_high_phase(tmp_path, monkeypatch):
+    # RDY through 2 Mohm into 5 fF would cross half VDD 6.9 ns after CLK, after the clock fell
+    netlist = STANDIN.replace("RDELAY  clock RDY 100k", "RDELAY  clock RDY 2meg")
+    with pytest.raises(sizing.Undecided):
+        standin_measure(tmp_path, netlist)
+    found = sizing.transients(netlist, HUB, tmp_path, CM, C_P, energy=False)
+    assert {value.delay_s for value in found.values()} == {sizing.HIGH_PHASE_NS * 1e-9}
+    with pytest.raises(sizing.Undecided):
+        sizing.transients(netlist, HUB, tmp_path / "energy", CM, C_P, energy=True)
+
+
+# ----------------------------------------------------------------------
+# goals.toml row
+# ----------------------------------------------------------------------
+def test_delay_row_at_the_allotment():
+    row, = tomllib.loads(sizing.goals(COMMITTED_SIZES))["spec"]
+    assert row["figure"] == "comp_delay.delay_ns" and row["cell"] == "sar8_comp"
+    assert row["max"] == COMMITTED_SIZES["allotments"]["comparator_decision_ns"]["value"]
+    assert "stretch" not in row
+
+
+def test_delay_row_refuses_sizes_without_allotments():
+    with pytest.raises(KeyError):
+        sizing.goals({"conversion": {}})
+
+
+def test_start_reads_back():
+    start = sizing.Start(2.5, eq.Wiring(drain=3e-15, latch=9e-15, buffer=6e-15, ready=7e-15, output=2e-15))
+    entry = json.loads(json.dumps({"start": sizing.start_entry(start)}))
+    assert sizing.start_of(entry) == start
+
+
+@pytest.mark.parametrize("entry", [{}, {"start": {"delay_model_factor": 2.0}},
+                                   {"start": {"delay_model_factor": "x", "wiring_f": {}}},
+                                   {"start": {"delay_model_factor": 2.0, "wiring_f": {"gate": 1e-15}}},
+                                   {"start": {"delay_model_factor": 2.0, "wiring_f": {"latch": "wide"}}}])
+def test_start_refuses_a_missing_or_garbled_entry(entry):
+    with pytest.raises(ValueError, match="no readable start"):
+        sizing.start_of(entry)

@@ -154,6 +154,26 @@ def test_ports_labelled_on_metal(case):
             assert not spot.inside(region(layout, (number, datatype), recursive=False)).is_empty(), (port, datatype)
 
 
+INNER_NETS = ("rp", "rn", "dp", "dn", "an", "ap", "sr", "rb", "tail")
+
+
+def test_inner_nets_labelled_on_metal3(case):
+    _, layout = case
+    top = layout.top_cell()
+    names = Counter()
+    for number in METALS:
+        index = layout.find_layer(number, 25)
+        if index is not None:
+            names.update(shape.text_string for shape in top.shapes(index).each() if shape.is_text())
+    assert [name for name, count in names.items() if count > 1] == []
+    metal3 = region(layout, (30, 0))
+    inner = {shape.text_string: shape.text_pos for shape in top.shapes(layout.find_layer(30, 25)).each()
+             if shape.text_string in INNER_NETS}
+    assert set(inner) == set(INNER_NETS)
+    for net, position in inner.items():
+        spot = kdb.Region(kdb.Box(position.x - 1, position.y - 1, position.x + 1, position.y + 1))
+        assert not spot.interacting(metal3).is_empty(), net
+
 def test_supplies_labelled_on_rings(case):
     _, layout = case
     top = layout.top_cell()

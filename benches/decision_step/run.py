@@ -5,6 +5,7 @@
 """Delay and energy of the sizing's decision deck at its own settings and at a fine step.
 
 Run outside CI: python3 benches/decision_step/run.py designs/hub8 --workers 8
+With --netlist, an extracted sar8_comp (such as signoff's) takes the place of the schematic.
 """
 from __future__ import annotations
 
@@ -27,10 +28,13 @@ SETTINGS = {
 
 
 def one(design: Path, spec_path: Path, corner_name: str, label: str, setting: str,
-        workdir: Path) -> tuple:
+        workdir: Path, extracted: Path | None = None) -> tuple:
     sizes = json.loads((design / "sizes.json").read_text())
     spec = planner.with_allotments(specification.load(spec_path), sizes)
-    netlist = render.comparator(sizes["sar8_comp"]["devices"], "decision_step")
+    if extracted is None:
+        netlist = render.comparator(sizes["sar8_comp"]["devices"], "decision_step")
+    else:
+        netlist = f".include {extracted.resolve()}"
     corner = spec.corner_named(corner_name)
     common_modes = sizes["conversion"]["common_modes_rel"]
     case = next(case for case in sizing.conditions(spec, corner, common_modes,
@@ -56,14 +60,15 @@ def main(argv=None) -> int:
     parser.add_argument("--spec", type=Path, default=Path("specs/hub_8b.toml"))
     parser.add_argument("--workdir", type=Path, default=Path("build/decision_step"))
     parser.add_argument("--workers", type=int, default=1)
+    parser.add_argument("--netlist", type=Path, help="extracted sar8_comp with the schematic's port order")
     options = parser.parse_args(argv)
 
     spec = specification.load(options.spec)
     jobs = [(c.name, label, setting) for c in spec.sizing_corners()
             for label in ("low", "high") for setting in SETTINGS]
     with ProcessPoolExecutor(max_workers=options.workers) as pool:
-        results = list(pool.map(one, *zip(*[(options.design, options.spec, *job, options.workdir)
-                                            for job in jobs])))
+        results = list(pool.map(one, *zip(*[(options.design, options.spec, *job, options.workdir,
+                                             options.netlist) for job in jobs])))
 
     found = {(c, label, setting): values for c, label, setting, *values in results}
     print(f"{'corner':8}{'cm':>5}{'delay ns':>10}{'ref':>9}{'flip fJ':>10}{'ref':>9}"

@@ -555,7 +555,7 @@ def size(spec_file: Path, out: Path, workers: int | None):
 def size_table(predictions: dict) -> list[str]:
     """Comparator figures of sizes.json, equations beside transient, and the misses."""
     from .sizing import comparator
-    lines = ["sar8_comp at the worse common mode, equations (eq) and schematic transient (sim)",
+    lines = ["sar8_comp at the worse common mode, equations (eq) and transient of the drawn cell (sim)",
              f"{'corner':8}{'sigma LSB':>10}{'delay ns eq':>13}{'delay ns sim':>14}"
              f"{'energy fJ eq':>14}{'energy fJ sim':>15}"]
     for corner, entry in predictions.items():

@@ -30,6 +30,16 @@ class Operating:
 
 
 @dataclass(frozen=True)
+class Wiring:
+    """Wiring capacitance of one side's nodes, farad; a latch node counts its coupling to the other twice."""
+    drain:  float = WIRE_FARAD
+    latch:  float = 2 * WIRE_FARAD
+    buffer: float = WIRE_FARAD
+    ready:  float = WIRE_FARAD
+    output: float = 0.0
+
+
+@dataclass(frozen=True)
 class Decision:
     tail_v: float
     half_current_a: float
@@ -66,7 +76,8 @@ def tail_voltage(devices: Mapping[str, Device], op: Operating, common_mode: floa
     return _bisect(excess, 0.0, common_mode)
 
 
-def node_capacitances(devices: Mapping[str, Device], op: Operating) -> tuple[float, float]:
+def node_capacitances(devices: Mapping[str, Device], op: Operating,
+                      wiring: Wiring = Wiring()) -> tuple[float, float]:
     """Drain node of the input pair and latch node, each one side."""
     d = devices
     half = op.vdd / 2
@@ -74,15 +85,17 @@ def node_capacitances(devices: Mapping[str, Device], op: Operating) -> tuple[flo
     cj_p = op.pmos("cjd", half, half)
     cg_n = op.nmos("cgg", half, half)
     cg_p = op.pmos("cgg", half, half)
-    drain = d["input"].w_um * op.pair("cjd", half, half) + d["latch_n"].w_um * cj_n + d["reset_int"].w_um * cj_p + WIRE_FARAD
+    drain = (d["input"].w_um * op.pair("cjd", half, half) + d["latch_n"].w_um * cj_n
+             + d["reset_int"].w_um * cj_p + wiring.drain)
     latch = ((d["latch_n"].w_um) * (cj_n + cg_n) + d["latch_p"].w_um * (cj_p + cg_p)
              + d["reset_out"].w_um * cj_p
-             + d["buffer_n"].w_um * cg_n + d["buffer_p"].w_um * cg_p + 2 * WIRE_FARAD)
+             + d["buffer_n"].w_um * cg_n + d["buffer_p"].w_um * cg_p + wiring.latch)
     return drain, latch
 
 
 def decision(devices: Mapping[str, Device], op: Operating, common_mode: float,
-             input_v: float, load_f: float, v_tail: float | None = None) -> Decision:
+             input_v: float, load_f: float, v_tail: float | None = None,
+             wiring: Wiring = Wiring()) -> Decision:
     """Integration, noise and regeneration of one decision at one common mode.
 
     Phase one discharges the pair's drains by an NMOS threshold, phase two the latch nodes by a
@@ -95,7 +108,7 @@ def decision(devices: Mapping[str, Device], op: Operating, common_mode: float,
     current = pair.w_um * op.pair("ids", vgs, vds)
     gm = pair.w_um * op.pair("gm", vgs, vds)
     sid = pair.w_um * op.pair("sid", vgs, vds)
-    c_drain, c_latch = node_capacitances(devices, op)
+    c_drain, c_latch = node_capacitances(devices, op, wiring)
     vth_n = op.nmos("vth", op.vdd / 2, op.vdd / 2)
     vth_p = op.pmos("vth", op.vdd / 2, op.vdd / 2)
     integration = (c_drain * vth_n + (c_drain + c_latch) * vth_p) / current
@@ -112,13 +125,14 @@ def decision(devices: Mapping[str, Device], op: Operating, common_mode: float,
     # buffer, ready NOR and ready inverter
     logic_n, logic_p = devices["logic_n"], devices["logic_p"]
     logic_gate = logic_n.w_um * op.nmos("cgg", half, half) + logic_p.w_um * op.pmos("cgg", half, half)
-    buffer_load = 2 * logic_gate + WIRE_FARAD
-    nor_load = logic_gate + WIRE_FARAD
+    buffer_load = 2 * logic_gate + wiring.buffer
+    nor_load = logic_gate + wiring.ready
+    ready_load = load_f + wiring.output
     gate = (buffer_load * half / (devices["buffer_p"].w_um * op.pmos("ids", op.vdd, half))
             + nor_load * half / (logic_n.w_um * op.nmos("ids", op.vdd, half))
-            + load_f * half / (logic_p.w_um * op.pmos("ids", op.vdd, half)))
+            + ready_load * half / (logic_p.w_um * op.pmos("ids", op.vdd, half)))
 
-    energy = (2 * (c_drain + c_latch) + buffer_load + nor_load + load_f) * op.vdd ** 2
+    energy = (2 * (c_drain + c_latch) + buffer_load + nor_load + ready_load) * op.vdd ** 2
 
     # the winning latch node must also fall to half VDD in common mode
     discharge = (c_drain * vth_n + (c_drain + c_latch) * half) / current

@@ -14,7 +14,7 @@ from pathlib import Path
 import klayout.db as kdb
 import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.physical import Pin, Rect
+from laygo2.object.physical import Pin, Rect, Text
 
 from suggestsar.layout import tech
 from suggestsar.layout.lef import write_lef
@@ -273,7 +273,11 @@ def drawn_size(device: Device, values: dict) -> dict:
 
 def read_sizes(design_dir: Path) -> dict:
     sizes = json.loads((Path(design_dir) / "sizes.json").read_text())
-    devices = sizes[CELL]["devices"]
+    return checked(sizes[CELL]["devices"])
+
+
+def checked(devices: dict) -> dict:
+    """The devices, refused where the floorplan cannot draw them."""
     for role, kind in roles().items():
         if role not in devices:
             raise ValueError(f"{CELL} has no size for {role}")
@@ -591,6 +595,14 @@ def build(devices: dict) -> tuple[Design, dict]:
             if not rail.startswith("~"):
                 dsn.via(grid=grid, mn=mn(x, rail))
 
+    # inner net names, halfway up the first Metal3 line of each
+    labelled = set()
+    for net, x, low, high in segments:
+        if net in PORTS or net in labelled:
+            continue
+        labelled.add(net)
+        dsn.append(Text(xy=[x, (low + high) // 2 // GRID * GRID], layer=["Metal3", "text"], text=net))
+
     # source strips of the P-channel logic row up to the n-well ring
     low = rows[STRAPPED_ROW].y
     for x in straps:
@@ -625,17 +637,22 @@ def build(devices: dict) -> tuple[Design, dict]:
     return dsn, {"well": well_inner, "substrate": sub_inner, "boundary": boundary}
 
 
-def draw_comp(design_dir: Path) -> Path:
-    """Draw sar8_comp from design_dir/sizes.json; writes the GDS, its LEF abstract and a picture."""
-    design_dir = Path(design_dir)
-    dsn, rings = build(read_sizes(design_dir))
+def write_gds(devices: dict, path: Path) -> Path:
+    """The GDS of sar8_comp with the given devices."""
+    dsn, rings = build(checked(devices))
     out = Writer(CELL)
     out.add_design(dsn)
     out.guard_ring(rings["well"], "ntap")
     out.guard_ring(rings["substrate"], "ptap")
     if out.cell.bbox() != rings["boundary"]:
         raise RuntimeError(f"{CELL} spans {out.cell.bbox()}, not the boundary {rings['boundary']} its pins reach")
-    gds = out.write(design_dir / f"{CELL}.gds")
+    return out.write(Path(path))
+
+
+def draw_comp(design_dir: Path) -> Path:
+    """Draw sar8_comp from design_dir/sizes.json; writes the GDS, its LEF abstract and a picture."""
+    design_dir = Path(design_dir)
+    gds = write_gds(read_sizes(design_dir), design_dir / f"{CELL}.gds")
     write_lef(gds, design_dir / f"{CELL}.lef", PIN_USE)
     render(gds, design_dir / f"{CELL}.png")
     return gds

@@ -1,20 +1,23 @@
 # ----------------------------------------------------------------------
-# comparator.py  first-cut StrongARM sizing
+# comparator.py  StrongARM sizing on its drawn wiring
 # ----------------------------------------------------------------------
 from __future__ import annotations
 
 import itertools
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from ..characterise.agreement import AgreementError, ratio_ok
 from ..core import comparator as eq
-from ..netlist import render
+from ..layout import comp as drawing
+from ..layout import extract
 from ..sim import devices as tables
 from ..sim import ngspice
 
-REFINEMENTS = 5
+CELL = "sar8_comp"
+REFINEMENTS = 8
 LENGTH_UM = 0.13
 FINGER_MAX_UM = 2.0
 MIN_WIDTH_UM = 0.5
@@ -87,7 +90,8 @@ def conditions(spec, corner, common_modes, c_p: float) -> list[Condition]:
             for label, fraction in (("low", low), ("high", high))]
 
 
-def evaluate(devices, spec, ops, common_modes, c_p: float, tails: dict | None = None) -> dict:
+def evaluate(devices, spec, ops, common_modes, c_p: float, tails: dict | None = None,
+             wiring: eq.Wiring = eq.Wiring()) -> dict:
     """Equations at every sizing corner; tails caches the pair's source voltage."""
     tails = {} if tails is None else tails
     result = {}
@@ -97,7 +101,7 @@ def evaluate(devices, spec, ops, common_modes, c_p: float, tails: dict | None = 
             key = (corner.name, devices["tail"], devices["input"], case.common_mode)
             if key not in tails:
                 tails[key] = eq.tail_voltage(devices, op, case.common_mode)
-            found = eq.decision(devices, op, case.common_mode, case.input_v, case.load_f, tails[key])
+            found = eq.decision(devices, op, case.common_mode, case.input_v, case.load_f, tails[key], wiring)
             result[(corner.name, case.label)] = (found, case.step)
     return result
 
@@ -117,13 +121,13 @@ def area(devices) -> float:
     return sum(counts[r] * d.w_um * d.l_um for r, d in devices.items())
 
 
-def search(spec, ops, delay_factor: float, common_modes, c_p: float):
+def search(spec, ops, delay_factor: float, common_modes, c_p: float, wiring: eq.Wiring = eq.Wiring()):
     """Smallest gate area whose equations meet the allotments, delay scaled by the factor."""
     grid = itertools.product(INPUT_WIDTHS, INPUT_LENGTHS, TAIL_WIDTHS, LATCH_WIDTHS, LATCH_WIDTHS)
     tails = {}
     for cost, sizes in sorted((area(candidate(*sizes)), sizes) for sizes in grid):
         devices = candidate(*sizes)
-        found = evaluate(devices, spec, ops, common_modes, c_p, tails)
+        found = evaluate(devices, spec, ops, common_modes, c_p, tails, wiring)
         if meets(found, spec.allot, delay_factor):
             return cost, devices, found
     raise ValueError("allot: no comparator in the candidate range meets the noise and delay allotments")
@@ -135,8 +139,13 @@ PERIOD_NS = 10.0
 CLOCK_EDGE_NS = 1.0
 READ_FIRST_NS = 5.0
 DECIDE_WINDOW_NS = READ_FIRST_NS - CLOCK_EDGE_NS
+HIGH_PHASE_NS = PERIOD_NS / 2
 FLIP_WINDOW_NS = (10.0, 20.0)
 HOLD_WINDOW_NS = (20.0, 30.0)
+
+
+class Undecided(ngspice.SimError):
+    """RDY did not rise while the clock was high."""
 
 
 @dataclass(frozen=True)
@@ -178,7 +187,10 @@ C2 OUTN 0 {load_f}
 C3 RDY 0 {load_f}
 .control
 tran 2p {stop:g}n
-meas tran delay trig v(CLK) val={half} rise=1 targ v(RDY) val={half} rise=1
+meas tran rdy_peak max v(RDY) from={CLOCK_EDGE_NS:g}n to={CLOCK_EDGE_NS + HIGH_PHASE_NS:g}n
+if rdy_peak > {half}
+  meas tran delay trig v(CLK) val={half} rise=1 targ v(RDY) val={half} rise=1
+end
 meas tran outp_first avg v(OUTP) from={READ_FIRST_NS:g}n to={READ_FIRST_NS + 1:g}n
 {later}.endc
 .end
@@ -190,9 +202,12 @@ def measure(netlist: str, corner, common_mode: float, input_v: float, load_f: fl
     """Delay of the first decision and, with energy, the supply energy of a flipping and a repeated one."""
     deck = decision_deck(netlist, corner, common_mode, input_v, load_f, models, energy)
     output = ngspice.run(deck, workdir, "decision")
-    names = ["delay", "outp_first"] + (["outp_flip", "outp_hold", "charge_flip", "charge_hold"] if energy else [])
+    names = ["rdy_peak", "outp_first"] + (["outp_flip", "outp_hold", "charge_flip", "charge_hold"] if energy else [])
     found = ngspice.measures(output, names)
     half = corner.vdd / 2
+    if found["rdy_peak"] <= half:
+        raise Undecided(f"decision at {corner.name}: RDY still below half VDD when the clock fell")
+    found |= ngspice.measures(output, ["delay"])
 
     # i(VDD) is negative while the supply delivers charge
     result = Simulated(found["delay"], *((-found["charge_flip"] * corner.vdd, -found["charge_hold"] * corner.vdd)
@@ -210,48 +225,153 @@ def measure(netlist: str, corner, common_mode: float, input_v: float, load_f: fl
     return result
 
 
-def simulate(devices, spec, workdir: Path, common_modes, c_p: float) -> dict:
-    """Decision delay and energy of the schematic at each sizing corner and both common-mode ends."""
-    netlist = render.comparator({r: asdict(d) for r, d in devices.items()}, "sizing")
-    found = {}
-    for corner in spec.sizing_corners():
-        for case in conditions(spec, corner, common_modes, c_p):
-            found[(corner.name, case.label)] = measure(
-                netlist, corner, case.common_mode, case.input_v, case.load_f,
-                workdir / f"decision_{corner.name}_{case.label}")
-    return found
+# ----------------------------------------------------------------------
+# Drawn candidates
+# ----------------------------------------------------------------------
+
+def plain(devices: dict[str, eq.Device]) -> dict[str, dict]:
+    return {role: asdict(d) for role, d in devices.items()}
 
 
-def size(spec, workdir: Path, common_modes, c_p: float) -> dict:
-    """Equation search, refined until the simulated delays meet the allotment.
+def wiring_of(drawn: extract.Extraction) -> eq.Wiring:
+    """Wiring of one side's nodes; a differential pair counts its mutual coupling twice."""
+    def net(name):
+        try:
+            return drawn.capacitance_ff[name] * 1e-15
+        except KeyError:
+            raise ValueError(f"{CELL} as drawn: no net {name} in the extracted netlist") from None
 
-    The equations' delay is scaled by the worst ratio of simulated to predicted delay seen so
-    far, and the search is repeated, at most REFINEMENTS times.
+    def pair(one, other):
+        mutual = drawn.coupling_ff.get(tuple(sorted((one, other))), 0.0) * 1e-15
+        return (net(one) + net(other)) / 2 + mutual
+
+    return eq.Wiring(drain=pair("dp", "dn"), latch=pair("rp", "rn"), buffer=(net("an") + net("ap")) / 2,
+                     ready=net("rb"), output=net("RDY"))
+
+
+def wiring_entry(wiring: eq.Wiring) -> dict:
+    return {name: round(value * 1e15, 4) for name, value in asdict(wiring).items()}
+
+
+def draw(devices: dict[str, eq.Device], workdir: Path) -> extract.Extraction:
+    """The candidate drawn by the layout generator and extracted with its wiring capacitance."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    gds = drawing.write_gds(plain(devices), workdir / f"{CELL}.gds")
+    return extract.extract(gds, CELL, drawing.PORTS, workdir)
+
+
+def transients(netlist: str, spec, workdir: Path, common_modes, c_p: float, energy: bool,
+               workers: int = 1) -> dict:
+    """Decision deck of a netlist at each sizing corner and both common-mode ends."""
+    jobs = [(corner, case) for corner in spec.sizing_corners()
+            for case in conditions(spec, corner, common_modes, c_p)]
+
+    def one(job):
+        corner, case = job
+        try:
+            return measure(netlist, corner, case.common_mode, case.input_v, case.load_f,
+                           workdir / f"decision_{corner.name}_{case.label}", energy=energy)
+        except Undecided:
+            if energy:
+                raise
+            # a lower bound, which is enough to refuse the candidate
+            return Simulated(HIGH_PHASE_NS * 1e-9)
+
+    with ThreadPoolExecutor(max(1, workers)) as pool:
+        found = list(pool.map(one, jobs))
+    return {(corner.name, case.label): value for (corner, case), value in zip(jobs, found)}
+
+
+@dataclass(frozen=True)
+class Start:
+    """Delay factor and wiring that a refinement begins with."""
+    factor: float = 1.0
+    wiring: eq.Wiring = eq.Wiring()
+
+
+@dataclass(frozen=True)
+class Chosen:
+    cost:     float
+    devices:  dict
+    found:    dict                  # equations with the drawn wiring
+    netlist:  str                   # extracted subcircuit
+    factor:   float
+    wiring:   eq.Wiring
+    attempts: int
+    start:    Start = Start()
+
+    @property
+    def next_start(self) -> Start:
+        return Start(self.factor, self.wiring)
+
+
+def start_entry(start: Start) -> dict:
+    # unrounded, so that the last pass can be repeated exactly
+    return {"delay_model_factor": start.factor, "wiring_f": asdict(start.wiring)}
+
+
+def start_of(entry: dict) -> Start:
+    """The start recorded in a sizes.json entry."""
+    try:
+        begun = entry["start"]
+        wiring = eq.Wiring(**{name: float(value) for name, value in begun["wiring_f"].items()})
+        return Start(float(begun["delay_model_factor"]), wiring)
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"{CELL} entry: no readable start ({error!r})") from None
+
+
+def operating_points(spec, workdir: Path) -> dict:
+    return {c.name: operating(c, workdir) for c in spec.sizing_corners()}
+
+
+def choose(spec, workdir: Path, common_modes, c_p: float, ops: dict, start: Start = Start(),
+           workers: int = 1) -> Chosen:
+    """Equation search refined on the drawn candidate until its extracted transient meets the allotment.
+
+    Each candidate is drawn and extracted. Its wiring goes into the equations of the next
+    search, and the equations' delay is scaled by the worst ratio of transient to equations
+    seen on a drawn candidate. start carries both from an earlier pass.
     """
-    ops = {c.name: operating(c, workdir) for c in spec.sizing_corners()}
-    factor = 1.0
+    factor, wiring = start.factor, start.wiring
     limit = spec.allot.comparator_decision_ns * 1e-9
     if limit >= DECIDE_WINDOW_NS * 1e-9:
         raise ValueError(f"allot.comparator_decision_ns: {limit * 1e9:g} ns, the decision deck "
                          f"reads OUTP {DECIDE_WINDOW_NS:g} ns after the clock")
     for attempt in range(REFINEMENTS):
-        cost, devices, found = search(spec, ops, factor, common_modes, c_p)
-        simulated = simulate(devices, spec, workdir / f"refine_{attempt}", common_modes, c_p)
+        cost, devices, _ = search(spec, ops, factor, common_modes, c_p, wiring)
+        folder = workdir / f"refine_{attempt}"
+        drawn = draw(devices, folder)
+        searched, wiring = factor, wiring_of(drawn)
+        found = evaluate(devices, spec, ops, common_modes, c_p, wiring=wiring)
+        simulated = transients(drawn.netlist, spec, folder, common_modes, c_p, False, workers)
         delays = {key: value.delay_s for key, value in simulated.items()}
         if max(delays.values()) <= limit:
-            break
+            return Chosen(cost, devices, found, drawn.netlist, searched, wiring, attempt + 1, start)
         factor = max([factor] + [delays[key] / found[key][0].delay_s for key in delays])
-    else:
-        raise ValueError(f"allot: simulated delay above comparator_decision_ns after {REFINEMENTS} refinements")
+    raise ValueError(f"allot: drawn delay above comparator_decision_ns after {REFINEMENTS} refinements")
 
-    predictions = summarise(found)
+
+def characterise(chosen: Chosen, spec, workdir: Path, common_modes, c_p: float, workers: int = 1) -> dict:
+    """The sizes.json entry: equations and the drawn cell's transient, with its energy."""
+    simulated = transients(chosen.netlist, spec, workdir, common_modes, c_p, True, workers)
+    predictions = summarise(chosen.found)
     record(predictions, simulated)
     return {
-        "devices": {role: asdict(d) for role, d in devices.items()},
-        "gate_area_um2": round(cost, 4),
-        "delay_model_factor": round(factor, 4),
+        "devices": plain(chosen.devices),
+        "gate_area_um2": round(chosen.cost, 4),
+        "wiring_ff": wiring_entry(chosen.wiring),
+        "delay_model_factor": round(chosen.factor, 4),
+        "refinements": chosen.attempts,
+        "start": start_entry(chosen.start),
         "predictions": predictions,
     }
+
+
+def size(spec, workdir: Path, common_modes, c_p: float, workers: int = 1, start: Start = Start()) -> dict:
+    """The comparator of one c_p, chosen on its drawn wiring and characterised."""
+    ops = operating_points(spec, workdir / "tables")
+    chosen = choose(spec, workdir / "choose", common_modes, c_p, ops, start, workers)
+    return characterise(chosen, spec, workdir / "drawn", common_modes, c_p, workers)
 
 
 def summarise(found) -> dict:
@@ -315,7 +435,7 @@ def goals(sizes: dict) -> str:
 
 
 # ----------------------------------------------------------------------
-# Predictions against the schematic
+# Equations against the drawn cell's transient
 # ----------------------------------------------------------------------
 
 AGREEMENT_FACTOR = 1.5
@@ -337,7 +457,7 @@ class Miss:
 
 
 def misses(predictions: dict, factor: float = AGREEMENT_FACTOR) -> list[Miss]:
-    """Corners where an equation figure lies outside the factor of its schematic transient."""
+    """Corners where an equation figure lies outside the factor of its transient on the drawn cell."""
     found = []
     for figure, predicted_key, simulated_key, unit in SIMULATED:
         for corner, entry in predictions.items():

@@ -6,6 +6,7 @@ from __future__ import annotations
 import json
 import shutil
 import tempfile
+from dataclasses import asdict
 from pathlib import Path
 
 from .. import budget as planner
@@ -21,7 +22,7 @@ COMMON_MODE_SPREADS = 3.0
 # predictions held against sign-off: name, row of the specification that measures it, unit, source
 PREDICTED = [
     ("comp_noise", "comp_noise", "LSB rms", "StrongARM equations on device tables, worse common mode"),
-    ("comp_delay", "comp_delay", "ns",      "transient of the sizing's decision deck, worse common mode"),
+    ("comp_delay", "comp_delay", "ns",      "sizing's decision deck on its own extraction of the drawn cell, worse common mode"),
     ("unit_cap",   "unit_cap",   "fF",      "kit cap_cmim model at the chosen side"),
     ("array_cap",  "array_cap",  "pF",      "128 units of one array"),
     ("top_plate_parasitic", "top_plate_parasitic", "fF",
@@ -153,22 +154,28 @@ def size(spec, spec_path: Path, out: Path, workers: int = 1, progress=None) -> d
     staging = Path(tempfile.mkdtemp(prefix=f".{out.name}.", dir=out.parent))
     try:
         # c_p holds the comparator's input, so the budget and the comparator are repeated
-        # until the comparator's devices come back the same
-        devices = None
-        for _ in range(COMPARATOR_PASSES):
+        # until the input pair comes back the same. The other devices may still move from
+        # pass to pass with the wiring of the last drawn candidate, which c_p does not see.
+        ops = comparator.operating_points(spec, staging / "sim" / "tables")
+        chosen = None
+        for number in range(COMPARATOR_PASSES):
             found = planner.budget(spec, spec_path, top_plate=planner.kit_top_plate(
-                None if devices is None else devices["input"]))
+                None if chosen is None else asdict(chosen.devices["input"])))
             sized = planner.with_allotments(spec, found)
             c_p = found["top_plate"]["c_p_units"]
             common_modes = common_mode_entry(found, c_p)
-            comp = comparator.size(sized, staging / "sim", tuple(common_modes["range_rel"]), c_p)
-            shutil.rmtree(staging / "sim")
-            if comp["devices"] == devices:
+            earlier = chosen
+            start = comparator.Start() if earlier is None else earlier.next_start
+            chosen = comparator.choose(sized, staging / "sim" / f"pass_{number}",
+                                       tuple(common_modes["range_rel"]), c_p, ops, start, workers)
+            if earlier is not None and chosen.devices["input"] == earlier.devices["input"]:
                 break
-            devices = comp["devices"]
         else:
             raise planner.BudgetError(f"{spec_path}: the comparator and c_p did not settle in "
                                       f"{COMPARATOR_PASSES} passes")
+        comp = comparator.characterise(chosen, sized, staging / "sim" / "drawn",
+                                       tuple(common_modes["range_rel"]), c_p, workers)
+        shutil.rmtree(staging / "sim")
         spec = sized
         sizes = {
             "design": out.name,

@@ -36,7 +36,7 @@ signoff/pending until it is built.
 | `suggestsar bridge --coarse 4 --fine 4 [--parasitic CP --at X\|Y]` | exact steps of a bridge-capacitor DAC, unit and terminated bridge, and the weight errors of a grounded parasitic at X or Y (doc/bridge.rst) |
 | `suggestsar trellis --weights 16,7,5,3,2,1,1 --vin 12.5 [--first-settle S \| --tau T --time T] [--sweep] [--plot FILE]` | the redundant search step by step: DAC levels and decisions, error, correction and tolerance of a wrong decision, redundancy of every step, code against the ideal code, and a sweep of the range (doc/trellis.rst) |
 | `suggestsar trellis --check build/hub8/sizes.json` | the design's weights against its settling budget at every corner; exits 1 naming a step whose settling error exceeds its redundancy or whose weight is odd |
-| `suggestsar size specs/hub_8b.toml --out build/hub8 [--workers N]` | sizes.json with the weights, their redundancy, carry codes, settling budget and the common mode of every comparison, the comparator's predictions per corner and crossing from equations and from its schematic transient, the cap_cmim unit with what set it, c_p predicted again with the sized comparator's input, and the arrays' groups and grid, sar8_bootsw chosen by the seeded optuna search on the sampling bench (the same with any number of workers) with its figures at every corner and crossing, predictions.toml, goals.toml, sar8_bootsw_study.json, sar8_comp.spice, sar8_cdac.spice, sar8_bootsw.spice and sar8_correct.v (doc/comp_sizing.rst, doc/trellis.rst, doc/cdac.rst, doc/bootsw.rst) |
+| `suggestsar size specs/hub_8b.toml --out build/hub8 [--workers N]` | sizes.json with the weights, their redundancy, carry codes, settling budget and the common mode of every comparison, the comparator's predictions per corner and crossing from equations and from the transient of its drawn and extracted cell, the wiring capacitance of its nodes, the cap_cmim unit with what set it, c_p predicted again with the sized comparator's input, and the arrays' groups and grid, sar8_bootsw chosen by the seeded optuna search on the sampling bench (the same with any number of workers) with its figures at every corner and crossing, predictions.toml, goals.toml, sar8_bootsw_study.json, sar8_comp.spice, sar8_cdac.spice, sar8_bootsw.spice and sar8_correct.v (doc/comp_sizing.rst, doc/trellis.rst, doc/cdac.rst, doc/bootsw.rst) |
 | `suggestsar layout build/hub8` | GDS, LEF and PNG of sar8_comp and sar8_cdac |
 | `python -m suggestsar.netlist.render build/hub8` | sar8_cdac.spice again from the weight table in sizes.json |
 | `python -m suggestsar.layout.rules FILE.gds [--only RULE]` | the project's own checks: LU.b (latchup), wide-line spacing (wide), the CDAC dummy ring (ring) and each weight's centroid (centroid) |
@@ -44,11 +44,14 @@ signoff/pending until it is built.
 | `python -m suggestsar.characterise.agreement build/hub8/predictions.toml build/signoff/sar8 --sizes build/hub8/sizes.json --pending signoff/pending` | each prediction against the extracted figure of the last sign-off run, within a factor of 1.5 and with the same worst and best corner, including the spread of DNL and INL and the capacitances over the linearity bench's samples |
 | `make loop-draft` | the draft conversion loop at tt and ss: solver settings against a 0.02 ns, trtol=1 reference, the compressed span against whole 500 ns periods, and P, the CPU cost of one conversion (benches/loop_draft, outside CI, doc/loop_cost.rst) |
 
-The comparator is sized by equations on device tables that ngspice writes for each corner, then
-refined by transient runs of its decision delay at the corners and at the crossings ss cold and
-ff hot (1.08 V), until the simulated delays meet the allotment. The same runs measure the energy
-of a flipping and of a holding decision, and a figure whose equations miss the transient by more
-than a factor of 1.5 is printed and stays on signoff/pending. benches/comp_offset measures the
+The comparator is sized by equations on device tables that ngspice writes for each corner. Each
+candidate that the equations choose is drawn by the layout generator and extracted by Magic, the
+wiring capacitance of its nodes goes into the equations, and its decision delay is simulated on the
+extracted netlist at the corners and at the crossings ss cold and ff hot (1.08 V). The search is
+repeated until the drawn delay meets the allotment. The chosen cell's energy of a flipping and of a
+holding decision is simulated the same way, and a figure whose equations miss the transient by more
+than a factor of 1.5 is printed and stays on signoff/pending. benches/comp_delay holds the delay of
+the cell that signoff extracts against the allotment in `signoff run`. benches/comp_offset measures the
 offset at both common-mode ends on the kit's mismatch samples, outside CI (doc/comp_offset.rst).
 
 benches/sampling measures sar8_bootsw on the arrays in `signoff run`: on-resistance, settling of a full-scale step, the SNDR of a sampled sine, droop, charge injection and the voltage stress of every device, each held by a goal whose bound `size` writes into goals.toml (doc/bootsw.rst).
@@ -72,7 +75,7 @@ missing tool.
 |---|---|
 | src/suggestsar | the tool: spec, core equations, sim, sizing, netlist, layout, characterise |
 | specs | hub_8b.toml, the hub's specification |
-| benches | ngspice benches run by signoff's spec check (comp_noise, linearity), and studies run outside CI (comp_offset, decision_step, loop_draft) |
+| benches | ngspice benches run by signoff's spec check (comp_noise, comp_delay, linearity, sampling), and studies run outside CI (comp_offset, decision_step, loop_draft) |
 | signoff | sar8.toml, the locked sar8.limits.toml, pending |
 | designs/hub8 | committed small views, held equal to build/hub8 by signoff's rebuilt check |
 | tests | pytest; tests/cases holds own inputs, tests/faults deliberate test bugs |
