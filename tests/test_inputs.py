@@ -32,6 +32,22 @@ def test_unreadable_refused_in_one_line(tmp_path, make, message):
     assert text.startswith(f"{path}: {message}") and "\n" not in text
 
 
+def test_json_returned(tmp_path):
+    path = tmp_path / "sizes.json"
+    path.write_text('{"a": [1, 2]}')
+    assert inputs.read_json(path, Refused) == {"a": [1, 2]}
+
+
+@pytest.mark.parametrize("text, message", [(None, "no such file"), ("{not json", "not JSON")])
+def test_json_missing_or_garbled_refused_in_one_line(tmp_path, text, message):
+    path = tmp_path / "sizes.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(Refused) as error:
+        inputs.read_json(path, Refused)
+    assert str(error.value).startswith(f"{path}: {message}") and "\n" not in str(error.value)
+
+
 def test_one_line_folds_whitespace():
     assert inputs.one_line("f.toml", "bad\n   value\tthere") == "f.toml: bad value there"
 

@@ -5,7 +5,6 @@
 from __future__ import annotations
 
 import argparse
-import json
 import os
 import resource
 import sys
@@ -15,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 
 from suggestsar import budget as planner                        # noqa: E402
-from suggestsar.characterise import sampling                     # noqa: E402
+from suggestsar.characterise import inputs, sampling             # noqa: E402
 from suggestsar.sim import ngspice                               # noqa: E402
 from suggestsar.sizing import comparator as sizing               # noqa: E402
 
@@ -77,11 +76,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     name = os.environ.get("SIGNOFF_CORNER", "?")
     try:
-        path = args.design / "sizes.json"
-        try:
-            sizes = json.loads(path.read_text())
-        except (OSError, ValueError) as error:
-            raise BenchError(f"{path}: {error}") from None
+        sizes = inputs.read_json(args.design / "sizes.json", BenchError)
         lines = figures(sizes, told())
     except (BenchError, ngspice.SimError) as error:
         print(f"comp_delay {name}: {error}", file=sys.stderr)

@@ -5,7 +5,6 @@
 from __future__ import annotations
 
 import argparse
-import json
 import os
 import resource
 import sys
@@ -18,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 
 from suggestsar import spec as specification                    # noqa: E402
-from suggestsar.characterise import sampling                     # noqa: E402
+from suggestsar.characterise import inputs, sampling             # noqa: E402
 
 
 class BenchError(Exception):
@@ -48,11 +47,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     name = os.environ.get("SIGNOFF_CORNER", "?")
     try:
-        path = args.design / "sizes.json"
-        try:
-            sizes = json.loads(path.read_text())
-        except (OSError, ValueError) as error:
-            raise BenchError(f"{path}: {error}") from None
+        sizes = inputs.read_json(args.design / "sizes.json", BenchError)
         corner, told = corner_from_environment(sizes)
         found = sampling.measure(Path(told["netlist"]), args.design / "sar8_cdac.spice", sizes, corner,
                                  Path(told["dir"]), header=Path(told["header"]))

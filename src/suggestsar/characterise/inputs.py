@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 from __future__ import annotations
 
+import json
 from pathlib import Path
 
 
@@ -19,3 +20,11 @@ def read_text(path, error: type[Exception]) -> str:
         raise error(one_line(path, "no such file")) from None
     except (OSError, UnicodeDecodeError) as problem:
         raise error(one_line(path, f"cannot be read ({problem})")) from None
+
+
+def read_json(path, error: type[Exception]):
+    """Parsed JSON of path, or error with one line naming the file."""
+    try:
+        return json.loads(read_text(path, error))
+    except json.JSONDecodeError as problem:
+        raise error(one_line(path, f"not JSON ({problem})")) from None
