@@ -213,7 +213,10 @@ digit.
 Every bound of the search is met at tt and ss. At ff every bound but the injection is met, which
 reaches −0.1015 LSB against −0.1 LSB. In signoff the goals on sampling_injection and
 sampling_junction (section 5) fail, and the other goals are met. Of the bounds met, the one nearest
-its limit is the stress at tt (1.578 V against 1.6 V). The switch's time constant is 1.27, 2.33 and
+its limit is the stress at tt (1.578 V against 1.6 V). The stress bound is met with the drivers in
+reset as the bench's resistors. Stiffer drivers raise Xmain's gate-to-drain above 1.6 V at the
+start of a track that follows a full-scale sample of the other sign, so the bound is to be checked
+again with sar8_capdrv. The switch's time constant is 1.27, 2.33 and
 1.39 ns at tt, ss and ff against 5.77 ns. The held common mode moves by 1.2 to 1.5 mV at the hold
 edge and is held at 0.4986 to 0.4989 VDD, inside the comparator's window. The crossings have no
 figures, because the trial missed at ff and so was not simulated at them.
