@@ -441,6 +441,14 @@ def test_start_reads_back():
     assert sizing.start_of(entry) == start
 
 
+def test_next_start_is_rounded():
+    chosen = sizing.Chosen(1.0, {}, {}, "", 2.1389203, eq.Wiring(buffer=6.034545000000001e-15), 1)
+    other = sizing.Chosen(1.0, {}, {}, "", 2.1389203, eq.Wiring(buffer=6.0345449999999995e-15), 1)
+    assert chosen.next_start == other.next_start
+    assert chosen.next_start.factor == 2.13892
+    assert chosen.next_start.wiring.buffer == round(6.034545, 6) * 1e-15
+
+
 @pytest.mark.parametrize("entry", [{}, {"start": {"delay_model_factor": 2.0}},
                                    {"start": {"delay_model_factor": "x", "wiring_f": {}}},
                                    {"start": {"delay_model_factor": 2.0, "wiring_f": {"gate": 1e-15}}},

@@ -57,6 +57,20 @@ def test_ports_reordered():
     assert not any("$" in line or line.startswith("+") for line in lines)
 
 
+def test_sums_do_not_depend_on_the_order_of_the_elements():
+    # 0.1 + 0.2 + 0.3 is 0.6000000000000001 in this order and 0.6 in the other
+    text = (CASES / "order.spice").read_text()
+    lines = text.splitlines()
+    elements = [line for line in lines if line.startswith("C")]
+    rest = [line for line in lines if not line.startswith("C")]
+    reversed_text = "\n".join(rest[:-1] + elements[::-1] + rest[-1:])
+    forward = extract.parse(text, "amp", PORTS, "forward")
+    backward = extract.parse(reversed_text, "amp", PORTS, "backward")
+    assert forward.capacitance_ff == backward.capacitance_ff
+    assert forward.coupling_ff == backward.coupling_ff
+    assert forward.capacitance_ff["OUT"] == 0.6
+
+
 def test_subcells_kept_before_the_cell():
     found = read("hierarchy.spice")
     lines = found.netlist.splitlines()

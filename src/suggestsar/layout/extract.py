@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 from __future__ import annotations
 
+import math
 import re
 import shutil
 import subprocess
@@ -91,8 +92,8 @@ def parse(text: str, cell: str, ports: Sequence[str], where: str) -> Extraction:
         raise ExtractError(f"{where}:{body[start][0]}: ports {' '.join(found)} are not {' '.join(ports)}"
                            f" (missing {' '.join(missing) or 'none'}, extra {' '.join(extra) or 'none'})")
 
-    # elements
-    capacitance = {port: 0.0 for port in ports}
+    # elements, summed exactly so that Magic's order of them does not reach the last digit
+    capacitance = {port: [] for port in ports}
     coupling = {}
     devices = 0
     for number, line in body[start + 1:end]:
@@ -105,16 +106,17 @@ def parse(text: str, cell: str, ports: Sequence[str], where: str) -> Extraction:
         first, second = fields[1], fields[2]
         value = farads(fields[3], f"{where}:{number}") * 1e15
         for net in {first, second} - {GROUND}:
-            capacitance[net] = capacitance.get(net, 0.0) + value
+            capacitance.setdefault(net, []).append(value)
         if GROUND not in (first, second) and first != second:
-            pair = tuple(sorted((first, second)))
-            coupling[pair] = coupling.get(pair, 0.0) + value
+            coupling.setdefault(tuple(sorted((first, second))), []).append(value)
     if not devices:
         raise ExtractError(f"{where}: .subckt {cell} holds no devices")
 
     inner = [line for _, line in body[start + 1:end]]
     lines = ([line for _, line in body[:start]] + [f".subckt {cell} {' '.join(ports)}"] + inner + [body[end][1]])
-    return Extraction(netlist="\n".join(lines) + "\n", capacitance_ff=capacitance, coupling_ff=coupling,
+    return Extraction(netlist="\n".join(lines) + "\n",
+                      capacitance_ff={net: math.fsum(values) for net, values in sorted(capacitance.items())},
+                      coupling_ff={pair: math.fsum(values) for pair, values in sorted(coupling.items())},
                       devices=tuple(line for line in inner if line[0].isalpha() and line[0] not in "Cc"))
 
 # ----------------------------------------------------------------------

@@ -302,11 +302,13 @@ class Chosen:
 
     @property
     def next_start(self) -> Start:
-        return Start(self.factor, self.wiring)
+        # rounded, so that the last digits of the extraction's sums do not reach sizes.json
+        wiring = {name: round(value * 1e15, 6) * 1e-15 for name, value in asdict(self.wiring).items()}
+        return Start(round(self.factor, 6), eq.Wiring(**wiring))
 
 
 def start_entry(start: Start) -> dict:
-    # unrounded, so that the last pass can be repeated exactly
+    # as the pass used it, so that the last pass can be repeated exactly
     return {"delay_model_factor": start.factor, "wiring_f": asdict(start.wiring)}
 
 
