@@ -13,7 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 STANDIN = (ROOT / "tests" / "cases" / "comparator" / "standin.spice").read_text()
 SIZES = json.loads((ROOT / "designs" / "hub8" / "sizes.json").read_text())
-CORNERS = {"tt": ("tt", "1.2", "27"), "ss": ("ss", "1.08", "125")}
+CORNERS = {"tt": ("tt", "1.2", "27", "typ"), "ss": ("ss", "1.08", "125", "wcs")}
 
 # RDY follows the clock through 100 kohm into 5 fF, or 200 kohm at the higher common-mode end
 SPLIT = "BRDY    clock RDY I = (V(clock) - V(RDY)) / (V(INP) + V(INN) {sense} {middle} ? 200k : 100k)"
@@ -34,9 +34,9 @@ def run(bench, tmp_path, monkeypatch, capsys, netlist=STANDIN, sizes=SIZES, corn
     if sizes is not None:
         (design / "sizes.json").write_text(sizes if isinstance(sizes, str) else json.dumps(sizes))
     (tmp_path / "cells.spice").write_text(netlist)
-    process, vdd, temp = CORNERS[corner]
+    process, vdd, temp, parasitics = CORNERS[corner]
     (tmp_path / "header.spice").write_text(f"* {corner}\n.temp {temp}\n")
-    values = {"corner": corner, "process": process, "vdd": vdd, "temp": temp,
+    values = {"corner": corner, "process": process, "vdd": vdd, "temp": temp, "res": parasitics, "cap": parasitics,
               "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "dir": tmp_path / "run"}
     values.update(told or {})
     for key, value in values.items():
@@ -113,6 +113,7 @@ def test_missing_or_garbled_sizes_fail(bench, tmp_path, monkeypatch, capsys, siz
     ({"temp": "125"}, "not the specification's"),
     ({"corner": "nokit"}, "not in the specification"),
     ({"vdd": "high"}, "signoff environment"),
+    ({"cap": "wcs"}, "not the specification's"),
 ])
 def test_a_corner_other_than_the_specification_fails(bench, tmp_path, monkeypatch, capsys, told, says):
     status, figures, err = run(bench, tmp_path, monkeypatch, capsys, told=told)

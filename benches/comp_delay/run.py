@@ -14,37 +14,12 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 
 from suggestsar import budget as planner                        # noqa: E402
-from suggestsar.characterise import inputs, sampling             # noqa: E402
+from suggestsar.characterise import environment, inputs, sampling  # noqa: E402
 from suggestsar.sim import ngspice                               # noqa: E402
 from suggestsar.sizing import comparator as sizing               # noqa: E402
 
-ENVIRONMENT = ("corner", "process", "vdd", "temp", "header", "netlist", "dir")
-
-
 class BenchError(Exception):
     pass
-
-
-def told() -> dict[str, str]:
-    try:
-        return {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ENVIRONMENT}
-    except KeyError as error:
-        raise BenchError(f"signoff environment: {error} not set") from None
-
-
-def corner_of(spec, found: dict):
-    """The specification's corner named by signoff, which must be the one signoff simulates."""
-    try:
-        corner = spec.corner_named(found["corner"])
-    except StopIteration:
-        raise BenchError(f"corner {found['corner']}: not in the specification") from None
-    try:
-        simulated = (found["process"], float(found["vdd"]), float(found["temp"]))
-    except ValueError as error:
-        raise BenchError(f"signoff environment: {error}") from None
-    if simulated != (corner.process, corner.vdd, corner.temp):
-        raise BenchError(f"corner {corner.name}: signoff's {simulated} is not the specification's")
-    return corner
 
 
 def figures(sizes: dict, found: dict) -> list[str]:
@@ -55,7 +30,7 @@ def figures(sizes: dict, found: dict) -> list[str]:
         common_modes, c_p = tuple(conversion["common_modes_rel"]), float(conversion["c_p_units"])
     except (KeyError, TypeError, ValueError, sampling.SamplingError) as error:
         raise BenchError(f"sizes.json: {error!r}") from None
-    corner = corner_of(spec, found)
+    corner = environment.corner(spec, found, BenchError)
 
     models = f".include {Path(found['header']).resolve()}"
     netlist = f".include {Path(found['netlist']).resolve()}"
@@ -77,7 +52,7 @@ def main(argv: list[str] | None = None) -> int:
     name = os.environ.get("SIGNOFF_CORNER", "?")
     try:
         sizes = inputs.read_json(args.design / "sizes.json", BenchError)
-        lines = figures(sizes, told())
+        lines = figures(sizes, environment.told(BenchError))
     except (BenchError, ngspice.SimError) as error:
         print(f"comp_delay {name}: {error}", file=sys.stderr)
         return 1

@@ -16,29 +16,11 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 
-from suggestsar import spec as specification                    # noqa: E402
-from suggestsar.characterise import inputs, sampling             # noqa: E402
+from suggestsar.characterise import environment, inputs, sampling  # noqa: E402
 
 
 class BenchError(Exception):
     pass
-
-
-def corner_from_environment(sizes: dict) -> tuple[specification.Corner, dict]:
-    """The specification's corner named by signoff, which must be the one signoff simulates."""
-    try:
-        told = {key: os.environ[f"SIGNOFF_{key.upper()}"]
-                for key in ("corner", "process", "vdd", "temp", "res", "cap", "header", "netlist", "dir")}
-    except KeyError as error:
-        raise BenchError(f"signoff environment: {error} not set") from None
-    try:
-        corner = sampling.spec_of(sizes).corner_named(told["corner"])
-    except StopIteration:
-        raise BenchError(f"corner {told['corner']}: not in the specification") from None
-    simulated = (told["process"], float(told["vdd"]), float(told["temp"]), told["res"], told["cap"])
-    if simulated != (corner.process, corner.vdd, corner.temp, corner.res, corner.cap):
-        raise BenchError(f"corner {corner.name}: signoff's {simulated} is not the specification's")
-    return corner, told
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -48,7 +30,8 @@ def main(argv: list[str] | None = None) -> int:
     name = os.environ.get("SIGNOFF_CORNER", "?")
     try:
         sizes = inputs.read_json(args.design / "sizes.json", BenchError)
-        corner, told = corner_from_environment(sizes)
+        told = environment.told(BenchError)
+        corner = environment.corner(sampling.spec_of(sizes), told, BenchError)
         found = sampling.measure(Path(told["netlist"]), args.design / "sar8_cdac.spice", sizes, corner,
                                  Path(told["dir"]), header=Path(told["header"]))
         bounds = sampling.limits(sizes, corner.name)

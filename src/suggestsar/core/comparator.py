@@ -31,7 +31,7 @@ class Operating:
 
 @dataclass(frozen=True)
 class Wiring:
-    """Wiring capacitance of one side's nodes, farad; a latch node counts its coupling to the other twice."""
+    """Wiring capacitance of one side's nodes, farad; a differential pair counts its mutual coupling twice."""
     drain:  float = WIRE_FARAD
     latch:  float = 2 * WIRE_FARAD
     buffer: float = WIRE_FARAD
